@@ -1,0 +1,85 @@
+import argparse
+import sys
+
+from . import kit
+from .errors import InputError
+from .ngspice import SimulationError
+
+
+def command_tables(args):
+    from . import tables
+    if args.temps_from:
+        temps = tables.temps_from_limits(args.temps_from)
+    elif args.temps:
+        temps = tables.parse_temps(args.temps)
+    else:
+        raise InputError("--temps: give a list or --temps-from a limits file")
+    devices = [name for name in args.dev.split(",") if name]
+    if not devices:
+        raise InputError(f"--dev {args.dev}: no device named")
+    kit.check_kit(args.pdk)
+    for name in devices:
+        kit.device(name)
+    tables.build(args.pdk, devices, temps, out=args.out, runs=args.runs, workers=args.jobs)
+
+
+def command_opamp(args):
+    from . import opamp
+    opamp.command(args)
+
+
+def command_predict(args):
+    from . import predict
+    predict.command(args)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="kamsizer")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("tables", help="gm/ID tables from ngspice sweeps")
+    sub.add_argument("--pdk", required=True)
+    sub.add_argument("--dev", required=True)
+    sub.add_argument("--temps")
+    sub.add_argument("--temps-from", help="limits file whose 'at' temperatures are swept")
+    sub.add_argument("--out", default="build/tables")
+    sub.add_argument("--runs", default="build/runs/tables")
+    sub.add_argument("--jobs", type=int)
+    sub.set_defaults(handler=command_tables)
+
+    sub = commands.add_parser("opamp", help="size an op-amp")
+    sub.add_argument("topology", choices=["folded-cascode"])
+    sub.add_argument("--gain", required=True)
+    sub.add_argument("--load", required=True)
+    sub.add_argument("--ibudget", required=True)
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--limits", default="signoff/frontend.limits.toml")
+    sub.add_argument("--out", default=".", help="folder that receives design/, benches/ and reports/")
+    sub.set_defaults(handler=command_opamp)
+
+    sub = commands.add_parser("predict", help="predicted figures at the SIGNOFF_* point")
+    sub.add_argument("figure", choices=["gain"])
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--limits", default="signoff/frontend.limits.toml")
+    sub.add_argument("--design", default="design/opamp_fc.toml")
+    sub.add_argument("--against-run", action="store_true",
+                     help="also print gain_err_db against gain_db in $SIGNOFF_DIR/run.log")
+    sub.set_defaults(handler=command_predict)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.handler(args)
+    except InputError as error:
+        print(f"kamsizer: {error}", file=sys.stderr)
+        return 2
+    except SimulationError as error:
+        print(f"kamsizer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .errors import InputError
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    hbt: str
+    vdd: float
+    temp: float
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: limits file missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: does not parse ({error})")
+
+
+def corners(data):
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], entry.get("res", "typ"),
+                                          entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                          float(entry["vdd"]), float(entry["temp"]))
+        except KeyError as error:
+            raise InputError(f"corner {entry.get('name', '?')}: no {error.args[0]}")
+    if not found:
+        raise InputError("the limits file names no corner")
+    return found
+
+
+def corner(data, name):
+    table = corners(data)
+    if name not in table:
+        raise InputError(f"corner {name}: not in the limits file's corner table ({', '.join(table)})")
+    return table[name]
+
+
+def row(data, name):
+    for entry in data.get("spec", []):
+        if entry.get("name") == name:
+            return entry
+    raise InputError(f"row {name}: not in the limits file")
+
+
+def points(data, row_name):
+    """(corner, temp, vdd) for every combination that the row is judged at."""
+    entry = row(data, row_name)
+    at = entry.get("at", {})
+    listed = corners(data)
+    names = entry.get("corners", list(listed))
+    result = []
+    for name in names:
+        here = listed[name]
+        temps = at.get("temp", [here.temp])
+        vdds = at.get("vdd", [here.vdd])
+        temps = temps if isinstance(temps, list) else [temps]
+        vdds = vdds if isinstance(vdds, list) else [vdds]
+        result += [(here, float(temp), float(vdd)) for temp in temps for vdd in vdds]
+    return result
+
+
+def rppd_sheet(res_corner):
+    """Sheet resistance of rppd in ohms per square at the kit's resistor corner."""
+    path = kit.models_folder() / "cornerRES.lib"
+    if not path.is_file():
+        raise InputError(f"{path}: kit resistor corners missing")
+    text = path.read_text()
+    section = re.search(rf"^\.LIB res_{res_corner}\s*$(.*?)^\.ENDL", text, flags=re.M | re.S | re.I)
+    if not section:
+        raise InputError(f"res corner {res_corner}: no section res_{res_corner} in {path.name}")
+    value = re.search(r"\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", section.group(1))
+    if not value:
+        raise InputError(f"res corner {res_corner}: no rsh_rppd in {path.name}")
+    return float(value.group(1))

@@ -1,0 +1,367 @@
+import math
+import os
+import shutil
+import tempfile
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import limits, units
+from .errors import InputError
+from .gmid import Mos, Point, density_for
+
+NOMINAL_BIAS = 160e-9          # I_b at 300.15 K and typical rppd
+ROOM = 300.15
+NOMINAL_SHEET = 260.0          # rppd ohms per square at res_typ
+UNITS_PER_BIAS = 4             # one unit current is I_b / 4
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+FOLD_TARGET = (0.25, 0.30)
+GAIN_MARGIN_DB = 3.0
+
+
+def bias_current(temp, res_corner):
+    """PTAT bias of the front end: 160 nA at 27 C, scaled by the rppd sheet of the corner."""
+    return NOMINAL_BIAS * (temp + 273.15) / ROOM * NOMINAL_SHEET / limits.rppd_sheet(res_corner)
+
+
+def input_level(temp):
+    """V_BE of the 5x bias device, straight line through 0.77 V at -40 C and 0.45 V at 180 C."""
+    return 0.77 + (temp + 40.0) * (0.45 - 0.77) / 220.0
+
+
+@dataclass
+class Choice:
+    input_length: float = 3.0
+    input_gm_id: float = 22.0
+    ncascode_length: float = 5.0
+    ncascode_gm_id: float = 22.0
+    pcascode_length: float = 3.0
+    pcascode_gm_id: float = 20.0
+    unit_length: float = 10.0
+    nunit_gm_id: float = 13.0
+    punit_gm_id: float = 12.0
+    stack_width: float = 0.3
+    nstack: int = 2
+    pstack: int = 1
+    mirror_width: float = 0.3     # planned front-end mirror unit, replica in the bench
+    mirror_length: float = 10.0
+
+
+@dataclass
+class Design:
+    choice: Choice
+    devices: list = field(default_factory=list)
+    predictions: list = field(default_factory=list)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+    def stack(self, prefix):
+        return sorted((d for d in self.devices if d.name.startswith(prefix)), key=lambda d: -int(d.name[len(prefix):]))
+
+    @property
+    def mirror(self):
+        return Mos("MREP", PMOS, "VG", "VG", "VDD", "VDD", self.choice.mirror_width, self.choice.mirror_length, 1)
+
+
+# SIZING
+
+def width_for(table, length, gm_id, current, fingers=1):
+    density = density_for(table, length, gm_id)
+    per_finger = current / density / fingers * 1e6
+    width = max(0.3, min(10.0, per_finger))
+    return units.grid(width * 1e-6)
+
+
+def size(choice, design_point):
+    unit = NOMINAL_BIAS / UNITS_PER_BIAS
+    ntable, ptable = design_point.tables[NMOS], design_point.tables[PMOS]
+    nunit = width_for(ntable, choice.unit_length, choice.nunit_gm_id, unit)
+    punit = width_for(ptable, choice.unit_length, choice.punit_gm_id, unit)
+    winput = width_for(ptable, choice.input_length, choice.input_gm_id, 2 * unit, 2)
+    wncas = width_for(ntable, choice.ncascode_length, choice.ncascode_gm_id, unit)
+    wpcas = width_for(ptable, choice.pcascode_length, choice.pcascode_gm_id, unit)
+
+    lu, ws = choice.unit_length, choice.stack_width
+
+    devices = [
+        Mos("MNB", NMOS, "IBIAS", "IBIAS", "VSS", "VSS", nunit, lu, 4),
+        Mos("MN3", NMOS, "FA", "IBIAS", "VSS", "VSS", nunit, lu, 3),
+        Mos("MN4", NMOS, "FB", "IBIAS", "VSS", "VSS", nunit, lu, 3),
+        Mos("MNBP", NMOS, "VBP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
+        Mos("MNBC", NMOS, "VCP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
+        Mos("MN5", NMOS, "X", "VCN", "FA", "VSS", wncas, choice.ncascode_length, 1),
+        Mos("MN6", NMOS, "OUT", "VCN", "FB", "VSS", wncas, choice.ncascode_length, 1),
+        Mos("MPB", PMOS, "VBP", "VBP", "VDD", "VDD", punit, lu, 1),
+        Mos("MP0", PMOS, "TAIL", "VBP", "VDD", "VDD", punit, lu, 4),
+        Mos("MPBC", PMOS, "VCN", "VBP", "VDD", "VDD", punit, lu, 1),
+        Mos("MP1", PMOS, "FA", "INP", "TAIL", "VDD", winput, choice.input_length, 2),
+        Mos("MP2", PMOS, "FB", "INN", "TAIL", "VDD", winput, choice.input_length, 2),
+        Mos("MP7", PMOS, "X", "VCP", "LA", "VDD", wpcas, choice.pcascode_length, 1),
+        Mos("MP8", PMOS, "OUT", "VCP", "LB", "VDD", wpcas, choice.pcascode_length, 1),
+        Mos("MP9", PMOS, "LA", "X", "VDD", "VDD", punit, lu, 1),
+        Mos("MP10", PMOS, "LB", "X", "VDD", "VDD", punit, lu, 1),
+    ]
+    devices += stack_devices("MNC", NMOS, "VCN", "VSS", "NC", ws, lu, choice.nstack)
+    devices += stack_devices("MPC", PMOS, "VCP", "VDD", "PC", ws, lu, choice.pstack)
+    return Design(choice, devices)
+
+
+def stack_devices(prefix, model, top, rail, inner, width, length, count):
+    """Series devices with every gate on the top drain, numbered from the top."""
+    nodes = [top] + [f"{inner}{index}" for index in range(1, count)] + [rail]
+    return [Mos(f"{prefix}{index + 1}", model, nodes[index], top, nodes[index + 1], rail, width, length, 1)
+            for index in range(count)]
+
+
+# OPERATING POINT AND GAIN
+
+@dataclass
+class Operating:
+    corner: str
+    temp: float
+    vdd: float
+    bias: float
+    vcm: float
+    vg: float
+    nodes: dict
+    devices: dict
+    gain_db: float
+
+
+def solve(design, point, vdd, bias, vcm, vg=None):
+    d = design.device
+    unit = bias / UNITS_PER_BIAS
+    vbn = point.diode(d("MNB"), UNITS_PER_BIAS * unit)
+    if vg is None:
+        vg = vdd - point.diode(design.mirror, bias)
+
+    vsg_bp = 0.8
+    for _ in range(6):
+        vsg_bp = point.diode(d("MPB"), point.current(d("MNBP"), vbn, vdd - vsg_bp))
+    vcn = 0.8
+    for _ in range(6):
+        vcn = point.stack(design.stack("MNC"), point.current(d("MPBC"), vsg_bp, vdd - vcn))
+    vsg_cp = 1.0
+    for _ in range(6):
+        vsg_cp = point.stack(design.stack("MPC"), point.current(d("MNBC"), vbn, vdd - vsg_cp))
+    vcp = vdd - vsg_cp
+
+    vf, x, source, top, out_top = 0.3, vdd - 1.0, vcm + 0.8, vcp + 0.6, vcp + 0.6
+    for _ in range(8):
+        tail = point.current(d("MP0"), vsg_bp, vdd - source)
+        vsg_in = point.vgs_for(d("MP1"), tail / 2, source - vf, vdd - source)
+        source = vcm + vsg_in
+        vf = fold_node(design, point, vbn, vcn, tail / 2, x)
+        branch = point.current(d("MN3"), vbn, vf) - tail / 2
+        for _ in range(6):
+            x = vdd - point.vgs_for(d("MP9"), branch, vdd - top)
+            top = vcp + point.vgs_for(d("MP7"), branch, top - x, vdd - top)
+        for _ in range(6):
+            out_top = vcp + point.vgs_for(d("MP8"), branch, out_top - vg, vdd - out_top)
+    vsg_load = vdd - x
+    top_side = top
+
+    nodes = {"VBN": vbn, "VBP": vdd - vsg_bp, "VCN": vcn, "VCP": vcp, "TAIL": source, "FA": vf, "FB": vf,
+             "X": x, "LA": top_side, "LB": out_top, "OUT": vg, "INP": vcm, "INN": vcm}
+    bias_points = {
+        "MP1": (source - vcm, source - vf, vdd - source),
+        "MP2": (source - vcm, source - vf, vdd - source),
+        "MN3": (vbn, vf, 0.0),
+        "MN4": (vbn, vf, 0.0),
+        "MN6": (vcn - vf, vg - vf, vf),
+        "MP8": (out_top - vcp, out_top - vg, vdd - out_top),
+        "MP10": (vsg_load, vdd - out_top, 0.0),
+        "MN5": (vcn - vf, x - vf, vf),
+        "MP7": (top_side - vcp, top_side - x, vdd - top_side),
+        "MP9": (vsg_load, vdd - top_side, 0.0),
+        "MP0": (vsg_bp, vdd - source, 0.0),
+        "MNB": (vbn, vbn, 0.0),
+    }
+    small = {}
+    for name, (vgs, vds, vsb) in bias_points.items():
+        device = d(name)
+        small[name] = {key: point.value(key, device, vgs, vds, vsb)
+                       for key in ("ids", "gm", "gds", "gmb", "gjd", "gjs", "gavl")}
+        small[name].update(vgs=vgs, vds=vds, vsb=vsb)
+    gain = gain_from(small)
+    return nodes, small, gain
+
+
+def fold_node(design, point, vbn, vcn, half_tail, x):
+    d = design.device
+    low, high = 0.02, vcn - 0.02
+    for _ in range(40):
+        vf = 0.5 * (low + high)
+        branch = point.current(d("MN3"), vbn, vf) - half_tail
+        if branch <= 0:
+            low = vf
+            continue
+        gate = point.vgs_for(d("MN5"), branch, max(x - vf, 0.05), vf)
+        if vcn - vf - gate > 0:
+            low = vf
+        else:
+            high = vf
+    return 0.5 * (low + high)
+
+
+def gain_from(small):
+    """gm of the input device over the conductance at OUT.
+
+    Junction leakage and impact ionisation load the nodes too. The avalanche current of a cascode flows from its
+    drain to the substrate, so it bypasses the cascode and loads OUT directly."""
+    fold = small["MN4"]["gds"] + small["MP2"]["gds"] + small["MN4"]["gjd"] + small["MP2"]["gjd"] \
+        + small["MN6"]["gjs"] + small["MN4"]["gavl"] + small["MP2"]["gavl"]
+    ncas = small["MN6"]
+    rout_n = 1 / ncas["gds"] + 1 / fold + (ncas["gm"] + ncas["gmb"]) / (fold * ncas["gds"])
+    load = small["MP10"]["gds"] + small["MP10"]["gjd"] + small["MP8"]["gjs"] + small["MP10"]["gavl"]
+    pcas = small["MP8"]
+    rout_p = 1 / pcas["gds"] + 1 / load + (pcas["gm"] + pcas["gmb"]) / (pcas["gds"] * load)
+    output = 1 / rout_n + 1 / rout_p + ncas["gjd"] + ncas["gavl"] + pcas["gjd"] + pcas["gavl"]
+    return 20 * math.log10(small["MP1"]["gm"] / output)
+
+
+POINTS = {}
+
+
+def point_at(folder, process, temp):
+    key = (str(folder), process, temp)
+    if key not in POINTS:
+        POINTS[key] = Point(folder, process, temp)
+    return POINTS[key]
+
+
+def predict_point(design, folder, corner, temp, vdd):
+    point = point_at(folder, corner.process, temp)
+    bias = bias_current(temp, corner.res)
+    vcm = input_level(temp)
+    nodes, small, gain = solve(design, point, vdd, bias, vcm)
+    return Operating(corner.name, temp, vdd, bias, vcm, nodes["OUT"], nodes, small, gain)
+
+
+# WALK
+
+def candidates():
+    for ncascode in (3.0, 5.0, 10.0):
+        for pcascode_gm_id, pcascode in ((20.0, 3.0), (12.0, 2.0), (8.0, 1.0)):
+            for nstack in (1, 2, 3):
+                for pstack in (1, 2):
+                    yield Choice(ncascode_length=ncascode, pcascode_length=pcascode, pcascode_gm_id=pcascode_gm_id,
+                                 nstack=nstack, pstack=pstack)
+
+
+def describe(choice):
+    return (f"Lncas={choice.ncascode_length:g} Lpcas={choice.pcascode_length:g} gm/ID(pcas)={choice.pcascode_gm_id:g} "
+            f"nstack={choice.nstack} pstack={choice.pstack}")
+
+
+def fold_at_design(design, folder):
+    point = point_at(folder, "tt", 27.0)
+    nodes, _, _ = solve(design, point, 3.3, NOMINAL_BIAS, input_level(27.0))
+    return nodes["FA"]
+
+
+def evaluate(choice, folder, extremes):
+    """Fold-node voltage, lowest gain at the extremes and gate area of one candidate, or the reason it has none."""
+    design = size(choice, point_at(folder, "tt", 27.0))
+    area = sum(device.width_total * device.length_um * 1e-6 for device in design.devices)
+    try:
+        fold = fold_at_design(design, folder)
+        if not FOLD_TARGET[0] <= fold <= FOLD_TARGET[1]:
+            return choice, None, f"fold node {fold:.3f} V outside {FOLD_TARGET[0]:g} to {FOLD_TARGET[1]:g} V"
+        worst = min(predict_point(design, folder, corner, temp, vdd).gain_db for corner, temp, vdd in extremes)
+    except InputError as error:
+        return choice, None, f"no operating point ({error})"
+    return choice, (worst, area), f"fold {fold:.3f} V, worst gain {worst:.1f} dB, area {area * 1e12:.0f} um2"
+
+
+def walk(folder, data, gain_db, log=print, workers=None):
+    everywhere = limits.points(data, "opamp_gain")
+    temps = [point[1] for point in everywhere]
+    extremes = [item for item in everywhere if item[1] in (min(temps), max(temps))]
+    choices = list(candidates())
+    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        results = list(pool.map(evaluate, choices, [folder] * len(choices), [extremes] * len(choices)))
+    best = None
+    for choice, figures, words in results:
+        log(f"candidate {describe(choice)}: {words}")
+        if figures and figures[0] >= gain_db + GAIN_MARGIN_DB and (best is None or figures[1] < best[1]):
+            best = (choice, figures[1])
+    if best is None:
+        raise InputError(f"--gain {gain_db:g}dB: no candidate reaches it with {GAIN_MARGIN_DB:g} dB margin at every corner")
+    design = size(best[0], point_at(folder, "tt", 27.0))
+    design.predictions = [predict_point(design, folder, corner, temp, vdd) for corner, temp, vdd in everywhere]
+    return design, len(choices)
+
+
+# FILES
+
+def generator_line(args):
+    return f"kamsizer opamp folded-cascode --gain {args.gain} --load {args.load} --ibudget {args.ibudget}"
+
+
+def command(args):
+    from . import views
+    gain_db = units.decibels(args.gain, "--gain")
+    load = units.quantity(args.load, "F", "--load")
+    budget = units.quantity(args.ibudget, "A", "--ibudget")
+    data = limits.read(args.limits)
+    folder = Path(args.tables)
+    if not folder.is_dir():
+        raise InputError(f"--tables {folder}: no tables (run 'kamsizer tables' first)")
+    design, walked = walk(folder, data, gain_db)
+    worst_bias = max(bias_current(temp, corner.res) for corner, temp, _ in limits.points(data, "opamp_gain"))
+    current = supply_units(design) * worst_bias / UNITS_PER_BIAS
+    if current > budget:
+        raise InputError(f"--ibudget {args.ibudget}: the op-amp draws {current * 1e6:.3g} uA at the largest I_b")
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".opamp-", dir=out))
+    try:
+        files = views.write_all(design, staging, generator_line(args), load, budget, current, gain_db, folder, walked)
+        for relative in files:
+            target = out / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.move(staging / relative, target)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    for relative in files:
+        print(f"wrote {out / relative}")
+
+
+def supply_units(design):
+    """Unit currents drawn from VDD: the IBIAS leg, the tail, both folding branches and the bias legs."""
+    return UNITS_PER_BIAS + 4 + 2 + 1 + 1 + 1
+
+
+# DESIGN FILE
+
+def dump(design, command_line):
+    lines = [f"# generated by {command_line}", "", "[choice]"]
+    for key, value in vars(design.choice).items():
+        lines.append(f"{key} = {value!r}")
+    for device in design.devices:
+        lines += ["", "[[device]]"]
+        for key in ("name", "model", "drain", "gate", "source", "bulk"):
+            lines.append(f'{key} = "{getattr(device, key)}"')
+        lines += [f"width_um = {device.width_um!r}", f"length_um = {device.length_um!r}", f"fingers = {device.fingers}"]
+    return "\n".join(lines) + "\n"
+
+
+def load_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no op-amp design (run 'kamsizer opamp' first)")
+    try:
+        data = tomllib.loads(path.read_text())
+        choice = Choice(**data["choice"])
+        devices = [Mos(**entry) for entry in data["device"]]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a design file ({error})")
+    return Design(choice, devices)
+

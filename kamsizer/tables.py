@@ -1,0 +1,224 @@
+import bisect
+import json
+import os
+import shutil
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, ngspice
+from .errors import InputError
+
+WIDTH = 2e-6                       # per finger, one finger
+LENGTHS_UM = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.5, 10.0)
+VGS = np.round(np.arange(0.0, 1.8001, 0.02), 4)
+VDS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
+       2.2, 2.4, 2.7, 3.0, 3.3, 3.6)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "iavl", "gjd", "gjs")
+LOGARITHMIC = ("ids", "gm", "gds", "gmb", "iavl", "gjd", "gjs", "gavl")
+
+
+def lengths(device):
+    first = round(device.length_min * 1e6, 3)
+    return (first,) + tuple(value for value in LENGTHS_UM if value > first)
+
+
+def parse_temps(text):
+    try:
+        temps = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise InputError(f"--temps {text}: not a comma-separated list of numbers")
+    if not temps:
+        raise InputError(f"--temps {text}: empty list")
+    low, high = kit.TEMP_RANGE
+    for value in temps:
+        if not low <= value <= high:
+            raise InputError(f"--temps {text}: {value:g} C lies outside {low:g} to {high:g} C")
+    return sorted(set(temps))
+
+
+def temps_from_limits(path):
+    """Every temperature named in an 'at' list of the limits file, plus each corner's own."""
+    import tomllib
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: limits file missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: does not parse ({error})")
+    temps = set()
+    for row in data.get("spec", []):
+        at = row.get("at", {}).get("temp", [])
+        temps.update(float(value) for value in (at if isinstance(at, list) else [at]))
+    for corner in data.get("corner", []):
+        temps.add(float(corner["temp"]))
+    if not temps:
+        raise InputError(f"{path}: names no temperature")
+    return sorted(temps)
+
+
+def table_name(device, corner, temp):
+    return f"{device}_{corner}_{temp:g}C.npz"
+
+
+# SWEEP DECK
+
+def deck(device, corner, temp):
+    sign = 1 if device.polarity == "n" else -1
+    lines = [f"* {device.name} table at {corner} {temp:g} C",
+             f".lib cornerMOShv.lib mos_{corner}",
+             f".temp {temp:g}",
+             "vg g 0 0",
+             "vd d 0 0"]
+    vectors = []
+    for index_b, vsb in enumerate(VSB):
+        lines.append(f"vb{index_b} b{index_b} 0 {-sign * vsb:g}")
+    for index_l, length in enumerate(lengths(device)):
+        for index_b, _ in enumerate(VSB):
+            name = f"m{index_l}_{index_b}"
+            lines.append(f"X{name} d g 0 b{index_b} {device.name} w={WIDTH * 1e6:g}u l={length:g}u ng=1 m=1")
+            for quantity in QUANTITIES:
+                vectors.append(f"@n.x{name}.n{device.name}[{quantity}]")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors)]
+    for index_d, vds in enumerate(VDS):
+        lines.append(f"alter vd dc={sign * vds:g}")
+        lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.02:g}")
+        lines.append(f"wrdata sweep{index_d}.txt " + " ".join(vectors))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), vectors
+
+
+def sweep(job):
+    device_name, corner, temp, run_root, out_folder = job
+    device = kit.DEVICES[device_name]
+    folder = ngspice.prepare(Path(run_root) / f"{device_name}_{corner}_{temp:g}C")
+    text, vectors = deck(device, corner, temp)
+    ngspice.run(folder, text)
+    count_l, count_b = len(lengths(device)), len(VSB)
+    shape = (count_l, count_b, len(VGS), len(VDS))
+    arrays = {quantity: np.zeros(shape) for quantity in QUANTITIES}
+    for index_d in range(len(VDS)):
+        data = ngspice.read_wrdata(folder / f"sweep{index_d}.txt", vectors)
+        for index_l in range(count_l):
+            for index_b in range(count_b):
+                for quantity in QUANTITIES:
+                    column = np.abs(np.array(data[f"@n.xm{index_l}_{index_b}.n{device.name}[{quantity}]"]))
+                    if column.shape[0] != len(VGS):
+                        raise ngspice.SimulationError(f"{folder}: {column.shape[0]} points, expected {len(VGS)}")
+                    arrays[quantity][index_l, index_b, :, index_d] = column
+    meta = {"device": device.name, "corner": corner, "temp": temp, "width": WIDTH,
+            "lengths_um": list(lengths(device)), "vgs": VGS.tolist(), "vds": list(VDS), "vsb": list(VSB),
+            "kit_hashes": kit.kit_hashes()}
+    gm, ids, gds, cgg = arrays["gm"], arrays["ids"], arrays["gds"], arrays["cgg"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        derived = {"gm_id": gm / ids, "gm_ro": gm / gds, "ft": gm / (2 * np.pi * cgg), "id_w": ids / WIDTH,
+                   "gavl": avalanche_conductance(arrays["iavl"])}
+    target = Path(out_folder) / table_name(device.name, corner, temp)
+    np.savez_compressed(target, meta=json.dumps(meta), **arrays, **derived)
+    return f"table {device.name} {corner} {temp:g} C: {target.name}"
+
+
+def build(pdk, devices, temps, out="build/tables", runs="build/runs/tables", corners=kit.MOS_CORNERS, workers=None):
+    kit.check_kit(pdk)
+    chosen = [kit.device(name) for name in devices]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".tables-", dir=out.parent))
+    jobs = [(device.name, corner, temp, str(runs), str(staging))
+            for device in chosen for corner in corners for temp in temps]
+    workers = workers or os.cpu_count() or 1
+    try:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(sweep, job) for job in jobs]
+            for done, future in enumerate(as_completed(futures), start=1):
+                print(f"[{done}/{len(jobs)}] {future.result()}", flush=True)
+        out.mkdir(parents=True, exist_ok=True)
+        for path in sorted(staging.iterdir()):
+            os.replace(path, out / path.name)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return out
+
+
+def avalanche_conductance(iavl):
+    """d(iavl)/dVDS: the drain-to-bulk impact-ionisation current, which the model's gds leaves out."""
+    logs = np.log(np.maximum(iavl, 1e-30))
+    slope = np.gradient(logs, np.array(VDS), axis=-1)
+    return np.maximum(iavl * slope, 0.0)
+
+
+# READING
+
+class Table:
+    """One device at one corner and temperature."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise InputError(f"{path}: no table (run 'kamsizer tables' for this corner and temperature)")
+        with np.load(path) as data:
+            self.meta = json.loads(str(data["meta"]))
+            self.arrays = {key: data[key] for key in data.files if key != "meta"}
+        self.logs = {key: np.log(np.maximum(self.arrays[key], 1e-30)) for key in LOGARITHMIC}
+        self.by_vds = np.moveaxis(self.logs["ids"], 3, 2)
+        self.lengths = np.array(self.meta["lengths_um"])
+        self.length_positions = {round(value, 3): index for index, value in enumerate(self.meta["lengths_um"])}
+        self.vgs = self.meta["vgs"]
+        self.vds = self.meta["vds"]
+        self.vsb = self.meta["vsb"]
+        self.width = self.meta["width"]
+
+    def length_index(self, length_um):
+        index = self.length_positions.get(round(length_um, 3))
+        if index is None:
+            raise InputError(f"L={length_um:g} um is not on the table's grid {self.lengths.tolist()}")
+        return index
+
+    def lookup(self, quantity, length_um, vgs, vds, vsb=0.0):
+        """Bilinear in VGS and VDS, linear in VSB, exact in L; per finger width of the table."""
+        index = self.length_index(length_um)
+        axes, point = (self.vsb, self.vgs, self.vds), (vsb, vgs, vds)
+        if quantity in LOGARITHMIC:
+            return float(np.exp(interpolate(self.logs[quantity][index], axes, point)))
+        return float(interpolate(self.arrays[quantity][index], axes, point))
+
+    def vgs_for(self, current_per_width, length_um, vds, vsb=0.0):
+        """Gate voltage that carries the given current per metre of width."""
+        index = self.length_index(length_um)
+        for axis, value in ((self.vsb, vsb), (self.vds, vds)):
+            if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+                raise InputError(f"operating point {value:.4g} V lies off the table's axis {axis[0]:g} to {axis[-1]:g} V")
+        column = interpolate(self.by_vds[index], (self.vsb, self.vds), (vsb, vds))
+        target = np.log(current_per_width * self.width)
+        if not column[1] <= target <= column[-1]:
+            raise InputError(f"current density {current_per_width:.3g} A/m is off the table at L={length_um:g} um")
+        return float(np.interp(target, column[1:], self.vgs[1:]))
+
+    def vds_for(self, current_per_width, length_um, vgs, vsb=0.0):
+        """Drain voltage at which the device carries the given current; the lowest grid point if it does so there."""
+        index = self.length_index(length_um)
+        column = interpolate(self.logs["ids"][index], (self.vsb, self.vgs), (vsb, vgs))
+        target = np.log(current_per_width * self.width)
+        if target > column[-1]:
+            return None
+        return float(np.interp(target, np.maximum.accumulate(column), self.vds))
+
+
+def interpolate(grid, axes, point):
+    result = grid
+    for axis, value in zip(axes, point):
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise InputError(f"operating point {value:.4g} V lies off the table's axis {axis[0]:g} to {axis[-1]:g} V")
+        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+        fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        result = result[upper - 1] * (1 - fraction) + result[upper] * fraction
+    return result
+
+
+def load(folder, device, corner, temp):
+    return Table(Path(folder) / table_name(device, corner, temp))

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2 generator="{{ generator }}"
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+{% for item in instances -%}
+C {sg13g2_pr/{{ item.model }}.sym} {{ item.x }} {{ item.y }} 0 0 {name={{ item.name }}
+l={{ item.length }}u
+w={{ item.width }}u
+ng={{ item.fingers }}
+m=1
+model={{ item.model }}
+spiceprefix=X
+}
+{% endfor -%}
+{% for label in labels -%}
+C {lab_pin.sym} {{ label.x }} {{ label.y }} {{ label.rotation }} 0 {name=l{{ loop.index }} sig_type=std_logic lab={{ label.net }}}
+{% endfor -%}
+{% for port in ports -%}
+C {iopin.sym} {{ port.x }} {{ port.y }} 0 0 {name=p{{ loop.index }} lab={{ port.net }}}
+C {lab_pin.sym} {{ port.x }} {{ port.y }} 0 0 {name=lp{{ loop.index }} sig_type=std_logic lab={{ port.net }}}
+{% endfor -%}
