@@ -249,11 +249,11 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -200 0 0 0 {name=lp1 sig_type=std_logic lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {lab_pin.sym} -200 40 0 0 {name=lp2 sig_type=std_logic lab=VSS}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=INP}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=INP}
 C {lab_pin.sym} -200 80 0 0 {name=lp3 sig_type=std_logic lab=INP}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=INN}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=INN}
 C {lab_pin.sym} -200 120 0 0 {name=lp4 sig_type=std_logic lab=INN}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=OUT}
+C {opin.sym} -200 160 0 0 {name=p5 lab=OUT}
 C {lab_pin.sym} -200 160 0 0 {name=lp5 sig_type=std_logic lab=OUT}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=IBIAS}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=IBIAS}
 C {lab_pin.sym} -200 200 0 0 {name=lp6 sig_type=std_logic lab=IBIAS}

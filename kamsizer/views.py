@@ -29,7 +29,9 @@ def schematic(design, generator):
                        {"net": device.gate, "x": x - 20, "y": y, "rotation": 0},
                        {"net": bottom, "x": x + 20, "y": y + 30, "rotation": 2},
                        {"net": device.bulk, "x": x + 20, "y": y, "rotation": 2}]
-    ports = [{"net": net, "x": -200, "y": index * 40} for index, net in enumerate(opamp.PORTS)]
+    kinds = {"VDD": "iopin", "VSS": "iopin", "OUT": "opin"}
+    ports = [{"net": net, "x": -200, "y": index * 40, "symbol": kinds.get(net, "ipin")}
+             for index, net in enumerate(opamp.PORTS)]
     return TEMPLATES.get_template("opamp_fc.sch.j2").render(generator=generator, instances=instances,
                                                              labels=labels, ports=ports)
 

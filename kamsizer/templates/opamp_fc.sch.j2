@@ -19,6 +19,6 @@ spiceprefix=X
 C {lab_pin.sym} {{ label.x }} {{ label.y }} {{ label.rotation }} 0 {name=l{{ loop.index }} sig_type=std_logic lab={{ label.net }}}
 {% endfor -%}
 {% for port in ports -%}
-C {iopin.sym} {{ port.x }} {{ port.y }} 0 0 {name=p{{ loop.index }} lab={{ port.net }}}
+C {{ '{' }}{{ port.symbol }}.sym} {{ port.x }} {{ port.y }} 0 0 {name=p{{ loop.index }} lab={{ port.net }}}
 C {lab_pin.sym} {{ port.x }} {{ port.y }} 0 0 {name=lp{{ loop.index }} sig_type=std_logic lab={{ port.net }}}
 {% endfor -%}

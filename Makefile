@@ -1,0 +1,48 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+LIMITS := signoff/frontend.limits.toml
+OPAMP := opamp folded-cascode --gain 80dB --load 1p --ibudget 1u
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: install tables design rebuilt netlist layout signoff test frontend clean
+
+install:
+	$(PYTHON) -m pip install --quiet -e .
+
+tables:
+	kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps-from $(LIMITS)
+
+design:
+	kamsizer $(OPAMP)
+
+rebuilt:
+	rm -rf build/rebuilt
+	mkdir -p build/rebuilt
+	kamsizer $(OPAMP) --out build/rebuilt
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+netlist:
+	mkdir -p "$$HOME/.xschem" build/netlist
+	rm -f build/netlist/opamp_fc.spice
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/netlist -N opamp_fc.spice design/opamp_fc.sch
+	test -s build/netlist/opamp_fc.spice
+
+layout:
+	mkdir -p build/gds
+	klayout -zz -r kamsizer/layout/opamp_fc.py -rd netlist=build/netlist/opamp_fc.spice -rd gds=build/gds/opamp_fc.gds
+
+signoff:
+	signoff run signoff/frontend.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+frontend: install tables design netlist layout signoff
+
+clean:
+	rm -rf build
