@@ -49,10 +49,10 @@ def symbol(generator):
     return TEMPLATES.get_template("opamp_fc.sym.j2").render(generator=generator, pins=pins)
 
 
-def bench(design, generator, load):
+def bench(name, design, generator, load):
     mirror = {"width": number(design.choice.mirror_width), "length": number(design.choice.mirror_length)}
-    return TEMPLATES.get_template("opamp_dc.sp.j2").render(generator=generator, bias_expression=BIAS_EXPRESSION,
-                                                           mirror=mirror, load=f"{number(load * 1e12)}p")
+    return TEMPLATES.get_template(f"{name}.sp.j2").render(generator=generator, bias_expression=BIAS_EXPRESSION,
+                                                          mirror=mirror, load=f"{number(load * 1e12)}p")
 
 
 def report(design, generator, folder, gain_db, budget, current, walked):
@@ -87,7 +87,8 @@ def write_all(design, staging, generator, load, budget, current, gain_db, folder
         "design/opamp_fc.sch": schematic(design, generator),
         "design/opamp_fc.sym": symbol(generator),
         "design/opamp_fc.toml": opamp.dump(design, generator),
-        "benches/opamp_dc.sp": bench(design, generator, load),
+        "benches/opamp_dc.sp": bench("opamp_dc", design, generator, load),
+        "benches/opamp_level.sp": bench("opamp_level", design, generator, load),
         "reports/opamp.md": report(design, generator, folder, gain_db, budget, current, walked),
     }
     for relative, text in files.items():
