@@ -50,18 +50,15 @@ class Point:
     def table(self, device):
         return self.tables[device.model]
 
-    def scale(self, device):
-        return device.width_total / self.table(device).width
-
     def value(self, quantity, device, vgs, vds, vsb=0.0):
         vds, vsb = max(vds, self.table(device).vds[0]), max(vsb, 0.0)
         if quantity in ("gm_id", "gm_ro", "ft"):
             factor = 1.0
         elif quantity in ("gjd", "gjs"):
-            factor = junction_area(device, quantity[-1]) / (self.table(device).width * 1e6 * END_STRIP)
+            factor = junction_area(device, quantity[-1]) / (device.width_um * END_STRIP)
         else:
-            factor = self.scale(device)
-        return self.table(device).lookup(quantity, device.length_um, vgs, vds, vsb) * factor
+            factor = device.fingers
+        return self.table(device).lookup(quantity, device.length_um, vgs, vds, vsb, device.width_um) * factor
 
     def current(self, device, vgs, vds, vsb=0.0):
         return self.value("ids", device, vgs, vds, vsb)
@@ -69,7 +66,7 @@ class Point:
     def vgs_for(self, device, current, vds, vsb=0.0):
         table = self.table(device)
         vds, vsb = max(vds, table.vds[0]), max(vsb, 0.0)
-        return table.vgs_for(current / device.width_total, device.length_um, vds, vsb)
+        return table.vgs_for(current / device.width_total, device.length_um, vds, vsb, device.width_um)
 
     def diode(self, device, current):
         vgs = 0.6
@@ -96,7 +93,8 @@ class Point:
             vgs = top - node
             if vgs <= 0:
                 return True
-            vds = self.table(device).vds_for(current / device.width_total, device.length_um, vgs, max(node, 0.0))
+            vds = self.table(device).vds_for(current / device.width_total, device.length_um, vgs, max(node, 0.0),
+                                             device.width_um)
             if vds is None or vds >= vgs:
                 return True
             node += vds
@@ -105,17 +103,17 @@ class Point:
 
 
 def density_for(table, length_um, gm_id, vds=0.5):
-    """Current per metre of width at which the table's device reaches the gm/ID wanted."""
+    """Current per metre of width at which the table's device reaches the gm/ID wanted, above the gm/ID peak."""
     table.length_index(length_um)
-    previous = None
-    for vgs in table.vgs[1:]:
-        here = table.lookup("gm", length_um, vgs, vds) / table.lookup("ids", length_um, vgs, vds)
-        if here <= gm_id:
-            if previous is None:
-                raise InputError(f"gm/ID {gm_id:g} lies above the table's weak-inversion limit at L={length_um:g} um")
-            vgs_low, value_low = previous
-            fraction = (value_low - gm_id) / (value_low - here)
-            gate = vgs_low + fraction * (vgs - vgs_low)
+    gates = table.vgs[1:]
+    ratios = [table.lookup("gm", length_um, vgs, vds) / table.lookup("ids", length_um, vgs, vds) for vgs in gates]
+    peak = max(range(len(ratios)), key=ratios.__getitem__)
+    if gm_id > ratios[peak]:
+        raise InputError(f"gm/ID {gm_id:g} lies above the table's weak-inversion limit of {ratios[peak]:.4g} "
+                         f"at L={length_um:g} um")
+    for index in range(peak + 1, len(ratios)):
+        if ratios[index] <= gm_id:
+            fraction = (ratios[index - 1] - gm_id) / (ratios[index - 1] - ratios[index])
+            gate = gates[index - 1] + fraction * (gates[index] - gates[index - 1])
             return table.lookup("ids", length_um, gate, vds) / table.width
-        previous = (vgs, here)
     raise InputError(f"gm/ID {gm_id:g} lies below the table's strong-inversion end at L={length_um:g} um")

@@ -64,6 +64,8 @@ def points(data, row_name):
     names = entry.get("corners", list(listed))
     result = []
     for name in names:
+        if name not in listed:
+            raise InputError(f"row {row_name}: corner {name} is not in the corner table")
         here = listed[name]
         temps = at.get("temp", [here.temp])
         vdds = at.get("vdd", [here.vdd])

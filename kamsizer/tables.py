@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice
+from . import kit, limits, ngspice
 from .errors import InputError
 
-WIDTH = 2e-6                       # per finger, one finger
+WIDTH = 2e-6                       # reference finger width
+WIDTHS_UM = (0.3, 2.0)             # narrow-width effects are blended linearly in 1/W
 LENGTHS_UM = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.5, 10.0)
 VGS = np.round(np.arange(0.0, 1.8001, 0.02), 4)
 VDS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
@@ -20,6 +21,8 @@ VDS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
 QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "iavl", "gjd", "gjs")
 LOGARITHMIC = ("ids", "gm", "gds", "gmb", "iavl", "gjd", "gjs", "gavl")
+PER_WIDTH = LOGARITHMIC + ("cgg",)
+SAVE_PIECE = 200                   # vectors per save line and data file
 
 
 def lengths(device):
@@ -27,39 +30,37 @@ def lengths(device):
     return (first,) + tuple(value for value in LENGTHS_UM if value > first)
 
 
-def parse_temps(text):
+def parse_temps(text, source=None):
+    source = source or f"--temps {text}"
     try:
         temps = [float(item) for item in text.split(",")]
     except ValueError:
-        raise InputError(f"--temps {text}: not a comma-separated list of numbers")
+        raise InputError(f"{source}: not a comma-separated list of numbers")
     if not temps:
-        raise InputError(f"--temps {text}: empty list")
+        raise InputError(f"{source}: empty list")
     low, high = kit.TEMP_RANGE
     for value in temps:
         if not low <= value <= high:
-            raise InputError(f"--temps {text}: {value:g} C lies outside {low:g} to {high:g} C")
+            raise InputError(f"{source}: {value:g} C lies outside {low:g} to {high:g} C")
     return sorted(set(temps))
 
 
 def temps_from_limits(path):
     """Every temperature named in an 'at' list of the limits file, plus each corner's own."""
-    import tomllib
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: limits file missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: does not parse ({error})")
-    temps = set()
+    data = limits.read(path)
+    named = []
     for row in data.get("spec", []):
         at = row.get("at", {}).get("temp", [])
-        temps.update(float(value) for value in (at if isinstance(at, list) else [at]))
+        named += at if isinstance(at, list) else [at]
     for corner in data.get("corner", []):
-        temps.add(float(corner["temp"]))
-    if not temps:
+        if "temp" not in corner:
+            raise InputError(f"{path}: corner {corner.get('name', '?')} has no temp")
+        named.append(corner["temp"])
+    if not named:
         raise InputError(f"{path}: names no temperature")
-    return sorted(temps)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in named):
+        raise InputError(f"{path}: temperature list {named} holds a value that is not a number")
+    return parse_temps(",".join(f"{float(value):g}" for value in named), source=str(path))
 
 
 def table_name(device, corner, temp):
@@ -78,17 +79,23 @@ def deck(device, corner, temp):
     vectors = []
     for index_b, vsb in enumerate(VSB):
         lines.append(f"vb{index_b} b{index_b} 0 {-sign * vsb:g}")
-    for index_l, length in enumerate(lengths(device)):
-        for index_b, _ in enumerate(VSB):
-            name = f"m{index_l}_{index_b}"
-            lines.append(f"X{name} d g 0 b{index_b} {device.name} w={WIDTH * 1e6:g}u l={length:g}u ng=1 m=1")
-            for quantity in QUANTITIES:
-                vectors.append(f"@n.x{name}.n{device.name}[{quantity}]")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors)]
+    for index_w, width in enumerate(WIDTHS_UM):
+        for index_l, length in enumerate(lengths(device)):
+            for index_b, _ in enumerate(VSB):
+                name = f"m{index_w}_{index_l}_{index_b}"
+                lines.append(f"X{name} d g 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
+                for quantity in QUANTITIES:
+                    vectors.append(f"@n.x{name}.n{device.name}[{quantity}]")
+    # ngspice drops a save line of some tens of kilobytes and then writes only the last point, so both the
+    # save list and the data files are split into pieces
+    pieces = [vectors[start:start + SAVE_PIECE] for start in range(0, len(vectors), SAVE_PIECE)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["save " + " ".join(piece) for piece in pieces]
     for index_d, vds in enumerate(VDS):
         lines.append(f"alter vd dc={sign * vds:g}")
         lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.02:g}")
-        lines.append(f"wrdata sweep{index_d}.txt " + " ".join(vectors))
+        for index_p, piece in enumerate(pieces):
+            lines.append(f"wrdata sweep{index_d}_{index_p}.txt " + " ".join(piece))
     lines += [".endc", ".end", ""]
     return "\n".join(lines), vectors
 
@@ -99,24 +106,32 @@ def sweep(job):
     folder = ngspice.prepare(Path(run_root) / f"{device_name}_{corner}_{temp:g}C")
     text, vectors = deck(device, corner, temp)
     ngspice.run(folder, text)
-    count_l, count_b = len(lengths(device)), len(VSB)
-    shape = (count_l, count_b, len(VGS), len(VDS))
+    count_w, count_l, count_b = len(WIDTHS_UM), len(lengths(device)), len(VSB)
+    shape = (count_w, count_l, count_b, len(VGS), len(VDS))
     arrays = {quantity: np.zeros(shape) for quantity in QUANTITIES}
+    pieces = [vectors[start:start + SAVE_PIECE] for start in range(0, len(vectors), SAVE_PIECE)]
     for index_d in range(len(VDS)):
-        data = ngspice.read_wrdata(folder / f"sweep{index_d}.txt", vectors)
-        for index_l in range(count_l):
-            for index_b in range(count_b):
-                for quantity in QUANTITIES:
-                    column = np.abs(np.array(data[f"@n.xm{index_l}_{index_b}.n{device.name}[{quantity}]"]))
-                    if column.shape[0] != len(VGS):
-                        raise ngspice.SimulationError(f"{folder}: {column.shape[0]} points, expected {len(VGS)}")
-                    arrays[quantity][index_l, index_b, :, index_d] = column
-    meta = {"device": device.name, "corner": corner, "temp": temp, "width": WIDTH,
+        data = {}
+        for index_p, piece in enumerate(pieces):
+            data.update(ngspice.read_wrdata(folder / f"sweep{index_d}_{index_p}.txt", piece))
+        for index_w in range(count_w):
+            for index_l in range(count_l):
+                for index_b in range(count_b):
+                    for quantity in QUANTITIES:
+                        name = f"@n.xm{index_w}_{index_l}_{index_b}.n{device.name}[{quantity}]"
+                        column = np.abs(np.array(data[name]))
+                        if column.shape[0] != len(VGS):
+                            raise ngspice.SimulationError(f"{folder}: {column.shape[0]} points, expected {len(VGS)}")
+                        arrays[quantity][index_w, index_l, index_b, :, index_d] = column
+    if not np.all(arrays["ids"][..., -1, -1] > 100 * arrays["ids"][..., 0, -1]):
+        raise ngspice.SimulationError(f"{folder}: drain current does not follow the gate sweep")
+    widths = np.array(WIDTHS_UM).reshape(-1, 1, 1, 1, 1) * 1e-6
+    meta = {"device": device.name, "corner": corner, "temp": temp, "width": WIDTH, "widths_um": list(WIDTHS_UM),
             "lengths_um": list(lengths(device)), "vgs": VGS.tolist(), "vds": list(VDS), "vsb": list(VSB),
             "kit_hashes": kit.kit_hashes()}
     gm, ids, gds, cgg = arrays["gm"], arrays["ids"], arrays["gds"], arrays["cgg"]
     with np.errstate(divide="ignore", invalid="ignore"):
-        derived = {"gm_id": gm / ids, "gm_ro": gm / gds, "ft": gm / (2 * np.pi * cgg), "id_w": ids / WIDTH,
+        derived = {"gm_id": gm / ids, "gm_ro": gm / gds, "ft": gm / (2 * np.pi * cgg), "id_w": ids / widths,
                    "gavl": avalanche_conductance(arrays["iavl"])}
     target = Path(out_folder) / table_name(device.name, corner, temp)
     np.savez_compressed(target, meta=json.dumps(meta), **arrays, **derived)
@@ -155,23 +170,33 @@ def avalanche_conductance(iavl):
 # READING
 
 class Table:
-    """One device at one corner and temperature."""
+    """One device at one corner and temperature, at each finger width of WIDTHS_UM."""
 
     def __init__(self, path):
         path = Path(path)
         if not path.is_file():
             raise InputError(f"{path}: no table (run 'kamsizer tables' for this corner and temperature)")
-        with np.load(path) as data:
-            self.meta = json.loads(str(data["meta"]))
-            self.arrays = {key: data[key] for key in data.files if key != "meta"}
-        self.logs = {key: np.log(np.maximum(self.arrays[key], 1e-30)) for key in LOGARITHMIC}
-        self.by_vds = np.moveaxis(self.logs["ids"], 3, 2)
-        self.lengths = np.array(self.meta["lengths_um"])
+        try:
+            with np.load(path) as data:
+                self.meta = json.loads(str(data["meta"]))
+                self.arrays = {key: data[key] for key in data.files if key != "meta"}
+            self.widths = [value * 1e-6 for value in self.meta["widths_um"]]
+            self.lengths = np.array(self.meta["lengths_um"])
+            self.vgs, self.vds, self.vsb = self.meta["vgs"], self.meta["vds"], self.meta["vsb"]
+            self.width = self.meta["width"]
+        except (KeyError, ValueError, OSError) as error:
+            raise InputError(f"{path}: not a table of this version ({error})")
+        scale = np.array(self.widths).reshape(-1, 1, 1, 1, 1)
+        self.normal = {}
+        for key, array in self.arrays.items():
+            if key in LOGARITHMIC:
+                self.normal[key] = np.log(np.maximum(array / scale, 1e-30))
+            elif key in PER_WIDTH:
+                self.normal[key] = array / scale
+            else:
+                self.normal[key] = array
+        self.by_vds = np.moveaxis(self.normal["ids"], 4, 3)
         self.length_positions = {round(value, 3): index for index, value in enumerate(self.meta["lengths_um"])}
-        self.vgs = self.meta["vgs"]
-        self.vds = self.meta["vds"]
-        self.vsb = self.meta["vsb"]
-        self.width = self.meta["width"]
 
     def length_index(self, length_um):
         index = self.length_positions.get(round(length_um, 3))
@@ -179,31 +204,48 @@ class Table:
             raise InputError(f"L={length_um:g} um is not on the table's grid {self.lengths.tolist()}")
         return index
 
-    def lookup(self, quantity, length_um, vgs, vds, vsb=0.0):
-        """Bilinear in VGS and VDS, linear in VSB, exact in L; per finger width of the table."""
+    def weights(self, width_um):
+        """Weights of the narrowest and widest slices, linear in 1/W and extrapolated above the widest."""
+        width = (width_um or self.width * 1e6) * 1e-6
+        if not self.widths[0] - 1e-12 <= width <= 10e-6 + 1e-12:
+            raise InputError(f"W={width * 1e6:g} um per finger lies outside {self.widths[0] * 1e6:g} to 10 um")
+        first, second = 1 / self.widths[0], 1 / self.widths[-1]
+        fraction = (1 / width - first) / (second - first)
+        return [(0, 1 - fraction), (len(self.widths) - 1, fraction)], width
+
+    def lookup(self, quantity, length_um, vgs, vds, vsb=0.0, width_um=None):
+        """One finger of the given width (the reference width by default); linear in VSB, VGS and VDS, exact in L."""
         index = self.length_index(length_um)
         axes, point = (self.vsb, self.vgs, self.vds), (vsb, vgs, vds)
+        weights, width = self.weights(width_um)
+        value = sum(weight * interpolate(self.normal[quantity][slot, index], axes, point) for slot, weight in weights)
         if quantity in LOGARITHMIC:
-            return float(np.exp(interpolate(self.logs[quantity][index], axes, point)))
-        return float(interpolate(self.arrays[quantity][index], axes, point))
+            return float(np.exp(value) * width)
+        if quantity in PER_WIDTH:
+            return float(value * width)
+        return float(value)
 
-    def vgs_for(self, current_per_width, length_um, vds, vsb=0.0):
+    def vgs_for(self, current_per_width, length_um, vds, vsb=0.0, width_um=None):
         """Gate voltage that carries the given current per metre of width."""
         index = self.length_index(length_um)
         for axis, value in ((self.vsb, vsb), (self.vds, vds)):
             if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
                 raise InputError(f"operating point {value:.4g} V lies off the table's axis {axis[0]:g} to {axis[-1]:g} V")
-        column = interpolate(self.by_vds[index], (self.vsb, self.vds), (vsb, vds))
-        target = np.log(current_per_width * self.width)
+        weights, _ = self.weights(width_um)
+        column = sum(weight * interpolate(self.by_vds[slot, index], (self.vsb, self.vds), (vsb, vds))
+                     for slot, weight in weights)
+        target = np.log(current_per_width)
         if not column[1] <= target <= column[-1]:
             raise InputError(f"current density {current_per_width:.3g} A/m is off the table at L={length_um:g} um")
         return float(np.interp(target, column[1:], self.vgs[1:]))
 
-    def vds_for(self, current_per_width, length_um, vgs, vsb=0.0):
-        """Drain voltage at which the device carries the given current; the lowest grid point if it does so there."""
+    def vds_for(self, current_per_width, length_um, vgs, vsb=0.0, width_um=None):
+        """Drain voltage at which the device carries the given current, or None if it never does."""
         index = self.length_index(length_um)
-        column = interpolate(self.logs["ids"][index], (self.vsb, self.vgs), (vsb, vgs))
-        target = np.log(current_per_width * self.width)
+        weights, _ = self.weights(width_um)
+        column = sum(weight * interpolate(self.normal["ids"][slot, index], (self.vsb, self.vgs), (vsb, vgs))
+                     for slot, weight in weights)
+        target = np.log(current_per_width)
         if target > column[-1]:
             return None
         return float(np.interp(target, np.maximum.accumulate(column), self.vds))

@@ -1,0 +1,122 @@
+import pytest
+
+from kamsizer import kit
+
+TYPICAL = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
+
+
+def assert_refused(result, named):
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
+    assert named in lines[0]
+
+
+def staging_left(folder):
+    return sorted(str(path) for pattern in (".tables-*", ".opamp-*") for path in folder.rglob(pattern))
+
+
+# TABLES
+
+TABLE_CASES = {
+    "unknown_kit": (["--pdk", "nokit", "--dev", "sg13_hv_nmos", "--temps", "27"], "--pdk nokit"),
+    "unknown_device": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos,sg13_lv_nmos", "--temps", "27"], "--dev sg13_lv_nmos"),
+    "garbled_temps": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps", "27,hot"], "--temps 27,hot"),
+    "above_range": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps", "27,200.1"], "200.1 C lies outside"),
+    "below_range": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps=-55.1"], "-55.1 C lies outside"),
+}
+
+
+@pytest.mark.parametrize("existing", [False, True], ids=["absent", "existing"])
+@pytest.mark.parametrize("case", sorted(TABLE_CASES))
+def test_tables_refuses_without_output(run_kamsizer, snapshot, tmp_path, case, existing):
+    arguments, named = TABLE_CASES[case]
+    out, runs = tmp_path / "build" / "tables", tmp_path / "build" / "runs"
+    if existing:
+        out.mkdir(parents=True)
+        (out / "sg13_hv_nmos_tt_27C.npz").write_bytes(b"kept")
+    before = snapshot(out)
+
+    result = run_kamsizer("tables", *arguments, "--out", out, "--runs", runs)
+    assert_refused(result, named)
+    assert snapshot(out) == before
+    assert not runs.exists()
+    assert staging_left(tmp_path) == []
+
+
+# PREDICT
+
+PREDICT_CASES = {
+    "missing_temp": ({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3"}, "SIGNOFF_TEMP: not set"),
+    "garbled_vdd": (dict(TYPICAL, SIGNOFF_VDD="3.3V"), "SIGNOFF_VDD=3.3V: not a number"),
+    "unknown_corner": (dict(TYPICAL, SIGNOFF_CORNER="ss"), "corner ss: not in the limits file"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PREDICT_CASES))
+def test_predict_refuses_without_output(run_kamsizer, snapshot, room_tables, design_path, limits_path, case):
+    variables, named = PREDICT_CASES[case]
+    before = snapshot(room_tables)
+    result = run_kamsizer("predict", "gain", "--tables", room_tables, "--design", design_path, "--limits", limits_path,
+                          **variables)
+    assert_refused(result, named)
+    assert result.stdout == ""
+    assert snapshot(room_tables) == before
+
+
+@pytest.mark.parametrize("present", [False, True], ids=["no_folder", "empty_folder"])
+def test_predict_refuses_missing_table(run_kamsizer, snapshot, tmp_path, design_path, limits_path, present):
+    folder = tmp_path / "tables"
+    if present:
+        folder.mkdir()
+    before = snapshot(folder)
+    result = run_kamsizer("predict", "gain", "--tables", folder, "--design", design_path, "--limits", limits_path,
+                          **TYPICAL)
+    assert_refused(result, f"{folder.name}/sg13_hv_nmos_tt_27C.npz: no table")
+    assert snapshot(folder) == before
+
+
+# OPAMP
+
+OPAMP_CASES = {
+    "garbled_gain": (["--gain", "80xB", "--load", "1p", "--ibudget", "1u"], "--gain 80xB"),
+    "garbled_load": (["--gain", "80dB", "--load", "1q", "--ibudget", "1u"], "--load 1q"),
+    "garbled_budget": (["--gain", "80dB", "--load", "1p", "--ibudget", "1x"], "--ibudget 1x"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(OPAMP_CASES))
+def test_opamp_refuses_without_output(run_kamsizer, snapshot, tmp_path, room_tables, limits_path, case):
+    arguments, named = OPAMP_CASES[case]
+    out = tmp_path / "out"
+    before = snapshot(room_tables)
+    result = run_kamsizer("opamp", "folded-cascode", *arguments, "--tables", room_tables, "--limits", limits_path,
+                          "--out", out)
+    assert_refused(result, named)
+    assert not out.exists()
+    assert staging_left(tmp_path) == []
+    assert snapshot(room_tables) == before
+
+
+# LIMITS FILE INPUTS
+
+def test_opamp_refuses_row_with_unknown_corner(run_kamsizer, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
+                      '[[spec]]\nname = "opamp_gain"\ncorners = ["tt", "ss"]\n')
+    (tmp_path / "tables").mkdir()
+    result = run_kamsizer("opamp", "folded-cascode", "--gain", "80dB", "--load", "1p", "--ibudget", "1u",
+                          "--tables", tmp_path / "tables", "--limits", limits, "--out", tmp_path / "out")
+    assert_refused(result, "ss")
+    assert not (tmp_path / "out").exists()
+
+
+def test_tables_refuses_limits_with_garbled_temperature(run_kamsizer, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
+                      '[[spec]]\nname = "opamp_gain"\nat = {temp = [-40, "hot"]}\n')
+    out = tmp_path / "build" / "tables"
+    result = run_kamsizer("tables", "--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps-from", limits,
+                          "--out", out, "--runs", tmp_path / "build" / "runs")
+    assert_refused(result, "hot")
+    assert not out.exists()

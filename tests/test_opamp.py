@@ -1,0 +1,292 @@
+import argparse
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from kamsizer import limits, opamp, views
+from kamsizer.errors import InputError
+from kamsizer.gmid import Mos
+
+BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
+FOLD_WINDOW = (0.25, 0.30)             # V, fold node at tt, 27 C and 3.3 V
+SUPPLY_BUDGET = 1e-6                   # A
+
+
+@pytest.fixture(scope="module")
+def limits_data(limits_path):
+    return limits.read(limits_path)
+
+
+@pytest.fixture(scope="module")
+def design(design_path):
+    return opamp.load_design(design_path)
+
+
+@pytest.fixture(scope="module")
+def typical(design, room_tables, limits_data):
+    return opamp.predict_point(design, room_tables, limits.corner(limits_data, "tt"), 27.0, 3.3)
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+def cascode_resistance(small):
+    ro = {name: 1 / small[name]["gds"] for name in ("MN4", "MP2", "MN6", "MP8", "MP10")}
+    # The cascode sources sit above their bulk, so the body transconductance adds to gm
+    ncascode = (small["MN6"]["gm"] + small["MN6"]["gmb"]) * ro["MN6"] * parallel(ro["MN4"], ro["MP2"])
+    pcascode = (small["MP8"]["gm"] + small["MP8"]["gmb"]) * ro["MP8"] * ro["MP10"]
+    return parallel(ncascode, pcascode)
+
+
+# GAIN AGAINST A HAND CALCULATION
+
+def test_gain_matches_hand_calculation_without_leakage_terms(typical):
+    stripped = {name: dict(values, gjd=0.0, gjs=0.0, gavl=0.0) for name, values in typical.devices.items()}
+    hand = decibels(stripped["MP1"]["gm"] * cascode_resistance(stripped))
+    assert opamp.gain_from(stripped) == pytest.approx(hand, abs=1.0)
+
+
+def test_gain_prediction_matches_hand_calculation_with_cascode_avalanche(typical):
+    small = typical.devices
+    without = decibels(small["MP1"]["gm"] * cascode_resistance(small))
+
+    # avalanche current of each cascode leaves OUT for the substrate
+    output = 1 / cascode_resistance(small) + small["MN6"]["gavl"] + small["MP8"]["gavl"]
+    hand = decibels(small["MP1"]["gm"] / output)
+
+    assert typical.gain_db == pytest.approx(hand, abs=1.0)
+    assert typical.gain_db < without
+
+
+# WALK
+
+class SerialPool:
+    """Runs the map in this process, so that stubs patched here are the ones called."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        return False
+
+    def map(self, function, *iterables):
+        return list(map(function, *iterables))
+
+
+def stub_walk(monkeypatch, lengths, figures, seen=None):
+    """Candidates are named by their NMOS cascode length. Figures map that length to (worst gain, area) or None."""
+    choices = [opamp.Choice(ncascode_length=length) for length in lengths]
+
+    def evaluate(choice, folder, extremes):
+        if seen is not None:
+            seen.append(extremes)
+        return choice, figures[choice.ncascode_length], "stub"
+
+    monkeypatch.setattr(opamp, "candidates", lambda: iter(choices))
+    monkeypatch.setattr(opamp, "ProcessPoolExecutor", SerialPool)
+    monkeypatch.setattr(opamp, "evaluate", evaluate)
+    monkeypatch.setattr(opamp, "point_at", lambda *arguments: None)
+    monkeypatch.setattr(opamp, "size", lambda choice, point: opamp.Design(choice))
+    monkeypatch.setattr(opamp, "predict_point", lambda *arguments: None)
+
+
+WALK_FIGURES = {3.0: (95.0, 3e-9), 5.0: (84.0, 1e-9), 10.0: (82.9, 0.5e-9), 7.5: None}
+
+
+@pytest.mark.parametrize("lengths", [[3.0, 5.0, 10.0, 7.5], [7.5, 10.0, 5.0, 3.0]], ids=["forward", "reverse"])
+def test_walk_picks_smallest_area_meeting_gain(monkeypatch, tmp_path, limits_data, lengths):
+    stub_walk(monkeypatch, lengths, WALK_FIGURES)
+    design, walked = opamp.walk(tmp_path, limits_data, 80.0, log=lambda line: None)
+    assert design.choice.ncascode_length == 5.0
+    assert walked == 4
+
+
+@pytest.mark.parametrize("worst, accepted", [(83.0, True), (82.99, False)])
+def test_walk_gain_margin_edge(monkeypatch, tmp_path, limits_data, worst, accepted):
+    stub_walk(monkeypatch, [3.0], {3.0: (worst, 1e-9)})
+    if accepted:
+        design, _ = opamp.walk(tmp_path, limits_data, 80.0, log=lambda line: None)
+        assert design.choice.ncascode_length == 3.0
+    else:
+        with pytest.raises(InputError, match="--gain 80dB"):
+            opamp.walk(tmp_path, limits_data, 80.0, log=lambda line: None)
+
+
+def limits_at(temps, vdds=(3.0, 3.6)):
+    return {"corner": [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}],
+            "spec": [{"name": "opamp_gain", "at": {"temp": list(temps), "vdd": list(vdds)}}]}
+
+
+@pytest.mark.parametrize("temps", [[27, -40, 180, 125], [125, 180, -40, 27]], ids=["forward", "reverse"])
+def test_walk_evaluates_extreme_temperatures_only(monkeypatch, tmp_path, temps):
+    seen = []
+    stub_walk(monkeypatch, [3.0], {3.0: (90.0, 1e-9)}, seen)
+    opamp.walk(tmp_path, limits_at(temps), 80.0, log=lambda line: None)
+    assert sorted((temp, vdd) for _, temp, vdd in seen[0]) == [(-40.0, 3.0), (-40.0, 3.6), (180.0, 3.0), (180.0, 3.6)]
+
+
+# CANDIDATE EVALUATION
+
+TT = limits.Corner("tt", "tt", "typ", "typ", "typ", 3.3, 27.0)
+EXTREME_GAINS = {(-40.0, 3.0): 101.0, (-40.0, 3.6): 86.0, (180.0, 3.0): 92.0, (180.0, 3.6): 89.0}
+
+
+def stub_evaluate(monkeypatch, fold):
+    device = Mos("MN1", opamp.NMOS, "D", "G", "VSS", "VSS", 2.0, 5.0, 3)
+    monkeypatch.setattr(opamp, "point_at", lambda *arguments: None)
+    monkeypatch.setattr(opamp, "size", lambda choice, point: opamp.Design(choice, [device]))
+    monkeypatch.setattr(opamp, "fold_at_design", lambda design, folder: fold)
+    monkeypatch.setattr(opamp, "predict_point",
+                        lambda design, folder, corner, temp, vdd: SimpleNamespace(gain_db=EXTREME_GAINS[temp, vdd]))
+
+
+@pytest.mark.parametrize("keys", [list(EXTREME_GAINS), list(reversed(EXTREME_GAINS))], ids=["forward", "reverse"])
+def test_evaluate_takes_lowest_gain_over_extremes(monkeypatch, keys):
+    stub_evaluate(monkeypatch, 0.27)
+    _, figures, _ = opamp.evaluate(opamp.Choice(), "tables", [(TT, temp, vdd) for temp, vdd in keys])
+    assert figures[0] == 86.0
+    assert figures[1] == pytest.approx(6e-6 * 5e-6)
+
+
+@pytest.mark.parametrize("fold, accepted", [
+    (FOLD_WINDOW[0] - 1e-4, False),
+    (FOLD_WINDOW[0], True),
+    (FOLD_WINDOW[1], True),
+    (FOLD_WINDOW[1] + 1e-4, False),
+])
+def test_fold_node_window_edges(monkeypatch, fold, accepted):
+    stub_evaluate(monkeypatch, fold)
+    _, figures, words = opamp.evaluate(opamp.Choice(), "tables", [(TT, -40.0, 3.6)])
+    assert (figures is not None) == accepted
+    if not accepted:
+        assert words.startswith("fold node")
+
+
+# REPORT PICKS
+
+REPORT_ROWS = [("ff_wcs", -40.0, 3.6, 113e-9, 85.97), ("ss_bcs", 180.0, 3.0, 268.4e-9, 96.2),
+               ("tt", 27.0, 3.3, 160e-9, 100.7)]
+
+
+@pytest.mark.parametrize("rows", [REPORT_ROWS, list(reversed(REPORT_ROWS))], ids=["forward", "reverse"])
+def test_report_names_lowest_gain_and_largest_bias(monkeypatch, tmp_path, rows):
+    monkeypatch.setattr(views, "Point", lambda *arguments: None)
+    monkeypatch.setattr(opamp, "solve", lambda *arguments, **options: ({}, {}, 0.0))
+    predictions = [opamp.Operating(corner, temp, vdd, bias, 0.6, 2.0, {"FB": 0.27}, {}, gain)
+                   for corner, temp, vdd, bias, gain in rows]
+    design = opamp.Design(opamp.Choice(), [], predictions)
+
+    text = views.report(design, "stub", tmp_path, 80.0, 1e-6, 0.87e-6, 3)
+    assert "The lowest predicted gain is 85.97 dB at ff_wcs, -40 C and 3.6 V." in text
+    assert "at the largest I_b of 268.4 nA" in text
+
+
+# SUPPLY BUDGET
+
+def write_limits(path, temps):
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
+                    f'[[spec]]\nname = "opamp_gain"\nat = {{temp = [{", ".join(map(str, temps))}], vdd = [3.3]}}\n')
+    return path
+
+
+@pytest.mark.parametrize("temps", [[-40, 180], [180, -40]], ids=["forward", "reverse"])
+@pytest.mark.parametrize("margin, refused", [(0.999, True), (1.001, False)])
+def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, temps, margin, refused):
+    stub = opamp.Design(opamp.Choice())
+    monkeypatch.setattr(opamp, "walk", lambda folder, data, gain_db: (stub, 1))
+    monkeypatch.setattr(views, "write_all", lambda *arguments: [])
+    (tmp_path / "tables").mkdir()
+
+    largest = opamp.supply_units(stub) * opamp.bias_current(180.0, "typ") / opamp.UNITS_PER_BIAS
+    out = tmp_path / "out"
+    args = argparse.Namespace(gain="80dB", load="1p", ibudget=f"{largest * margin * 1e9:.6g}n",
+                              tables=str(tmp_path / "tables"), limits=str(write_limits(tmp_path / "limits.toml", temps)),
+                              out=str(out))
+    if refused:
+        with pytest.raises(InputError, match=f"--ibudget .* {largest * 1e6:.3g} uA at the largest I_b"):
+            opamp.command(args)
+        assert not out.exists()
+    else:
+        opamp.command(args)
+        assert not list(out.glob(".opamp-*"))
+
+
+# LIMITS POINTS
+
+TWO_CORNERS = [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27},
+               {"name": "ss_wcs", "process": "ss", "res": "wcs", "vdd": 3.0, "temp": 60}]
+
+
+@pytest.mark.parametrize("temps", [[180, -40], [-40, 180]], ids=["forward", "reverse"])
+def test_limits_points_take_row_temperatures_over_corner(temps):
+    data = {"corner": TWO_CORNERS, "spec": [{"name": "row", "at": {"temp": temps, "vdd": 3.6}}]}
+    points = [(corner.name, temp, vdd) for corner, temp, vdd in limits.points(data, "row")]
+    assert points == [(name, float(temp), 3.6) for name in ("tt", "ss_wcs") for temp in temps]
+
+
+@pytest.mark.parametrize("names", [["ss_wcs", "tt"], ["tt", "ss_wcs"]], ids=["forward", "reverse"])
+def test_limits_points_fall_back_to_each_corner(names):
+    data = {"corner": TWO_CORNERS, "spec": [{"name": "row", "corners": names}]}
+    own = {"tt": (27.0, 3.3), "ss_wcs": (60.0, 3.0)}
+    points = [(corner.name, temp, vdd) for corner, temp, vdd in limits.points(data, "row")]
+    assert points == [(name, *own[name]) for name in names]
+
+
+def test_limits_points_refuse_unknown_row():
+    with pytest.raises(InputError, match="row opamp_offset"):
+        limits.points({"corner": TWO_CORNERS, "spec": []}, "opamp_offset")
+
+
+# FINDING 2: FOLDING-NODE VOLTAGE
+
+def test_fold_node_within_window_at_tt_27c_3v3(typical):
+    assert typical.nodes["FB"] == typical.nodes["FA"]
+    assert FOLD_WINDOW[0] <= typical.nodes["FB"] <= FOLD_WINDOW[1]
+
+
+def test_fold_node_above_six_thermal_voltages_at_180c(design, hot_tables, limits_data):
+    floor = 6 * BOLTZMANN_OVER_Q * (180.0 + 273.15)
+    hot = [(corner, vdd) for corner, temp, vdd in limits.points(limits_data, "opamp_gain") if temp == 180.0]
+    assert {corner.name for corner, _ in hot} == set(limits.corners(limits_data))
+    low = {}
+    for corner, vdd in hot:
+        fold = opamp.predict_point(design, hot_tables, corner, 180.0, vdd).nodes["FB"]
+        if fold < floor:
+            low[f"{corner.name} {vdd:g} V"] = round(fold, 4)
+    assert not low, f"fold node below {floor:.4f} V"
+
+
+# FINDING 6: TABLES AT EVERY TEMPERATURE
+
+def test_bias_current_differs_between_ss_wcs_and_ss_bcs(design, hot_tables, limits_data):
+    worst, best = limits.corner(limits_data, "ss_wcs"), limits.corner(limits_data, "ss_bcs")
+    assert worst.process == best.process == "ss"
+    biases = {}
+    for corner in (worst, best):
+        biases[corner.res] = opamp.predict_point(design, hot_tables, corner, 180.0, 3.0).bias
+        hand = 160e-9 * (180.0 + 273.15) / 300.15 * 260.0 / limits.rppd_sheet(corner.res)
+        assert biases[corner.res] == pytest.approx(hand, rel=1e-9)
+        assert biases[corner.res] == opamp.bias_current(180.0, corner.res)
+    assert biases["bcs"] > 1.1 * biases["wcs"]
+
+
+# FINDING 7: OP-AMP CURRENT AND INPUT RANGE
+
+def test_supply_current_within_1ua_at_largest_bias(design, limits_data):
+    largest = max(opamp.bias_current(temp, corner.res) for corner, temp, _ in limits.points(limits_data, "opamp_gain"))
+    assert largest == pytest.approx(opamp.bias_current(180.0, "bcs"))
+    assert opamp.supply_units(design) * largest / 4 <= SUPPLY_BUDGET
+
+
+def test_input_level_at_temperature_ends():
+    assert opamp.input_level(-40.0) == pytest.approx(0.77, abs=1e-12)
+    assert opamp.input_level(180.0) == pytest.approx(0.45, abs=1e-12)

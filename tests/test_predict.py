@@ -1,0 +1,83 @@
+import re
+
+import pytest
+
+from kamsizer import predict
+
+TYPICAL = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
+LOG_HEAD = "Circuit: * opamp_dc testbench\n\nNo. of Data Rows : 1\ngain                =  5.595293e+04\n"
+
+
+@pytest.fixture(scope="module")
+def predicted(room_tables, design_path, limits_path):
+    return predict.predicted_gain(design_path, room_tables, limits_path, "tt", 27.0, 3.3)
+
+
+@pytest.fixture
+def predict_gain(run_kamsizer, room_tables, design_path, limits_path):
+    def run(*options, **variables):
+        return run_kamsizer("predict", "gain", "--tables", room_tables, "--design", design_path,
+                            "--limits", limits_path, *options, **variables)
+    return run
+
+
+def printed(stdout):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, flags=re.M)}
+
+
+def assert_refused(result, named):
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
+    assert named in lines[0]
+    assert result.stdout == ""
+
+
+# PREDICTION ALONE
+
+def test_predict_prints_table_gain(predict_gain, predicted):
+    result = predict_gain(**TYPICAL)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout) == {"gain_pred_db": pytest.approx(predicted, rel=5e-4)}
+
+
+@pytest.mark.parametrize("temp", ["30", "125"])
+def test_predict_refuses_temperature_without_table(predict_gain, temp):
+    result = predict_gain(**dict(TYPICAL, SIGNOFF_TEMP=temp))
+    assert_refused(result, f"sg13_hv_nmos_tt_{temp}C.npz: no table")
+
+
+# AGAINST A SIMULATION LOG
+
+@pytest.mark.parametrize("offset", [2.5, -2.5], ids=["simulated_above", "simulated_below"])
+def test_against_run_prints_absolute_error(predict_gain, predicted, tmp_path, offset):
+    simulated = round(predicted + offset, 3)
+    (tmp_path / "run.log").write_text(LOG_HEAD + f"gain_db             =  {simulated:.6e}\n")
+
+    result = predict_gain("--against-run", SIGNOFF_DIR=tmp_path, **TYPICAL)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["gain_err_db"] == pytest.approx(abs(predicted - simulated), abs=1e-3)
+    assert figures["gain_err_db"] == pytest.approx(abs(figures["gain_pred_db"] - simulated), abs=0.01)
+
+
+@pytest.mark.parametrize("body, named", [
+    ("", "expected one gain_db line, found 0"),
+    ("gain_db = 95.1\ngain_db = 95.3\n", "expected one gain_db line, found 2"),
+    ("gain_db = 9.5.1\n", "gain_db '9.5.1' is not a number"),
+], ids=["none", "two", "garbled"])
+def test_against_run_refuses_bad_log(predict_gain, tmp_path, body, named):
+    log = tmp_path / "run.log"
+    log.write_text(LOG_HEAD + body)
+    result = predict_gain("--against-run", SIGNOFF_DIR=tmp_path, **TYPICAL)
+    assert_refused(result, f"{log}: {named}")
+
+
+def test_against_run_refuses_missing_log(predict_gain, tmp_path):
+    result = predict_gain("--against-run", SIGNOFF_DIR=tmp_path, **TYPICAL)
+    assert_refused(result, f"{tmp_path / 'run.log'}: no simulation log")
+    assert not (tmp_path / "run.log").exists()
+
+
+def test_against_run_refuses_missing_signoff_dir(predict_gain):
+    assert_refused(predict_gain("--against-run", **TYPICAL), "SIGNOFF_DIR: not set")
