@@ -1,0 +1,42 @@
+# kamsizer
+
+kamsizer sizes precision bias front ends on IHP SG13G2 from gm/ID tables and hand analysis, writes xschem schematics, ngspice testbenches and reports, draws the layouts with its own KLayout primitives, and hands everything to sign-off. Its first design is the sensing front end of an RFID tag's temperature sensor: npn13G2 pairs at 1:5, a PTAT bias current I_b = dVBE/R_b, R_beta = R_b/5 and a folded-cascode op-amp, with sg13_hv MOS devices at 3.3 V.
+
+## Setting up
+
+The tools come with the `chip` machine: ngspice, xschem, KLayout, Magic, netgen, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. On a fresh machine of that kind, from a clone of this repository:
+
+```
+apt-get update && apt-get install -y make patch rsync
+make install
+```
+
+`make install` installs the package and its Python dependencies (numpy, scipy, jinja2, klayout, pytest) with pip.
+
+## Running
+
+```
+make frontend
+```
+
+This builds the gm/ID tables at every temperature of the specification, sizes the op-amp, netlists the schematic with xschem, draws the layout and runs `signoff run signoff/frontend.toml`. The separate steps are `make tables`, `make design`, `make netlist`, `make layout` and `make signoff`.
+
+The tests run with
+
+```
+make test
+```
+
+## Sign-off
+
+`signoff` is a tool the project needs: it runs the kit's DRC and LVS, extracts parasitics, runs our testbenches on the extracted netlists at every corner of `signoff/frontend.limits.toml` and holds each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
+
+## Commands
+
+| command | writes |
+|---|---|
+| `kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps -40,27,180` | `build/tables/`, one file per device, MOS corner and temperature |
+| `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_dc.sp`, `benches/opamp_level.sp`, `reports/opamp.md` |
+| `kamsizer predict gain` | the predicted gain at `SIGNOFF_CORNER`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` |
+
+A bad input stops a command with one line naming it and exit code 2.
