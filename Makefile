@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install tables design rebuilt netlist layout signoff test frontend clean
+.PHONY: install tables design rebuilt netlist layout signoff test frontend study-output-level clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -43,6 +43,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 frontend: install tables design netlist layout signoff
+
+study-output-level: netlist
+	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b output_level.sp | grep gain_db
 
 clean:
 	rm -rf build

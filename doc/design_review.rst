@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of the front end went through a design review before design work, by reviewers who had only the
+requirements and the plan. A second set of cases, found by reading the plan and the specification, came later and is entered below
+the first. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Where the part is not built yet, the row names the step that brings it, and the case stands in
+``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the op-amp's + input on B, a rise in I_b lowers V+ - V- (R_b = 265 kOhm, r_e = 162 kOhm at 160 nA),
+       so the loop latches at zero or full current.
+     - high
+     - The + input goes to A, the R_b branch, and the - input to B. The opamp_fc ports INP and INN follow that
+       naming.
+     - The loop bench sign check in both chopper states, ptat step (``kamsizer:bench:loop`` in pending).
+   * - 2
+     - Folding nodes at 0.1 V put the NMOS sinks in weak-inversion triode, with g_ds/I_D of 0.83 /V at 27 C
+       and 2.1 /V at 180 C, which costs 15 to 23 dB.
+     - high
+     - The cascode gate VCN comes from a stack of three narrow 10 um NMOS devices, which places the folding
+       nodes at 0.25 to 0.30 V at tt, 27 C and 3.3 V and higher when hot. The sizer refuses a candidate outside
+       that window and reads every table entry at the solved V_DS.
+     - ``test_fold_node_within_window_at_tt_27c_3v3``, ``test_fold_node_above_six_thermal_voltages_at_180c``,
+       ``test_fold_node_window_edges``, and the ``opamp_gain`` row at 180 C in ``signoff run``.
+   * - 3
+     - A diode-connected npn13G2 leaks 6.65 nA to the substrate at 180 C, 2.7 % of the 1x branch, and moves
+       dVBE by 1.4 %.
+     - high
+     - Four off npn13G2 balance devices for each half of every 5x device, and a leakage table in the ptat report.
+     - Ptat step (``kamsizer:cell:frontend`` in pending).
+   * - 4
+     - Halving the cascode L of a long-L weak-inversion folded cascode costs only 2 to 6 dB, so the fault may not
+       fail a design with margin.
+     - high
+     - The patch changes the generated schematic after the sizer's gain check, with a second entry for
+       ``spec:gain_prediction``. An uncaught fault stays listed with both gains, and the design is not weakened.
+     - Opamp step (``kamsizer:fault:cascode_l_halved`` in pending).
+   * - 5
+     - With the start-up device removed the loop stays at zero, the final value is zero and ``zero_t99_us`` passes.
+     - high
+     - The final value is the mean over whole chopper periods, and a mean below 90 nA gives the whole simulated time.
+     - Ptat step (``kamsizer:fault:startup_removed`` in pending).
+   * - 6
+     - Tables only at -40, 27 and 180 C miss the 125 C points of the gain row, and sign-off passes only the
+       corner's name, while ss_wcs and ss_bcs differ by 22 % in rppd sheet resistance.
+     - medium
+     - ``make tables`` reads every temperature of the ``at`` lists from the limits file. ``kamsizer predict``
+       reads res, cap and hbt from the limits file's corner table and stops with exit code 2 where no table
+       exists, with no interpolation across temperature.
+     - ``test_temps_from_limits_are_at_list_temperatures``, ``test_bias_current_differs_between_ss_wcs_and_ss_bcs``,
+       ``test_predict_refuses_temperature_without_table``, ``test_predict_refuses_missing_table``.
+   * - 7
+     - At 1 uA per branch the op-amp draws 4 uA and the front end 6.4 to 7.8 uA, over the 6 uA row, and the
+       input common mode was given as 0.38 to 0.72 V.
+     - medium
+     - The op-amp is biased from I_b in units of I_b/4. It draws 13 units (IBIAS leg 4, tail 4, folding branches
+       2, bias legs 3), so its tail-to-folding ratio is the planned 2:1 and it stays under 1 uA up to
+       I_b = 307 nA. The bench and the sizer take the input level from 0.77 V at -40 C to 0.45 V at 180 C.
+     - ``test_supply_current_within_1ua_at_largest_bias``, ``test_input_level_at_temperature_ends``,
+       ``test_budget_check_uses_largest_bias``. The ``supply_current`` row comes with the ptat step.
+   * - 8
+     - A deck cannot cut VG in the flat extracted netlist, so no series probe measures the loop phase margin.
+     - medium
+     - ``loop`` becomes a command bench that moves every gate on VG to a new node and places a Tian probe.
+     - Ptat step (``kamsizer:bench:loop`` in pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The plan fixes load and chopper state for ``opamp_dc`` but not the output level, input level or bias.
+       With OUT one mirror V_SG of 0.4 V below VDD at ff, 180 C and 3.0 V, the two series PMOS devices of the
+       output branch are starved. The case held: ``make study-output-level`` gives 75.5 dB with OUT at
+       VDD - 0.4 V and 95.0 dB with OUT at VDD - 1.5 V.
+     - high
+     - ``opamp_dc`` and ``opamp_level`` bias IBIAS with the planned PTAT I_b of the corner, set the input level
+       with an npn13G2 at 5 I_b, and servo OUT to VG, the gate of a replica of the planned mirror unit
+       (sg13_hv_pmos, W = 0.3 um, L = 10 um) at I_b. The gain prediction solves the same levels from the tables.
+       The mirror unit is sized for a V_SG of about 1 V or more, so the PMOS load and cascode keep their
+       headroom at every corner.
+     - Project rows ``opamp_output_level`` (OUT within 1 mV of VG) and ``opamp_load_headroom``
+       (VDD - VG at least 0.47 V, twice 6 kT/q at 180 C) in ``signoff/frontend.toml``, at every corner,
+       temperature and supply of ``opamp_gain``.
