@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan of the front end went through a design review before design work, by reviewers who had only the
-requirements and the plan. A second set of cases, found by reading the plan and the specification, came later and is entered below
-the first. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. Where the part is not built yet, the row names the step that brings it, and the case stands in
-``signoff/pending`` until then.
+requirements and the plan. A second set of cases, found by reading the plan and the specification, came later
+and is entered below the first. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Where the part is not built yet, the row names the step that brings it, and
+the case stands in ``signoff/pending`` until then.
 
 First review
 ------------
