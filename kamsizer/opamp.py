@@ -19,6 +19,7 @@ NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 FOLD_TARGET = (0.25, 0.30)
 GAIN_MARGIN_DB = 3.0
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 def bias_current(temp, res_corner):
@@ -165,10 +166,9 @@ def solve(design, point, vdd, bias, vcm, vg=None):
         for _ in range(6):
             out_top = vcp + point.vgs_for(d("MP8"), branch, out_top - vg, vdd - out_top)
     vsg_load = vdd - x
-    top_side = top
 
     nodes = {"VBN": vbn, "VBP": vdd - vsg_bp, "VCN": vcn, "VCP": vcp, "TAIL": source, "FA": vf, "FB": vf,
-             "X": x, "LA": top_side, "LB": out_top, "OUT": vg, "INP": vcm, "INN": vcm}
+             "X": x, "LA": top, "LB": out_top, "OUT": vg, "INP": vcm, "INN": vcm}
     bias_points = {
         "MP1": (source - vcm, source - vf, vdd - source),
         "MP2": (source - vcm, source - vf, vdd - source),
@@ -178,8 +178,8 @@ def solve(design, point, vdd, bias, vcm, vg=None):
         "MP8": (out_top - vcp, out_top - vg, vdd - out_top),
         "MP10": (vsg_load, vdd - out_top, 0.0),
         "MN5": (vcn - vf, x - vf, vf),
-        "MP7": (top_side - vcp, top_side - x, vdd - top_side),
-        "MP9": (vsg_load, vdd - top_side, 0.0),
+        "MP7": (top - vcp, top - x, vdd - top),
+        "MP9": (vsg_load, vdd - top, 0.0),
         "MP0": (vsg_bp, vdd - source, 0.0),
         "MNB": (vbn, vbn, 0.0),
     }
@@ -319,6 +319,10 @@ def command(args):
     current = supply_units(design) * worst_bias / UNITS_PER_BIAS
     if current > budget:
         raise InputError(f"--ibudget {args.ibudget}: the op-amp draws {current * 1e6:.3g} uA at the largest I_b")
+    headroom, needed = load_headroom(design)
+    if headroom < needed:
+        raise InputError(f"mirror unit W={design.choice.mirror_width:g}u L={design.choice.mirror_length:g}u leaves "
+                         f"{headroom:.3g} V for the output branch's PMOS pair, below {needed:.3g} V")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=".opamp-", dir=out))
@@ -335,8 +339,16 @@ def command(args):
 
 
 def supply_units(design):
-    """Unit currents drawn from VDD: the IBIAS leg, the tail, both folding branches and the bias legs."""
-    return UNITS_PER_BIAS + 4 + 2 + 1 + 1 + 1
+    """Unit currents drawn from VDD: the IBIAS leg, the tail, both folding branches and the three bias legs."""
+    legs = ("MP0", "MP9", "MP10", "MNBP", "MNBC", "MPBC")
+    return UNITS_PER_BIAS + sum(design.device(name).fingers for name in legs)
+
+
+def load_headroom(design):
+    """Lowest VDD - VG over the predicted points, and the 6 kT/q for each PMOS of the output branch it must cover."""
+    lowest = min(item.vdd - item.vg for item in design.predictions)
+    hottest = max(item.temp for item in design.predictions)
+    return lowest, 2 * 6 * BOLTZMANN_OVER_Q * (hottest + 273.15)
 
 
 # DESIGN FILE

@@ -75,8 +75,10 @@ def report(design, generator, folder, gain_db, budget, current, walked):
     lowest = min(predictions, key=lambda row: float(row["gain"]))
     largest = max(item.bias for item in design.predictions)
     mirror = {"width": number(design.choice.mirror_width), "length": number(design.choice.mirror_length)}
+    headroom, needed = opamp.load_headroom(design)
     return TEMPLATES.get_template("opamp.md.j2").render(
         generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror,
+        headroom=number(headroom), needed=number(needed),
         walked=walked, gain_target=number(gain_db), margin=number(opamp.GAIN_MARGIN_DB),
         units=opamp.supply_units(design), current_ua=number(current * 1e6), largest_bias_na=number(largest * 1e9),
         budget_ua=number(budget * 1e6))

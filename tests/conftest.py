@@ -9,7 +9,15 @@ from kamsizer import kit, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
-LENGTHS_UM = (1.0, 3.0, 10.0)      # every length of the committed design
+
+
+def design_lengths():
+    import tomllib
+    devices = tomllib.loads((ROOT / "design" / "opamp_fc.toml").read_text())["device"]
+    return tuple(sorted({device["length_um"] for device in devices}))
+
+
+LENGTHS_UM = design_lengths()
 
 
 def build_tables(folder, corners, temps):

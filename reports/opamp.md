@@ -41,7 +41,11 @@ Sizes come from gm/ID tables built by `kamsizer tables` at every corner of corne
 | MNC3 | sg13_hv_nmos | NC2 | VCN | VSS | VSS | 0.3 | 10 | 1 |  |  |  |  |
 | MPC1 | sg13_hv_pmos | VCP | VCP | VDD | VDD | 0.3 | 10 | 1 |  |  |  |  |
 
-Operating points are the table solution at tt, 27 C and 3.3 V, in magnitudes from each device's source. The planned mirror unit for the output level is a single sg13_hv_pmos of W = 0.3 um and L = 10 um at I_b.
+Operating points are the table solution at tt, 27 C and 3.3 V, in magnitudes from each device's source.
+
+## Output level
+
+OUT drives the mirror gates, so it sits one V_SG of the mirror below VDD. The PMOS load and cascode of the output branch share that V_SG, and each needs 6 kT/q, which is 0.4686 V for the pair at the hottest point. The planned mirror unit is a single sg13_hv_pmos of W = 0.3 um and L = 10 um at I_b, in strong inversion, so that its V_SG stays large when hot. The lowest predicted VDD - VG is 1.052 V.
 
 ## Current budget
 
