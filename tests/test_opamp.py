@@ -178,12 +178,13 @@ REPORT_ROWS = [("ff_wcs", -40.0, 3.6, 113e-9, 85.97), ("ss_bcs", 180.0, 3.0, 268
 
 
 @pytest.mark.parametrize("rows", [REPORT_ROWS, list(reversed(REPORT_ROWS))], ids=["forward", "reverse"])
-def test_report_names_lowest_gain_and_largest_bias(monkeypatch, tmp_path, rows):
+def test_report_names_lowest_gain_and_largest_bias(monkeypatch, tmp_path, design_path, rows):
     monkeypatch.setattr(views, "Point", lambda *arguments: None)
     monkeypatch.setattr(opamp, "solve", lambda *arguments, **options: ({}, {}, 0.0))
     predictions = [opamp.Operating(corner, temp, vdd, bias, 0.6, 2.0, {"FB": 0.27}, {}, gain)
                    for corner, temp, vdd, bias, gain in rows]
-    design = opamp.Design(opamp.Choice(), [], predictions)
+    design = opamp.load_design(design_path)
+    design.predictions = predictions
 
     text = views.report(design, "stub", tmp_path, 80.0, 1e-6, 0.87e-6, 3)
     assert "The lowest predicted gain is 85.97 dB at ff_wcs, -40 C and 3.6 V." in text
@@ -200,8 +201,9 @@ def write_limits(path, temps):
 
 @pytest.mark.parametrize("temps", [[-40, 180], [180, -40]], ids=["forward", "reverse"])
 @pytest.mark.parametrize("margin, refused", [(0.999, True), (1.001, False)])
-def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, temps, margin, refused):
-    stub = opamp.Design(opamp.Choice())
+def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, design_path, temps, margin, refused):
+    stub = opamp.load_design(design_path)
+    stub.predictions = [opamp.Operating("tt", 180.0, 3.0, 0.0, 0.45, 1.5, {}, {}, 90.0)]
     monkeypatch.setattr(opamp, "walk", lambda folder, data, gain_db: (stub, 1))
     monkeypatch.setattr(views, "write_all", lambda *arguments: [])
     (tmp_path / "tables").mkdir()
@@ -290,3 +292,31 @@ def test_supply_current_within_1ua_at_largest_bias(design, limits_data):
 def test_input_level_at_temperature_ends():
     assert opamp.input_level(-40.0) == pytest.approx(0.77, abs=1e-12)
     assert opamp.input_level(180.0) == pytest.approx(0.45, abs=1e-12)
+
+
+# OUTPUT BRANCH HEADROOM
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_load_headroom_takes_lowest_level_and_hottest_point(design, order):
+    rows = [(27.0, 3.0, 1.9), (180.0, 3.6, 2.5), (-40.0, 3.0, 1.8)][::order]
+    design.predictions = [opamp.Operating("tt", temp, vdd, 0.0, 0.6, vg, {}, {}, 90.0) for temp, vdd, vg in rows]
+    lowest, needed = opamp.load_headroom(design)
+    assert lowest == pytest.approx(1.1)
+    assert needed == pytest.approx(12 * 8.617333e-5 * 453.15)
+
+
+@pytest.mark.parametrize("excess, refused", [(-0.001, True), (0.001, False)])
+def test_command_refuses_mirror_without_headroom(monkeypatch, tmp_path, design_path, excess, refused):
+    stub = opamp.load_design(design_path)
+    needed = 12 * 8.617333e-5 * (180.0 + 273.15)
+    stub.predictions = [opamp.Operating("tt", 180.0, 3.0, 0.0, 0.45, 3.0 - needed - excess, {}, {}, 90.0)]
+    monkeypatch.setattr(opamp, "walk", lambda folder, data, gain_db: (stub, 1))
+    monkeypatch.setattr(views, "write_all", lambda *arguments: [])
+    (tmp_path / "tables").mkdir()
+    args = argparse.Namespace(gain="80dB", load="1p", ibudget="1u", tables=str(tmp_path / "tables"),
+                              limits=str(write_limits(tmp_path / "limits.toml", [180])), out=str(tmp_path / "out"))
+    if refused:
+        with pytest.raises(InputError, match="mirror unit W=0.3u L=10u leaves"):
+            opamp.command(args)
+    else:
+        opamp.command(args)
