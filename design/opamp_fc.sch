@@ -7,7 +7,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB
 l=10u
-w=1.635u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -15,7 +15,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=MP0
 l=10u
-w=6.54u
+w=6u
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -23,7 +23,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=MPBC
 l=10u
-w=1.635u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -31,7 +31,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MP1
 l=3u
-w=12.08u
+w=12u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -39,7 +39,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MP2
 l=3u
-w=12.08u
+w=12u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -63,7 +63,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP9
 l=10u
-w=1.635u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -71,7 +71,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=MP10
 l=10u
-w=1.635u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MN5
 l=3u
-w=1.38u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -135,7 +135,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MN6
 l=3u
-w=1.38u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -73,10 +73,10 @@ class Design:
 # SIZING
 
 def width_for(table, length, gm_id, current, fingers=1):
+    """Finger width on the table's grid nearest, in ratio, to the one that gives the gm/ID wanted."""
     density = density_for(table, length, gm_id)
     per_finger = current / density / fingers * 1e6
-    width = max(0.3, min(10.0, per_finger))
-    return units.grid(width * 1e-6)
+    return min((round(value * 1e6, 3) for value in table.widths), key=lambda value: abs(math.log(value / per_finger)))
 
 
 def size(choice, design_point):

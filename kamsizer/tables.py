@@ -1,5 +1,6 @@
 import bisect
 import json
+import math
 import os
 import shutil
 import sys
@@ -12,13 +13,13 @@ import numpy as np
 from . import kit, limits, ngspice
 from .errors import InputError
 
-WIDTH = 2e-6                       # reference finger width
-WIDTHS_UM = (0.3, 2.0)             # narrow-width effects are blended linearly in 1/W
-LENGTHS_UM = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 7.5, 10.0)
+WIDTH = 1.5e-6                     # reference finger width
+WIDTHS_UM = (0.3, 0.75, 1.5, 3.0, 6.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 5.0, 10.0)
 VGS = np.round(np.arange(0.0, 1.8001, 0.02), 4)
 VDS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
        2.2, 2.4, 2.7, 3.0, 3.3, 3.6)
-VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "iavl", "gjd", "gjs")
 LOGARITHMIC = ("ids", "gm", "gds", "gmb", "iavl", "gjd", "gjs", "gavl")
 PER_WIDTH = LOGARITHMIC + ("cgg",)
@@ -204,21 +205,20 @@ class Table:
             raise InputError(f"L={length_um:g} um is not on the table's grid {self.lengths.tolist()}")
         return index
 
-    def weights(self, width_um):
-        """Weights of the narrowest and widest slices, linear in 1/W and extrapolated above the widest."""
-        width = (width_um or self.width * 1e6) * 1e-6
-        if not self.widths[0] - 1e-12 <= width <= 10e-6 + 1e-12:
-            raise InputError(f"W={width * 1e6:g} um per finger lies outside {self.widths[0] * 1e6:g} to 10 um")
-        first, second = 1 / self.widths[0], 1 / self.widths[-1]
-        fraction = (1 / width - first) / (second - first)
-        return [(0, 1 - fraction), (len(self.widths) - 1, fraction)], width
+    def width_index(self, width_um):
+        """The slice of one finger width; the kit's models are binned in W, so nothing is interpolated across it."""
+        width = width_um if width_um is not None else self.width * 1e6
+        for index, value in enumerate(self.widths):
+            if abs(value * 1e6 - width) < 1e-6:
+                return index, value
+        raise InputError(f"W={width:g} um per finger is not on the table's grid "
+                         f"{[round(value * 1e6, 3) for value in self.widths]}")
 
     def lookup(self, quantity, length_um, vgs, vds, vsb=0.0, width_um=None):
-        """One finger of the given width (the reference width by default); linear in VSB, VGS and VDS, exact in L."""
+        """One finger of the given width (the reference width by default); linear in VSB, VGS and VDS, exact in L and W."""
         index = self.length_index(length_um)
-        axes, point = (self.vsb, self.vgs, self.vds), (vsb, vgs, vds)
-        weights, width = self.weights(width_um)
-        value = sum(weight * interpolate(self.normal[quantity][slot, index], axes, point) for slot, weight in weights)
+        slot, width = self.width_index(width_um)
+        value = interpolate(self.normal[quantity][slot, index], (self.vsb, self.vgs, self.vds), (vsb, vgs, vds))
         if quantity in LOGARITHMIC:
             return float(np.exp(value) * width)
         if quantity in PER_WIDTH:
@@ -231,9 +231,8 @@ class Table:
         for axis, value in ((self.vsb, vsb), (self.vds, vds)):
             if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
                 raise InputError(f"operating point {value:.4g} V lies off the table's axis {axis[0]:g} to {axis[-1]:g} V")
-        weights, _ = self.weights(width_um)
-        column = sum(weight * interpolate(self.by_vds[slot, index], (self.vsb, self.vds), (vsb, vds))
-                     for slot, weight in weights)
+        slot, _ = self.width_index(width_um)
+        column = interpolate(self.by_vds[slot, index], (self.vsb, self.vds), (vsb, vds))
         target = np.log(current_per_width)
         if not column[1] <= target <= column[-1]:
             raise InputError(f"current density {current_per_width:.3g} A/m is off the table at L={length_um:g} um")
@@ -242,9 +241,8 @@ class Table:
     def vds_for(self, current_per_width, length_um, vgs, vsb=0.0, width_um=None):
         """Drain voltage at which the device carries the given current, or None if it never does."""
         index = self.length_index(length_um)
-        weights, _ = self.weights(width_um)
-        column = sum(weight * interpolate(self.normal["ids"][slot, index], (self.vsb, self.vgs), (vsb, vgs))
-                     for slot, weight in weights)
+        slot, _ = self.width_index(width_um)
+        column = interpolate(self.normal["ids"][slot, index], (self.vsb, self.vgs), (vsb, vgs))
         target = np.log(current_per_width)
         if target > column[-1]:
             return None
@@ -252,11 +250,20 @@ class Table:
 
 
 def interpolate(grid, axes, point):
+    """Quadratic along the first axis (source-bulk voltage, where the body effect bends the curves), linear after."""
     result = grid
-    for axis, value in zip(axes, point):
+    for number, (axis, value) in enumerate(zip(axes, point)):
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             raise InputError(f"operating point {value:.4g} V lies off the table's axis {axis[0]:g} to {axis[-1]:g} V")
         upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+        if number == 0 and len(axis) >= 3:
+            nearest = upper if abs(axis[upper] - value) < abs(value - axis[upper - 1]) else upper - 1
+            first = min(max(nearest - 1, 0), len(axis) - 3)
+            nodes = axis[first:first + 3]
+            weights = [math.prod((value - nodes[other]) / (nodes[own] - nodes[other]) for other in range(3) if other != own)
+                       for own in range(3)]
+            result = sum(weight * result[first + own] for own, weight in enumerate(weights))
+            continue
         fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
         result = result[upper - 1] * (1 - fraction) + result[upper] * fraction
     return result

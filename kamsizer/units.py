@@ -24,7 +24,3 @@ def decibels(text, option):
 def significant(value, digits=4):
     return float(f"{value:.{digits}g}")
 
-
-def grid(value_m, step=5e-9):
-    """Round a length in metres to the 5 nm grid and return micrometres."""
-    return round(round(value_m / step) * step * 1e6, 3)

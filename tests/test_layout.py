@@ -1,5 +1,3 @@
-"""The opamp_fc layout generator: what it draws and what it refuses."""
-
 import os
 import subprocess
 import sys
@@ -10,7 +8,7 @@ import pytest
 
 from kamsizer.layout import primitives as pr
 from kamsizer.layout.netlist import NetlistError, read_subckt
-from kamsizer.layout.opamp_fc import PORTS, build
+from kamsizer.layout.opamp_fc import PORTS, build, matched_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests" / "cases" / "opamp_fc_example.spice"
@@ -27,14 +25,14 @@ def region(layout, cell, name):
 @pytest.fixture(scope="module")
 def example(tmp_path_factory):
     gds = tmp_path_factory.mktemp("gds") / "opamp_fc.gds"
-    build(str(EXAMPLE), str(gds))
+    info = build(str(EXAMPLE), str(gds))
     layout = kdb.Layout()
     layout.read(str(gds))
-    return gds, layout
+    return gds, layout, info
 
 
 def test_top_cell_and_port_labels(example):
-    _, layout = example
+    _, layout, _ = example
     tops = [c.name for c in layout.top_cells()]
     assert tops == ["opamp_fc"]
     top = layout.top_cell()
@@ -50,8 +48,8 @@ def test_top_cell_and_port_labels(example):
     assert pins.count() == len(PORTS) and (pins - metal3).is_empty()
 
 
+# (ng, W per finger, L) in nm of each diffusion that is not a ring
 def drawn_devices(layout):
-    """(ng, W per finger, L) in nm of each diffusion that is not a ring."""
     top = layout.top_cell()
     activ = region(layout, top, "Activ").merged()
     gates = (region(layout, top, "GatPoly") & activ).merged()
@@ -67,11 +65,11 @@ def drawn_devices(layout):
 
 
 def test_devices_and_fingers_match_netlist(example):
-    _, layout = example
+    _, layout, _ = example
     ckt = read_subckt(str(EXAMPLE), "opamp_fc")
     gates, drawn = drawn_devices(layout)
     assert gates == sum(d.ng for d in ckt.devices)
-    assert drawn == sorted((d.ng, d.wf, d.l) for d in ckt.devices)
+    assert drawn == sorted((d.ng, d.finger_width, d.l) for d in ckt.devices)
 
 
 @pytest.mark.parametrize("units", [1, 3])
@@ -82,13 +80,13 @@ def test_any_number_of_units_draws_every_device(tmp_path, units):
     layout = kdb.Layout()
     layout.read(str(gds))
     ckt = read_subckt(str(EXAMPLE), "opamp_fc")
-    assert drawn_devices(layout)[1] == sorted((d.ng, d.wf, d.l) for d in ckt.devices)
+    assert drawn_devices(layout)[1] == sorted((d.ng, d.finger_width, d.l) for d in ckt.devices)
     texts = [s.text.string for s in layout.top_cell().shapes(layer(layout, "Metal3.text")).each()]
     assert sorted(texts) == sorted(PORTS)
 
 
 def test_guard_rings_are_found(example):
-    gds, layout = example
+    gds, layout, _ = example
     rings = pr.find_guard_rings(layout, layout.top_cell())
     assert rings and all(r["closed_m1"] and r["contacts"] > 50 for r in rings)
     assert {(r["kind"], r["in_nwell"]) for r in rings} == {("ptap", False), ("ntap", True)}
@@ -104,13 +102,204 @@ def test_guard_rings_are_found(example):
 
 
 def test_output_is_deterministic(example, tmp_path):
-    gds, _ = example
+    gds, _, _ = example
     again = tmp_path / "again.gds"
     build(str(EXAMPLE), str(again))
     assert again.read_bytes() == Path(gds).read_bytes()
 
 
-# ---- what the generator refuses ------------------------------------------
+# MATCHED PLACEMENT
+# The committed design with other device names, so that pairs can only be found from
+# nets and sizes. RESIZED is the same circuit after another sizing run.
+RENAMED = """* folded cascode with other device names
+.subckt opamp_fc VDD VSS INP INN OUT IBIAS
+XBIASP VBP VBP VDD VDD sg13_hv_pmos w=1.635u l=10u ng=1 m=1
+XTAIL TAIL VBP VDD VDD sg13_hv_pmos w=6.54u l=10u ng=4 m=1
+XBIASC VCN VBP VDD VDD sg13_hv_pmos w=1.635u l=10u ng=1 m=1
+XINA FA INP TAIL VDD sg13_hv_pmos w=12.08u l=3u ng=2 m=1
+XINB FB INN TAIL VDD sg13_hv_pmos w=12.08u l=3u ng=2 m=1
+XCPA X VCP LA VDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+XCPB OUT VCP LB VDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+XLDA LA X VDD VDD sg13_hv_pmos w=1.635u l=10u ng=1 m=1
+XLDB LB X VDD VDD sg13_hv_pmos w=1.635u l=10u ng=1 m=1
+XREFP VCP VCP VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XREF IBIAS IBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=4 m=1
+XSKA FA IBIAS VSS VSS sg13_hv_nmos w=2.25u l=10u ng=3 m=1
+XSKB FB IBIAS VSS VSS sg13_hv_nmos w=2.25u l=10u ng=3 m=1
+XBP VBP IBIAS VSS VSS sg13_hv_nmos w=0.75u l=10u ng=1 m=1
+XBC VCP IBIAS VSS VSS sg13_hv_nmos w=0.75u l=10u ng=1 m=1
+XCNA X VCN FA VSS sg13_hv_nmos w=1.38u l=3u ng=1 m=1
+XCNB OUT VCN FB VSS sg13_hv_nmos w=1.38u l=3u ng=1 m=1
+XST1 VCN VCN N1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XST2 N1 VCN N2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XST3 N2 VCN VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+.ends
+"""
+RESIZED = (RENAMED.replace("l=10u", "l=6u").replace("w=12.08u", "w=16u")
+           .replace("w=2.25u", "w=3u").replace("w=3u l=6u ng=4", "w=4u l=6u ng=4")
+           .replace("w=1.38u l=3u", "w=2u l=2u"))
+PAIRS = {("XSKA", "XSKB"): "XREF", ("XBP", "XBC"): None, ("XCNA", "XCNB"): None,
+         ("XINA", "XINB"): None, ("XCPA", "XCPB"): None, ("XLDA", "XLDB"): None}
+
+
+def placed(info):
+    return {d["name"]: kdb.DBox(*d["activ_um"]) for d in info["devices"]}
+
+
+def ring_of(rings, box):
+    inside = [r for r in rings if box.inside(r["inner"])]
+    assert len(inside) == 1
+    return inside[0]
+
+
+def mirror_image(layout, left, right):
+    top = layout.top_cell()
+    dbu = layout.dbu
+    axis2 = round((left.left + right.right) / dbu)
+    assert axis2 == round((left.right + right.left) / dbu)
+    flip = kdb.Trans(kdb.Trans.M90, axis2, 0)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1"):
+        shapes = region(layout, top, name)
+        # each device with its gate bar and stubs
+        seen = [shapes & kdb.Region(box.to_itype(dbu).enlarged(0, 800)) for box in (left, right)]
+        assert not seen[0].is_empty()
+        assert (seen[0].transformed(flip) ^ seen[1]).is_empty(), name
+    return axis2 * dbu / 2
+
+
+def check_pairs(layout, info):
+    boxes = placed(info)
+    rings = pr.find_guard_rings(layout, layout.top_cell())
+    for entry in info["pairs"]:
+        left, right = (boxes[name] for name in entry["pair"])
+        ring = ring_of(rings, left)
+        assert ring is ring_of(rings, right)
+        assert (left.bottom, left.top) == (right.bottom, right.top)
+        axis = mirror_image(layout, left, right)
+        between = [name for name, box in boxes.items() if box.inside(ring["inner"])
+                   and left.right < box.center().x < right.left]
+        reference = entry["reference"]
+        assert between == ([reference] if entry["reference_at"] == "between" else [])
+        if reference is None:
+            continue
+        assert abs(boxes[reference].center().x - axis) <= 0.005
+        if entry["reference_at"] == "facing row":
+            other = ring_of(rings, boxes[reference])
+            assert other is not ring and other["kind"] == ring["kind"]
+            low, high = sorted((ring, other), key=lambda r: r["inner"].bottom)
+            assert not any(low["outer"].top < r["inner"].bottom < high["outer"].bottom
+                           for r in rings)
+
+
+def test_example_pairs_are_mirrored_in_their_rows(example):
+    _, layout, info = example
+    assert [entry["pair"] for entry in info["pairs"]] == [
+        ["XMN3", "XMN4"], ["XMN5", "XMN6"], ["XMNBP", "XMNBC"],
+        ["XMP1", "XMP2"], ["XMP7", "XMP8"], ["XMP9", "XMP10"]]
+    assert info["pairs"][0]["reference"] == "XMNB"
+    check_pairs(layout, info)
+
+
+def metal_nets(layout):
+    top = layout.top_cell()
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    stack = [extractor.make_layer(layer(layout, name), name)
+             for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")]
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(stack[-1])
+    extractor.extract_netlist()
+    return lambda x, y: extractor.probe_net(stack[0], kdb.DPoint(x, y)).cluster_id
+
+
+# The strips next to the axis are the sources of both input devices, which share
+# only the tail net. With an odd number of fingers this needs the left one flipped.
+@pytest.mark.parametrize("fingers", [2, 3])
+def test_input_pair_has_its_tail_at_the_axis(tmp_path, fingers):
+    path = tmp_path / "n.spice"
+    path.write_text(RENAMED.replace("w=12.08u l=3u ng=2", f"w=12u l=3u ng={fingers}"))
+    gds = tmp_path / "n.gds"
+    info = build(str(path), str(gds))
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    devices = {d["name"]: d for d in info["devices"]}
+    assert next(entry["pair"] for entry in info["pairs"] if "XINA" in entry["pair"]) == [
+        "XINA", "XINB"]
+    assert devices["XINA"]["mirrored"] and not devices["XINB"]["mirrored"]
+    net = metal_nets(layout)
+    left, right = (kdb.DBox(*devices[name]["activ_um"]) for name in ("XINA", "XINB"))
+    y = left.center().y
+    source = pr.Mos("p", 12000 // fingers, 3000, fingers).strip_cx(0) * layout.dbu
+    drain = pr.Mos("p", 12000 // fingers, 3000, fingers).strip_cx(1) * layout.dbu
+    tail = net(left.right - source, y)
+    assert tail == net(right.left + source, y)
+    drains = {net(left.right - drain, y), net(right.left + drain, y)}
+    assert len(drains) == 2 and tail not in drains
+
+
+@pytest.mark.parametrize("text", [RENAMED, RESIZED], ids=["renamed", "resized"])
+@pytest.mark.parametrize("units", [None, 2, 3])
+def test_pairs_found_by_structure(tmp_path, text, units):
+    path = tmp_path / "n.spice"
+    path.write_text(text)
+    gds = tmp_path / "n.gds"
+    info = build(str(path), str(gds), units=units)
+    assert {tuple(entry["pair"]): entry["reference"] for entry in info["pairs"]} == PAIRS
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    check_pairs(layout, info)
+
+
+# A reference between the sinks would need a row of ten 10 um fingers, so it goes
+# to the facing row, which keeps the cell as small as before the pairs.
+def test_committed_design_stays_compact(tmp_path):
+    path = tmp_path / "n.spice"
+    path.write_text(RENAMED)
+    info = build(str(path), str(tmp_path / "n.gds"))
+    width, height = info["size_um"]
+    assert width < 75 and height < 58
+    assert info["pairs"][0]["reference_at"] == "facing row"
+
+
+def test_pairs_skip_diodes_and_stacks():
+    devices = read_subckt(str(EXAMPLE), "opamp_fc").devices
+    pairs = {(a.name, b.name) for a, b in matched_pairs(devices)}
+    assert ("XMNC1", "XMNC2") not in pairs and ("XMPC1", "XMPC2") not in pairs
+    assert not any("XMNB" in pair or "XMPB" in pair for pair in pairs)
+
+
+# DIFFUSION LENGTHS
+@pytest.mark.parametrize("l, outer, inner", [
+    (460, 340, 380), (1000, 340, 380), (10000, 340, 380),   # the model's z1 and z2
+    (450, 345, 390), (400, 370, 440),                        # widened for Mn.b
+])
+def test_diffusion_lengths(l, outer, inner):
+    mos = pr.Mos("n", 1000, l, 3)
+    channels = mos.geometry.region("GatPoly") & mos.geometry.region("Activ")
+    gates = sorted((p.bbox().left, p.bbox().right) for p in channels.each())
+    assert gates[0][0] == outer and mos.width - gates[-1][1] == outer
+    assert {b[0] - a[1] for a, b in zip(gates, gates[1:])} == {inner}
+    xs = sorted(t.x for t in mos.terminals)
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= pr.MN_W + pr.MN_SPACE
+
+
+def test_drawn_strips_match_the_model(example):
+    _, layout, _ = example
+    top = layout.top_cell()
+    activ = region(layout, top, "Activ").merged()
+    poly = region(layout, top, "GatPoly")
+    for diffusion in activ.each():
+        if diffusion.holes():
+            continue
+        channels = poly & kdb.Region(diffusion)
+        gates = sorted((p.bbox().left, p.bbox().right) for p in channels.each())
+        box = diffusion.bbox()
+        assert gates[0][0] - box.left == 340 and box.right - gates[-1][1] == 340
+        assert all(b[0] - a[1] == 380 for a, b in zip(gates, gates[1:]))
+
+
+# WHAT THE GENERATOR REFUSES
 HEAD = "* test\n.subckt opamp_fc VDD VSS INP INN OUT IBIAS\n"
 TAIL = "XP1 OUT INN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1\n.ends\n.end\n"
 

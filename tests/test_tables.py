@@ -197,3 +197,31 @@ def test_density_for_meets_gm_id_just_below_table_peak(room_tables, device_name)
     density = gmid.density_for(table, 3.0, wanted)
     gate = table.vgs_for(density, 3.0, 0.5)
     assert table.lookup("gm", 3.0, gate, 0.5) / table.lookup("ids", 3.0, gate, 0.5) == pytest.approx(wanted, rel=0.02)
+
+
+# WIDTH GRID
+
+@pytest.mark.parametrize("width_um", [0.3, 0.75, 6.0])
+def test_width_slice_matches_direct_op(room_tables, tmp_path, width_um):
+    table = tables.load(room_tables, "sg13_hv_nmos", "tt", 27.0)
+    point = OP_POINTS["sg13_hv_nmos"]
+    simulated = direct_op(tmp_path / "op", "sg13_hv_nmos", width_um, point)
+    for quantity in ("ids", "gm", "gds"):
+        tabled = table.lookup(quantity, point["length"], point["vgs"], point["vds"], point["vsb"], width_um)
+        assert tabled == pytest.approx(simulated[quantity], rel=0.01), quantity
+
+
+@pytest.mark.parametrize("width_um", [0.305, 1.0, 6.005])
+def test_width_off_grid_is_refused(room_tables, width_um):
+    table = tables.load(room_tables, "sg13_hv_nmos", "tt", 27.0)
+    with pytest.raises(InputError, match="per finger is not on the table's grid"):
+        table.lookup("ids", 1.0, 0.7, 1.0, 0.0, width_um)
+
+
+def test_source_bulk_interpolation_follows_body_effect(room_tables, tmp_path):
+    table = tables.load(room_tables, "sg13_hv_pmos", "tt", 27.0)
+    point = {"length": 3.0, "vgs": 1.16, "vds": 1.56, "vsb": 1.18}
+    simulated = direct_op(tmp_path / "op", "sg13_hv_pmos", 6.0, point)
+    for quantity in ("ids", "gm"):
+        tabled = table.lookup(quantity, point["length"], point["vgs"], point["vds"], point["vsb"], 6.0)
+        assert tabled == pytest.approx(simulated[quantity], rel=0.05), quantity

@@ -1,28 +1,13 @@
-"""A tiny reader of one SPICE subcircuit as xschem writes it.
-
-Only what the layout generator needs: the subcircuit's ports and its
-transistor instances (``XNAME d g s b model w=.. l=.. ng=.. m=..``, or the
-``M`` form of xschem's LVS netlists).  ``+`` continuation lines are joined,
-``*`` lines are comments, ``$`` and ``;`` start an inline comment.
-
-Sizes are kept as integers in nanometres, so that they can be drawn on the
-kit's 5 nm grid without rounding.  Anything that cannot be read exactly is a
-:class:`NetlistError` with one clear message naming the file and the line.
-"""
-
-from __future__ import annotations
-
 import re
 from dataclasses import dataclass, field
 
-__all__ = ["NetlistError", "Device", "Subckt", "parse_value", "read_subckt"]
-
 
 class NetlistError(ValueError):
-    """The netlist cannot be turned into a layout."""
+    pass
 
 
-# SPICE scale suffixes (case-insensitive); "meg" must be tried before "m".
+# SPICE NUMBERS
+# Suffixes are case-insensitive, and "meg" is tried before "m".
 _SCALE = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -34,46 +19,41 @@ _NUMBER = re.compile(
 
 
 def parse_value(text: str) -> float:
-    """Value of a SPICE number such as ``4u``, ``0.5e-6`` or ``2``.
-
-    Raises ValueError for anything else (expressions, stray letters)."""
-    m = _NUMBER.match(text.strip())
-    if not m:
+    match = _NUMBER.match(text.strip())
+    if not match:
         raise ValueError(f"not a number: {text!r}")
-    value = float(m.group(1))
-    if m.group(2):
-        value *= _SCALE[m.group(2).lower()]
+    value = float(match.group(1))
+    if match.group(2):
+        value *= _SCALE[match.group(2).lower()]
     return value
 
 
-def _to_nm(value_m: float) -> int | None:
-    """Metres to whole nanometres, or None when not a whole number of nm."""
-    nm = value_m * 1e9
+# whole nanometres or None
+def _to_nm(metres: float) -> int | None:
+    nm = metres * 1e9
     rounded = round(nm)
     if abs(nm - rounded) > 1e-6 * max(1.0, abs(nm)):
         return None
     return int(rounded)
 
 
+# DEVICES
 @dataclass(frozen=True)
 class Device:
-    """One transistor instance; sizes in nm, w is the total width."""
-
     name: str
     model: str
     d: str
     g: str
     s: str
     b: str
-    w: int
-    l: int
+    w: int       # total width, nm
+    l: int       # nm
     ng: int
     m: int
     line: int
 
     @property
-    def wf(self) -> int:
-        """Width of one finger in nm."""
+    def finger_width(self) -> int:
         return self.w // self.ng
 
 
@@ -85,10 +65,10 @@ class Subckt:
     path: str = ""
 
 
-def _logical_lines(text: str):
-    """(line number, text) of each logical line, continuations joined."""
-    out: list[list] = []
-    for num, raw in enumerate(text.splitlines(), start=1):
+# READER
+def _logical_lines(text: str) -> list[tuple[int, str]]:
+    lines: list[list] = []
+    for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
@@ -99,91 +79,92 @@ def _logical_lines(text: str):
         if not line:
             continue
         if line.startswith("+"):
-            if not out:
-                raise NetlistError(f"line {num}: continuation '+' with nothing before it")
-            out[-1][1] += " " + line[1:].strip()
+            if not lines:
+                raise NetlistError(f"line {number}: continuation '+' with nothing before it")
+            lines[-1][1] += " " + line[1:].strip()
             continue
-        out.append([num, line])
-    return [(n, s) for n, s in out]
+        lines.append([number, line])
+    return [(number, line) for number, line in lines]
 
 
 _KNOWN = ("w", "l", "ng", "m")
 
 
-def _device(num: int, tokens: list[str], where: str) -> Device:
+def _device(number: int, tokens: list[str], where: str) -> Device:
     name = tokens[0]
+    at = f"{where}:{number}: {name}"
     nodes: list[str] = []
     params: dict[str, str] = {}
-    for tok in tokens[1:]:
-        if "=" in tok:
-            key, _, val = tok.partition("=")
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
             key = key.strip().lower()
-            if not key or not val:
-                raise NetlistError(f"{where}:{num}: {name}: garbled parameter {tok!r}")
+            if not key or not value:
+                raise NetlistError(f"{at}: garbled parameter {token!r}")
             if key in params:
-                raise NetlistError(f"{where}:{num}: {name}: parameter {key} given twice")
-            params[key] = val.strip()
+                raise NetlistError(f"{at}: parameter {key} given twice")
+            params[key] = value.strip()
         else:
             if params:
-                raise NetlistError(f"{where}:{num}: {name}: {tok!r} after the parameters")
-            nodes.append(tok)
+                raise NetlistError(f"{at}: {token!r} after the parameters")
+            nodes.append(token)
     if len(nodes) != 5:
         raise NetlistError(
-            f"{where}:{num}: {name}: expected 'd g s b model' before the parameters, "
-            f"found {len(nodes)} words")
+            f"{at}: expected 'd g s b model' before the parameters, found {len(nodes)} words")
     d, g, s, b, model = nodes
     unknown = sorted(set(params) - set(_KNOWN))
     if unknown:
-        raise NetlistError(f"{where}:{num}: {name}: unsupported parameter(s) {', '.join(unknown)}")
+        raise NetlistError(f"{at}: unsupported parameter(s) {', '.join(unknown)}")
+
+    # sizes in nm
     for key in ("w", "l"):
         if key not in params:
-            raise NetlistError(f"{where}:{num}: {name}: missing {key}=")
+            raise NetlistError(f"{at}: missing {key}=")
     sizes: dict[str, int] = {}
     for key in ("w", "l"):
         try:
             value = parse_value(params[key])
         except ValueError:
-            raise NetlistError(
-                f"{where}:{num}: {name}: cannot read {key}={params[key]!r}") from None
+            raise NetlistError(f"{at}: cannot read {key}={params[key]!r}") from None
         nm = _to_nm(value)
         if nm is None or nm <= 0:
-            raise NetlistError(
-                f"{where}:{num}: {name}: {key}={params[key]} is not a positive whole number of nm")
+            raise NetlistError(f"{at}: {key}={params[key]} is not a positive whole number of nm")
         sizes[key] = nm
+
+    # counts
     counts: dict[str, int] = {}
     for key in ("ng", "m"):
         text = params.get(key, "1")
         try:
             value = parse_value(text)
         except ValueError:
-            raise NetlistError(f"{where}:{num}: {name}: cannot read {key}={text!r}") from None
+            raise NetlistError(f"{at}: cannot read {key}={text!r}") from None
         if value != int(value) or value < 1:
-            raise NetlistError(f"{where}:{num}: {name}: {key}={text} is not a positive integer")
+            raise NetlistError(f"{at}: {key}={text} is not a positive integer")
         counts[key] = int(value)
     return Device(name=name, model=model, d=d, g=g, s=s, b=b, w=sizes["w"], l=sizes["l"],
-                  ng=counts["ng"], m=counts["m"], line=num)
+                  ng=counts["ng"], m=counts["m"], line=number)
 
 
 def read_subckt(path: str, name: str) -> Subckt:
-    """Ports and transistors of subcircuit ``name`` in the SPICE file ``path``."""
     try:
-        with open(path, encoding="utf-8") as fh:
-            text = fh.read()
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
     except OSError as exc:
         raise NetlistError(f"cannot read netlist {path}: {exc.strerror}") from None
     where = str(path)
     found: Subckt | None = None
     inside = False
-    for num, line in _logical_lines(text):
+    for number, line in _logical_lines(text):
         tokens = line.split()
         head = tokens[0].lower()
         if head == ".subckt":
             if inside:
-                raise NetlistError(f"{where}:{num}: nested .subckt inside {name}")
+                raise NetlistError(f"{where}:{number}: nested .subckt inside {name}")
             if len(tokens) >= 2 and tokens[1].lower() == name.lower():
                 if found is not None:
-                    raise NetlistError(f"{where}:{num}: subcircuit {name} defined twice")
-                ports = [t for t in tokens[2:] if "=" not in t]
+                    raise NetlistError(f"{where}:{number}: subcircuit {name} defined twice")
+                ports = [token for token in tokens[2:] if "=" not in token]
                 found = Subckt(name=tokens[1], ports=ports, path=where)
                 inside = True
             continue
@@ -193,13 +174,13 @@ def read_subckt(path: str, name: str) -> Subckt:
             inside = False
             continue
         if head[0] in "xm":
-            dev = _device(num, tokens, where)
-            if any(dev.name.lower() == o.name.lower() for o in found.devices):
-                raise NetlistError(f"{where}:{num}: device {dev.name} defined twice")
-            found.devices.append(dev)
+            device = _device(number, tokens, where)
+            if any(device.name.lower() == other.name.lower() for other in found.devices):
+                raise NetlistError(f"{where}:{number}: device {device.name} defined twice")
+            found.devices.append(device)
             continue
         raise NetlistError(
-            f"{where}:{num}: unsupported line in subcircuit {name}: {line.split()[0]!r} "
+            f"{where}:{number}: unsupported line in subcircuit {name}: {tokens[0]!r} "
             "(only transistor instances are drawn)")
     if found is None:
         raise NetlistError(f"{where}: no subcircuit named {name}")

@@ -1,26 +1,8 @@
-"""Layout primitives for the IHP SG13G2 kit, drawn with klayout.db only.
-
-Our own geometry (no kit PCell, no kit macro): thick-oxide MOS transistors
-with fingers, p-tap and n-tap guard rings, and via stacks.  Every coordinate
-is an integer number of nanometres (layout dbu 0.001 um) on the kit's 5 nm
-grid; a shape off that grid raises an error instead of being snapped.
-
-The numbers below come from the kit's layout rules (SG13G2_os_layout_rules,
-rule names in the comments), with a little margin where it costs nothing.
-
-Geometry is collected in a :class:`Geo` (layer name -> shapes) that can be
-transformed, merged and finally inserted into a cell, so that primitives can
-be tested on their own and placed anywhere.
-"""
-
-from __future__ import annotations
-
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-# --------------------------------------------------------------------------
-# Layers (name -> GDS layer, datatype), from the kit's sg13g2.lyp.
+# LAYERS
 LAYERS: dict[str, tuple[int, int]] = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -48,393 +30,386 @@ LAYERS: dict[str, tuple[int, int]] = {
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = ["Via1", "Via2", "Via3"]  # VIAS[i] joins METALS[i] and METALS[i+1]
+VIAS = ["Via1", "Via2", "Via3"]  # VIAS[i] joins METALS[i] and METALS[i + 1]
 
-DBU = 0.001  # um per database unit: coordinates are nm
+DBU = 0.001  # um per database unit
 GRID = 5     # nm
 
-# --------------------------------------------------------------------------
-# Rules used, in nm (areas in nm^2).
-CONT = 160            # Cnt.a
-CONT_SPACE = 200      # Cnt.b 180, Cnt.b1 200 for large arrays
-ACT_ENC_CONT = 70     # Cnt.c
-POLY_ENC_CONT = 70    # Cnt.d
-CONT_POLY_ACT = 140   # Cnt.e: Cont on GatPoly to Activ
-CONT_ACT_POLY = 160   # Cnt.f 110; 160 keeps terminals 0.44 apart at L = 0.40
-POLY_ENDCAP = 200     # Gat.c 180
-POLY_ACT_SPACE = 80   # Gat.d 70
-M1_W = 210            # M1.a 160, wide enough to hold a Via1 (V1.c 10 each side)
-M1_ENDCAP = 50        # M1.c1, V1.c1
-VIA = 190             # V1.a, Vn.a
-VIA_ENDCAP = 50       # V1.c1, Mn.c1
-MN_W = 210            # Mn.a 200; holds a via with 10 each side (Mn.c 5)
-MN_AREA = 144_000     # Mn.d 0.144 um2
-M1_AREA = 90_000      # M1.d 0.09 um2
-TGO_ENC = 400         # TGO.a 270 over Activ, TGO.c 340 over gate
-PSD_ENC_GATE = 400    # pSD.i1 (PFET gate inside ThickGateOx)
-NWELL_ENC_PACT = 620  # NW.c1 (P+Activ inside ThickGateOx)
+# RULES IN NM
+CONT = 160              # Cnt.a
+CONT_SPACE = 200        # Cnt.b 180, Cnt.b1
+ACT_ENC_CONT = 70       # Cnt.c
+POLY_ENC_CONT = 70      # Cnt.d
+CONT_POLY_ACT = 140     # Cnt.e
+CONT_GATE_SPACE = 110   # Cnt.f
+POLY_ENDCAP = 200       # Gat.c 180
+POLY_ACT_SPACE = 80     # Gat.d 70
+M1_W = 210              # M1.a 160, V1.c
+M1_ENDCAP = 50          # M1.c1, V1.c1
+VIA = 190               # V1.a, Vn.a
+VIA_ENDCAP = 50         # V1.c1, Mn.c1
+MN_W = 210              # Mn.a 200, Mn.c
+MN_SPACE = 210          # Mn.b
+MN_AREA = 144_000       # Mn.d, nm2
+M1_AREA = 90_000        # M1.d, nm2
+TGO_ENC = 400           # TGO.a 270, TGO.c 340
+PSD_ENC_GATE = 400      # pSD.i1
+NWELL_ENC_PACT = 620    # NW.c1
 
-# Minimum channel lengths of the thick-oxide devices (Gat.a3, Gat.a4).
-L_MIN = {"sg13_hv_nmos": 450, "sg13_hv_pmos": 400}
+L_MIN = {"sg13_hv_nmos": 450, "sg13_hv_pmos": 400}  # Gat.a3, Gat.a4
+
+
+class GridError(ValueError):
+    pass
 
 
 def on_grid(*values: int) -> bool:
     return all(int(v) == v and int(v) % GRID == 0 for v in values)
 
 
-def snap_down(v: int) -> int:
-    return (int(v) // GRID) * GRID
+def snap_down(value: int) -> int:
+    return (int(value) // GRID) * GRID
 
 
-class GridError(ValueError):
-    """A shape would be off the 5 nm grid."""
-
-
-# --------------------------------------------------------------------------
-class Geo:
-    """Shapes by layer name, in nm.  Boxes, polygons and texts."""
-
+# SHAPES BY LAYER
+class Geometry:
     def __init__(self) -> None:
         self.shapes: dict[str, list] = {}
         self.texts: list[tuple[str, str, int, int]] = []
 
-    # drawing -------------------------------------------------------------
+    # Shapes off the 5 nm grid raise GridError instead of being snapped, so that
+    # a rounding slip shows up here and not as an off-grid marker in DRC.
     def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
         if layer not in LAYERS:
             raise KeyError(f"unknown layer {layer}")
         if not on_grid(x0, y0, x1, y1):
             raise GridError(f"{layer} box ({x0},{y0};{x1},{y1}) is off the {GRID} nm grid")
-        b = kdb.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1)))
-        if b.width() <= 0 or b.height() <= 0:
-            raise ValueError(f"empty {layer} box {b}")
-        self.shapes.setdefault(layer, []).append(b)
-        return b
+        box = kdb.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1)))
+        if box.width() <= 0 or box.height() <= 0:
+            raise ValueError(f"empty {layer} box {box}")
+        self.shapes.setdefault(layer, []).append(box)
+        return box
 
-    def polygon(self, layer: str, poly: kdb.Polygon) -> None:
+    def polygon(self, layer: str, polygon: kdb.Polygon) -> None:
         if layer not in LAYERS:
             raise KeyError(f"unknown layer {layer}")
-        for pt in _points(poly):
-            if not on_grid(pt.x, pt.y):
-                raise GridError(f"{layer} polygon point {pt} is off the {GRID} nm grid")
-        self.shapes.setdefault(layer, []).append(poly)
+        for point in _points(polygon):
+            if not on_grid(point.x, point.y):
+                raise GridError(f"{layer} polygon point {point} is off the {GRID} nm grid")
+        self.shapes.setdefault(layer, []).append(polygon)
 
     def text(self, layer: str, string: str, x: int, y: int) -> None:
         if not on_grid(x, y):
             raise GridError(f"text {string} at ({x},{y}) is off the grid")
         self.texts.append((layer, string, int(x), int(y)))
 
-    # combining -----------------------------------------------------------
-    def add(self, other: "Geo", trans: kdb.Trans | None = None) -> "Geo":
-        t = trans or kdb.Trans()
+    def add(self, other: "Geometry", trans: kdb.Trans | None = None) -> "Geometry":
+        trans = trans or kdb.Trans()
         for layer, items in other.shapes.items():
-            dst = self.shapes.setdefault(layer, [])
-            for s in items:
-                dst.append(s.transformed(t))
+            target = self.shapes.setdefault(layer, [])
+            for shape in items:
+                target.append(shape.transformed(trans))
         for layer, string, x, y in other.texts:
-            p = t * kdb.Point(x, y)
-            self.texts.append((layer, string, p.x, p.y))
+            point = trans * kdb.Point(x, y)
+            self.texts.append((layer, string, point.x, point.y))
         return self
 
     def region(self, layer: str) -> kdb.Region:
-        r = kdb.Region()
-        for s in self.shapes.get(layer, []):
-            r.insert(s)
-        return r
+        region = kdb.Region()
+        for shape in self.shapes.get(layer, []):
+            region.insert(shape)
+        return region
 
     def bbox(self, layers=None) -> kdb.Box:
-        b = kdb.Box()
+        bounds = kdb.Box()
         for layer, items in self.shapes.items():
             if layers is not None and layer not in layers:
                 continue
-            for s in items:
-                b += s.bbox()
-        return b
+            for shape in items:
+                bounds += shape.bbox()
+        return bounds
 
+    # merged, in layer order
     def insert(self, layout: kdb.Layout, cell: kdb.Cell) -> None:
-        """Insert into ``cell``; each layer's shapes merged, in a fixed order."""
-        for name in sorted(self.shapes, key=lambda n: LAYERS[n]):
-            li = layout.layer(*LAYERS[name])
+        for name in sorted(self.shapes, key=lambda name: LAYERS[name]):
+            index = layout.layer(*LAYERS[name])
             region = self.region(name)
             region.merged_semantics = True
             region.merge()
-            cell.shapes(li).insert(region)
+            cell.shapes(index).insert(region)
         for layer, string, x, y in sorted(self.texts):
-            li = layout.layer(*LAYERS[layer])
-            cell.shapes(li).insert(kdb.Text(string, kdb.Trans(kdb.Point(x, y))))
+            index = layout.layer(*LAYERS[layer])
+            cell.shapes(index).insert(kdb.Text(string, kdb.Trans(kdb.Point(x, y))))
 
 
-def _points(poly):
-    if isinstance(poly, kdb.Box):
-        return [poly.p1, poly.p2]
-    pts = list(poly.each_point_hull())
-    for h in range(poly.holes()):
-        pts += list(poly.each_point_hole(h))
-    return pts
+def _points(polygon):
+    if isinstance(polygon, kdb.Box):
+        return [polygon.p1, polygon.p2]
+    points = list(polygon.each_point_hull())
+    for hole in range(polygon.holes()):
+        points += list(polygon.each_point_hole(hole))
+    return points
 
 
-def centered_box(geo: Geo, layer: str, cx: int, cy: int, w: int, h: int) -> kdb.Box:
-    return geo.box(layer, cx - w // 2, cy - h // 2, cx - w // 2 + w, cy - h // 2 + h)
+def centered_box(geometry: Geometry, layer: str, cx: int, cy: int, width: int,
+                 height: int) -> kdb.Box:
+    left, bottom = cx - width // 2, cy - height // 2
+    return geometry.box(layer, left, bottom, left + width, bottom + height)
 
 
-# --------------------------------------------------------------------------
-# Via stacks
-def via_stack(x: int, y: int, bottom: str, top: str, pad: tuple[int, int, int, int] | None = None,
-              geo: Geo | None = None) -> Geo:
-    """Vias from metal ``bottom`` up to metal ``top`` centred on (x, y).
-
-    Every metal from bottom to top gets a pad: ``pad`` = (left, bottom, right,
-    top) extents from the via centre, by default a 400 nm square, which holds
-    each via with the end-cap enclosure on all sides and meets the minimum
-    areas.  ``bottom`` may be "Activ" or "GatPoly" for a contact (the diffusion
-    or poly itself is not drawn here).
-    """
-    g = geo if geo is not None else Geo()
+# VIA STACKS
+# pad is (left, bottom, right, top) from the centre
+def via_stack(x: int, y: int, bottom: str, top: str,
+              pad: tuple[int, int, int, int] | None = None,
+              geometry: Geometry | None = None) -> Geometry:
+    geometry = geometry if geometry is not None else Geometry()
     order = ["Cont"] + METALS
-    if bottom in ("Activ", "GatPoly"):
-        lo = 0
-    else:
-        lo = order.index(bottom)
-    hi = order.index(top)
-    if hi <= lo:
+    low = 0 if bottom in ("Activ", "GatPoly") else order.index(bottom)
+    high = order.index(top)
+    if high <= low:
         raise ValueError(f"via stack {bottom} -> {top} goes nowhere")
-    if pad is None:
-        pad = (200, 200, 200, 200)
-    px0, py0, px1, py1 = pad
-    for i in range(max(lo, 1), hi + 1):
-        metal = order[i]
-        g.box(metal, x - px0, y - py0, x + px1, y + py1)
-    if lo == 0:
-        centered_box(g, "Cont", x, y, CONT, CONT)
-    for i in range(max(lo, 1), hi):
-        centered_box(g, VIAS[i - 1], x, y, VIA, VIA)
-    return g
+    left, below, right, above = pad or (200, 200, 200, 200)
+    for level in range(max(low, 1), high + 1):
+        geometry.box(order[level], x - left, y - below, x + right, y + above)
+    if low == 0:
+        centered_box(geometry, "Cont", x, y, CONT, CONT)
+    for level in range(max(low, 1), high):
+        centered_box(geometry, VIAS[level - 1], x, y, VIA, VIA)
+    return geometry
 
 
-# --------------------------------------------------------------------------
-# Thick-oxide MOS with fingers
+# THICK-OXIDE MOS
 @dataclass
 class MosTerminal:
-    """A terminal stub: Via1 centred at (x, y) on a Metal1 stub.
-
-    ``role`` is "s", "d" or "g"; ``index`` the diffusion strip or finger."""
-
-    role: str
-    index: int
-    x: int
+    role: str    # "s", "d" or "g"
+    index: int   # diffusion strip or finger
+    x: int       # Via1 centre
     y: int
 
 
+# Strips run source, drain, source from the left, and every terminal leaves towards -y
+# in a Via1 under a Metal2 pad.
 @dataclass
 class Mos:
-    """A thick-oxide MOS with ``ng`` fingers of ``wf`` x ``l`` (nm).
-
-    Local frame: diffusion from (0, 0) to (width, wf), gate poly vertical,
-    fingers side by side along x.  All terminals leave towards -y: the gate
-    fingers are joined by a poly bar below the diffusion that carries one
-    contact per finger, every diffusion strip has a full column of contacts,
-    and each strip and each gate contact has a Metal1 stub ending below the
-    poly bar in a Via1 at ``TERM_Y`` under a Metal2 pad that goes on towards
-    -y (where a router continues in Metal2 or stacks further vias).  Strips
-    alternate source, drain, source... from the left.
-    """
-
-    kind: str          # "n" or "p"
-    wf: int
-    l: int
-    ng: int
-    implants: bool = True   # ThickGateOx (and pSD, NWell for "p") of its own
-    geo: Geo = field(default_factory=Geo, init=False)
+    kind: str            # "n" or "p"
+    finger_width: int
+    length: int
+    fingers: int
+    implants: bool = True   # own ThickGateOx, and pSD and NWell for "p"
+    geometry: Geometry = field(default_factory=Geometry, init=False)
     terminals: list[MosTerminal] = field(default_factory=list, init=False)
 
-    END = ACT_ENC_CONT + CONT + CONT_ACT_POLY          # end diffusion strip
-    INNER = 2 * CONT_ACT_POLY + CONT                   # inner diffusion strip
     BAR_TOP = -POLY_ACT_SPACE
-    GCONT_TOP = BAR_TOP - POLY_ENC_CONT                # gate contact top (-150)
-    assert -GCONT_TOP >= CONT_POLY_ACT                 # Cnt.e
-    GCONT_BOT = GCONT_TOP - CONT
-    BAR_BOT = GCONT_BOT - POLY_ENC_CONT
-    STUB_BOT = -600                                    # Metal1 stubs end here
-    TERM_Y = STUB_BOT + M1_ENDCAP + VIA // 2           # Via1 centre (-455)
-    VIA_TOP = TERM_Y + VIA // 2                        # -360
-    M2_START = VIA_TOP + VIA_ENDCAP                    # where upper metal starts
-    PAD_LEN = 700                                      # Metal2 pad on each Via1
-    assert PAD_LEN * MN_W >= MN_AREA                   # Mn.d
-    assert (STUB_BOT - GCONT_TOP - M1_ENDCAP) * -M1_W >= M1_AREA   # gate stub, M1.d
+    GATE_CONT_TOP = BAR_TOP - POLY_ENC_CONT           # -150
+    assert -GATE_CONT_TOP >= CONT_POLY_ACT            # Cnt.e
+    GATE_CONT_BOTTOM = GATE_CONT_TOP - CONT
+    BAR_BOTTOM = GATE_CONT_BOTTOM - POLY_ENC_CONT
+    STUB_BOTTOM = -600
+    TERMINAL_Y = STUB_BOTTOM + M1_ENDCAP + VIA // 2   # -455
+    VIA_TOP = TERMINAL_Y + VIA // 2
+    M2_START = VIA_TOP + VIA_ENDCAP
+    PAD_LENGTH = 700
+    TERMINAL_PITCH = MN_W + MN_SPACE                  # Mn.b
+    assert PAD_LENGTH * MN_W >= MN_AREA               # Mn.d
+    assert (STUB_BOTTOM - GATE_CONT_TOP - M1_ENDCAP) * -M1_W >= M1_AREA   # M1.d
 
     def __post_init__(self) -> None:
         if self.kind not in ("n", "p"):
             raise ValueError("kind is 'n' or 'p'")
-        if self.ng < 1:
-            raise ValueError("ng >= 1")
-        if not on_grid(self.wf, self.l):
-            raise GridError(f"W per finger {self.wf} nm or L {self.l} nm is off the 5 nm grid")
-        if self.wf < CONT + 2 * ACT_ENC_CONT:
-            raise ValueError(f"W per finger {self.wf} nm holds no contact")
+        if self.fingers < 1:
+            raise ValueError("at least one finger")
+        if not on_grid(self.finger_width, self.length):
+            raise GridError(f"W per finger {self.finger_width} nm or L {self.length} nm "
+                            "is off the 5 nm grid")
+        if self.finger_width < CONT + 2 * ACT_ENC_CONT:
+            raise ValueError(f"W per finger {self.finger_width} nm holds no contact")
         self._draw()
 
-    # geometry helpers
+    # Contacts sit at Cnt.f from the gate, which gives the model's diffusion lengths of
+    # 0.34 um outside and 0.38 um between fingers. Below L = 0.46 um that would put
+    # the gate's vertical closer than Mn.b to its neighbours, so the strips widen.
+    @property
+    def gate_space(self) -> int:
+        return max(CONT_GATE_SPACE, self.TERMINAL_PITCH - CONT // 2 - self.gate_offset)  # Cnt.f
+
+    @property
+    def gate_offset(self) -> int:
+        return (self.length // (2 * GRID)) * GRID
+
+    @property
+    def end_strip(self) -> int:
+        return ACT_ENC_CONT + CONT + self.gate_space
+
+    @property
+    def inner_strip(self) -> int:
+        return 2 * self.gate_space + CONT
+
     @property
     def width(self) -> int:
-        return 2 * self.END + self.ng * self.l + (self.ng - 1) * self.INNER
+        inner = (self.fingers - 1) * self.inner_strip
+        return 2 * self.end_strip + self.fingers * self.length + inner
 
-    def gate_x(self, i: int) -> int:
-        """Left edge of finger i."""
-        return self.END + i * (self.l + self.INNER)
+    def gate_x(self, finger: int) -> int:
+        return self.end_strip + finger * (self.length + self.inner_strip)
 
-    def gate_cx(self, i: int) -> int:
-        return self.gate_x(i) + (self.l // (2 * GRID)) * GRID
+    def gate_cx(self, finger: int) -> int:
+        return self.gate_x(finger) + self.gate_offset
 
-    def strip_cx(self, j: int) -> int:
-        if j == 0:
+    def strip_cx(self, strip: int) -> int:
+        if strip == 0:
             return ACT_ENC_CONT + CONT // 2
-        return self.gate_x(j - 1) + self.l + CONT_ACT_POLY + CONT // 2
+        return self.gate_x(strip - 1) + self.length + self.gate_space + CONT // 2
 
     def _draw(self) -> None:
-        g = self.geo
-        wf, l, ng = self.wf, self.l, self.ng
-        g.box("Activ", 0, 0, self.width, wf)
-        # gate fingers and the poly bar joining them
-        for i in range(ng):
-            g.box("GatPoly", self.gate_x(i), self.BAR_BOT, self.gate_x(i) + l, wf + POLY_ENDCAP)
-        g.box("GatPoly", self.gate_x(0), self.BAR_BOT, self.gate_x(ng - 1) + l, self.BAR_TOP)
-        # source/drain strips: a column of contacts each, centred in the finger
-        n = max(1, (wf - 2 * ACT_ENC_CONT + CONT_SPACE) // (CONT + CONT_SPACE))
-        span = n * CONT + (n - 1) * CONT_SPACE
-        y0 = snap_down((wf - span) // 2)
-        for j in range(ng + 1):
-            cx = self.strip_cx(j)
-            for k in range(n):
-                yb = y0 + k * (CONT + CONT_SPACE)
-                g.box("Cont", cx - CONT // 2, yb, cx + CONT // 2, yb + CONT)
-            g.box("Metal1", cx - M1_W // 2, self.STUB_BOT, cx + M1_W // 2, y0 + span + M1_ENDCAP)
+        geometry = self.geometry
+        finger_width, length = self.finger_width, self.length
+        geometry.box("Activ", 0, 0, self.width, finger_width)
+
+        # gate fingers and bar
+        for finger in range(self.fingers):
+            left = self.gate_x(finger)
+            geometry.box("GatPoly", left, self.BAR_BOTTOM, left + length,
+                         finger_width + POLY_ENDCAP)
+        geometry.box("GatPoly", self.gate_x(0), self.BAR_BOTTOM,
+                     self.gate_x(self.fingers - 1) + length, self.BAR_TOP)
+
+        # diffusion strips
+        count = max(1, (finger_width - 2 * ACT_ENC_CONT + CONT_SPACE) // (CONT + CONT_SPACE))
+        span = count * CONT + (count - 1) * CONT_SPACE
+        first = snap_down((finger_width - span) // 2)
+        for strip in range(self.fingers + 1):
+            cx = self.strip_cx(strip)
+            for row in range(count):
+                bottom = first + row * (CONT + CONT_SPACE)
+                geometry.box("Cont", cx - CONT // 2, bottom, cx + CONT // 2, bottom + CONT)
+            geometry.box("Metal1", cx - M1_W // 2, self.STUB_BOTTOM, cx + M1_W // 2,
+                         first + span + M1_ENDCAP)
             self._via(cx)
-            self.terminals.append(MosTerminal("s" if j % 2 == 0 else "d", j, cx, self.TERM_Y))
-        # one contact per finger on the poly bar
-        for i in range(ng):
-            cx = self.gate_cx(i)
-            g.box("Cont", cx - CONT // 2, self.GCONT_BOT, cx + CONT // 2, self.GCONT_TOP)
-            g.box("Metal1", cx - M1_W // 2, self.STUB_BOT, cx + M1_W // 2, self.GCONT_TOP + M1_ENDCAP)
+            self.terminals.append(MosTerminal("s" if strip % 2 == 0 else "d", strip, cx,
+                                              self.TERMINAL_Y))
+
+        # gate contacts
+        for finger in range(self.fingers):
+            cx = self.gate_cx(finger)
+            geometry.box("Cont", cx - CONT // 2, self.GATE_CONT_BOTTOM, cx + CONT // 2,
+                         self.GATE_CONT_TOP)
+            geometry.box("Metal1", cx - M1_W // 2, self.STUB_BOTTOM, cx + M1_W // 2,
+                         self.GATE_CONT_TOP + M1_ENDCAP)
             self._via(cx)
-            self.terminals.append(MosTerminal("g", i, cx, self.TERM_Y))
+            self.terminals.append(MosTerminal("g", finger, cx, self.TERMINAL_Y))
+
+        # implants and well
         if self.implants:
-            tgo = self.core_box().enlarged(TGO_ENC, TGO_ENC)
-            g.box("ThickGateOx", tgo.left, tgo.bottom, tgo.right, tgo.top)
+            oxide = self.core_box().enlarged(TGO_ENC, TGO_ENC)
+            geometry.box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
             if self.kind == "p":
-                g.box("pSD", tgo.left, tgo.bottom, tgo.right, tgo.top)
-                nw = self.geo.bbox(["Activ", "GatPoly", "Metal1"]).enlarged(
+                geometry.box("pSD", oxide.left, oxide.bottom, oxide.right, oxide.top)
+                well = geometry.bbox(["Activ", "GatPoly", "Metal1"]).enlarged(
                     NWELL_ENC_PACT, NWELL_ENC_PACT)
-                g.box("NWell", nw.left, nw.bottom, nw.right, nw.top)
+                geometry.box("NWell", well.left, well.bottom, well.right, well.top)
 
     def _via(self, cx: int) -> None:
-        """Via1 at the end of a stub, under a Metal2 pad reaching -y."""
-        centered_box(self.geo, "Via1", cx, self.TERM_Y, VIA, VIA)
-        self.geo.box("Metal2", cx - MN_W // 2, self.M2_START - self.PAD_LEN,
-                     cx + MN_W // 2, self.M2_START)
+        centered_box(self.geometry, "Via1", cx, self.TERMINAL_Y, VIA, VIA)
+        self.geometry.box("Metal2", cx - MN_W // 2, self.M2_START - self.PAD_LENGTH,
+                          cx + MN_W // 2, self.M2_START)
 
     def core_box(self) -> kdb.Box:
-        """Diffusion and poly: what ThickGateOx and pSD must cover."""
-        return kdb.Box(0, self.BAR_BOT, self.width, self.wf + POLY_ENDCAP)
+        return kdb.Box(0, self.BAR_BOTTOM, self.width, self.finger_width + POLY_ENDCAP)
 
 
-# --------------------------------------------------------------------------
-# Guard rings
-RING_ACT_W = 400      # Activ ring width
-RING_M1_INSET = 55    # Metal1 ring inset from the Activ edges (290 wide)
-RING_PSD_EXT = 100    # pSD beyond the p-tap Activ (pSD.c1 30)
-RING_NWELL_ENC = 500  # NWell beyond the n-tap Activ (NW.e 240)
+# GUARD RINGS
+RING_ACT_W = 400
+RING_M1_INSET = 55      # Metal1 290 wide on the 400 Activ
+RING_PSD_EXT = 100      # pSD.c1 30
+RING_NWELL_ENC = 500    # NW.e 240
 
 
 @dataclass
 class GuardRing:
-    kind: str            # "ptap" (substrate, pSD) or "ntap" (in NWell)
+    kind: str            # "ptap" in pSD, or "ntap" in NWell
     inner: kdb.Box       # inside edge of the Activ ring
     width: int = RING_ACT_W
-    geo: Geo = field(default_factory=Geo, init=False)
+    geometry: Geometry = field(default_factory=Geometry, init=False)
 
     def __post_init__(self) -> None:
         if self.kind not in ("ptap", "ntap"):
             raise ValueError("kind is 'ptap' or 'ntap'")
-        b = self.inner
-        if not on_grid(b.left, b.bottom, b.right, b.top, self.width):
-            raise GridError(f"guard ring {b} off the grid")
+        inner = self.inner
+        if not on_grid(inner.left, inner.bottom, inner.right, inner.top, self.width):
+            raise GridError(f"guard ring {inner} off the grid")
         self._draw()
 
     @property
     def outer(self) -> kdb.Box:
         return self.inner.enlarged(self.width, self.width)
 
+    # corner squares where a via stack ties the ring to its supply
     def tie_points(self, side: str) -> list[kdb.Point]:
-        """Centres of the ring's corner squares on one side ('top'/'bottom'),
-        where a via stack can tie the ring to its supply."""
-        o, h = self.outer, self.width // 2
-        y = o.top - h if side == "top" else o.bottom + h
-        return [kdb.Point(o.left + h, y), kdb.Point(o.right - h, y)]
+        outer, half = self.outer, self.width // 2
+        y = outer.top - half if side == "top" else outer.bottom + half
+        return [kdb.Point(outer.left + half, y), kdb.Point(outer.right - half, y)]
 
     def _draw(self) -> None:
-        g, o, i, w = self.geo, self.outer, self.inner, self.width
-        g.polygon("Activ", ring_polygon(o, i))
-        m1_o = o.enlarged(-RING_M1_INSET, -RING_M1_INSET)
-        m1_i = i.enlarged(RING_M1_INSET, RING_M1_INSET)
-        g.polygon("Metal1", ring_polygon(m1_o, m1_i))
+        geometry, outer, inner = self.geometry, self.outer, self.inner
+        geometry.polygon("Activ", ring_polygon(outer, inner))
+        geometry.polygon("Metal1", ring_polygon(outer.enlarged(-RING_M1_INSET, -RING_M1_INSET),
+                                                inner.enlarged(RING_M1_INSET, RING_M1_INSET)))
         if self.kind == "ptap":
-            g.polygon("pSD", ring_polygon(o.enlarged(RING_PSD_EXT, RING_PSD_EXT),
-                                          i.enlarged(-RING_PSD_EXT, -RING_PSD_EXT)))
+            geometry.polygon("pSD", ring_polygon(outer.enlarged(RING_PSD_EXT, RING_PSD_EXT),
+                                                 inner.enlarged(-RING_PSD_EXT, -RING_PSD_EXT)))
         else:
-            nw = o.enlarged(RING_NWELL_ENC, RING_NWELL_ENC)
-            g.box("NWell", nw.left, nw.bottom, nw.right, nw.top)
-        # contacts on the centre line: full rows along top and bottom
-        # (corners included), then the sides between them
-        off = (w - CONT) // 2
+            well = outer.enlarged(RING_NWELL_ENC, RING_NWELL_ENC)
+            geometry.box("NWell", well.left, well.bottom, well.right, well.top)
+
+        # contacts, rows with corners then sides
+        offset = (self.width - CONT) // 2
         pitch = CONT + CONT_SPACE
-        for y in (o.bottom + off, o.top - off - CONT):
-            for x in _row(o.left + off, o.right - off, pitch):
-                g.box("Cont", x, y, x + CONT, y + CONT)
-        lo, hi = o.bottom + off + CONT + CONT_SPACE, o.top - off - CONT - CONT_SPACE
-        for x in (o.left + off, o.right - off - CONT):
-            for y in _row(lo, hi, pitch):
-                g.box("Cont", x, y, x + CONT, y + CONT)
+        for y in (outer.bottom + offset, outer.top - offset - CONT):
+            for x in _contact_row(outer.left + offset, outer.right - offset, pitch):
+                geometry.box("Cont", x, y, x + CONT, y + CONT)
+        low = outer.bottom + offset + CONT + CONT_SPACE
+        high = outer.top - offset - CONT - CONT_SPACE
+        for x in (outer.left + offset, outer.right - offset - CONT):
+            for y in _contact_row(low, high, pitch):
+                geometry.box("Cont", x, y, x + CONT, y + CONT)
 
 
-def _row(lo: int, hi: int, pitch: int) -> list[int]:
-    """Left ends of as many contacts as fit in [lo, hi], centred."""
-    n = (hi - lo + CONT_SPACE) // pitch
-    if n <= 0:
+def _contact_row(low: int, high: int, pitch: int) -> list[int]:
+    count = (high - low + CONT_SPACE) // pitch
+    if count <= 0:
         return []
-    span = n * CONT + (n - 1) * CONT_SPACE
-    start = lo + snap_down((hi - lo - span) // 2)
-    return [start + k * pitch for k in range(n)]
+    span = count * CONT + (count - 1) * CONT_SPACE
+    start = low + snap_down((high - low - span) // 2)
+    return [start + k * pitch for k in range(count)]
 
 
 def ring_polygon(outer: kdb.Box, inner: kdb.Box) -> kdb.Polygon:
-    """A closed ring: ``outer`` with ``inner`` as a hole."""
-    p = kdb.Polygon(outer)
-    p.insert_hole(inner)
-    return p
+    polygon = kdb.Polygon(outer)
+    polygon.insert_hole(inner)
+    return polygon
 
 
+# rings found in a drawn cell
 def find_guard_rings(layout: kdb.Layout, cell: kdb.Cell) -> list[dict]:
-    """Guard rings of a drawn cell: merged Activ shapes with a hole.
-
-    Returns one dict per ring: kind ("ptap" if the ring is under pSD, else
-    "ntap"), in_nwell, outer and inner boxes (um), the number of contacts on
-    it, and whether a closed Metal1 ring covers it (``closed_m1``)."""
-    def reg(name):
+    def region(name):
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-    activ = reg("Activ").merged()
-    psd, nwell, m1, cont = reg("pSD"), reg("NWell"), reg("Metal1").merged(), reg("Cont")
+
+    activ = region("Activ").merged()
+    psd, nwell, cont = region("pSD"), region("NWell"), region("Cont")
+    metal1 = region("Metal1").merged()
     rings = []
-    for poly in activ.each():
-        if poly.holes() == 0:
+    for polygon in activ.each():
+        if polygon.holes() == 0:
             continue
-        r = kdb.Region(poly)
-        hole = kdb.Polygon(list(poly.each_point_hole(0)))
+        ring = kdb.Region(polygon)
+        hole = kdb.Polygon(list(polygon.each_point_hole(0)))
         rings.append({
-            "kind": "ptap" if (r & psd).area() * 2 > r.area() else "ntap",
-            "in_nwell": (r - nwell).is_empty(),
-            "outer": poly.bbox().to_dtype(layout.dbu),
+            "kind": "ptap" if (ring & psd).area() * 2 > ring.area() else "ntap",
+            "in_nwell": (ring - nwell).is_empty(),
+            "outer": polygon.bbox().to_dtype(layout.dbu),
             "inner": hole.bbox().to_dtype(layout.dbu),
-            "contacts": (cont & r).count(),
-            "closed_m1": any(m.holes() > 0 and hole.bbox().inside(m.bbox())
-                             for m in (m1 & r.sized(100)).merged().each()),
+            "contacts": (cont & ring).count(),
+            "closed_m1": any(shape.holes() > 0 and hole.bbox().inside(shape.bbox())
+                             for shape in (metal1 & ring.sized(100)).merged().each()),
         })
     return rings
