@@ -92,8 +92,8 @@ Second review
    * - 1
      - The plan fixes load and chopper state for ``opamp_dc`` but not the output level, input level or bias.
        With OUT one mirror V_SG of 0.4 V below VDD at ff, 180 C and 3.0 V, the two series PMOS devices of the
-       output branch are starved. The case held: ``make study-output-level`` gives 75.5 dB with OUT at
-       VDD - 0.4 V and 95.0 dB with OUT at VDD - 1.5 V.
+       output branch are starved. The case held: ``make study-output-level`` gives 75.1 dB with OUT at
+       VDD - 0.4 V and 95.2 dB with OUT at VDD - 1.5 V (design of commit 89a3364).
      - high
      - ``opamp_dc`` and ``opamp_level`` bias IBIAS with the planned PTAT I_b of the corner, set the input level
        with an npn13G2 at 5 I_b, and servo OUT to VG, the gate of a replica of the planned mirror unit
