@@ -25,6 +25,11 @@ DEVICES = {
 }
 
 
+def cores():
+    """Cores this process may run on, which taskset and CI limits can make fewer than the machine has."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     if not Path(root, KIT).is_dir():

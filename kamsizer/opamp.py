@@ -1,5 +1,4 @@
 import math
-import os
 import shutil
 import tempfile
 import tomllib
@@ -7,7 +6,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import limits, units
+from scipy import optimize
+
+from . import kit, limits, units
 from .errors import InputError
 from .gmid import Mos, Point, density_for
 
@@ -194,20 +195,19 @@ def solve(design, point, vdd, bias, vcm, vg=None):
 
 
 def fold_node(design, point, vbn, vcn, half_tail, x):
+    """Folding-node voltage at which the sink current left after the input device passes the cascode at VCN."""
     d = design.device
-    low, high = 0.02, vcn - 0.02
-    for _ in range(40):
-        vf = 0.5 * (low + high)
+
+    def excess(vf):
         branch = point.current(d("MN3"), vbn, vf) - half_tail
         if branch <= 0:
-            low = vf
-            continue
-        gate = point.vgs_for(d("MN5"), branch, max(x - vf, 0.05), vf)
-        if vcn - vf - gate > 0:
-            low = vf
-        else:
-            high = vf
-    return 0.5 * (low + high)
+            return vcn - vf
+        return vcn - vf - point.vgs_for(d("MN5"), branch, max(x - vf, 0.05), vf)
+
+    low, high = 0.02, vcn - 0.02
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise InputError(f"no folding-node voltage between {low:.3g} and {high:.3g} V with VCN at {vcn:.3g} V")
+    return optimize.brentq(excess, low, high, xtol=1e-9)
 
 
 def gain_from(small):
@@ -285,7 +285,7 @@ def walk(folder, data, gain_db, log=print, workers=None):
     temps = [point[1] for point in everywhere]
     extremes = [item for item in everywhere if item[1] in (min(temps), max(temps))]
     choices = list(candidates())
-    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ProcessPoolExecutor(max_workers=workers or kit.cores()) as pool:
         results = list(pool.map(evaluate, choices, [folder] * len(choices), [extremes] * len(choices)))
     best = None
     for choice, figures, words in results:

@@ -147,7 +147,7 @@ def build(pdk, devices, temps, out="build/tables", runs="build/runs/tables", cor
     staging = Path(tempfile.mkdtemp(prefix=".tables-", dir=out.parent))
     jobs = [(device.name, corner, temp, str(runs), str(staging))
             for device in chosen for corner in corners for temp in temps]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or kit.cores()
     try:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(sweep, job) for job in jobs]
@@ -180,24 +180,31 @@ class Table:
         try:
             with np.load(path) as data:
                 self.meta = json.loads(str(data["meta"]))
-                self.arrays = {key: data[key] for key in data.files if key != "meta"}
+                self.stored = set(data.files)
             self.widths = [value * 1e-6 for value in self.meta["widths_um"]]
             self.lengths = np.array(self.meta["lengths_um"])
             self.vgs, self.vds, self.vsb = self.meta["vgs"], self.meta["vds"], self.meta["vsb"]
             self.width = self.meta["width"]
         except (KeyError, ValueError, OSError) as error:
             raise InputError(f"{path}: not a table of this version ({error})")
-        scale = np.array(self.widths).reshape(-1, 1, 1, 1, 1)
-        self.normal = {}
-        for key, array in self.arrays.items():
-            if key in LOGARITHMIC:
-                self.normal[key] = np.log(np.maximum(array / scale, 1e-30))
-            elif key in PER_WIDTH:
-                self.normal[key] = array / scale
-            else:
-                self.normal[key] = array
-        self.by_vds = np.moveaxis(self.normal["ids"], 4, 3)
+        self.path = path
+        self.cache = {}
         self.length_positions = {round(value, 3): index for index, value in enumerate(self.meta["lengths_um"])}
+
+    def normal(self, key):
+        """One quantity per metre of width, as a logarithm where it spans decades; read on first use."""
+        if key not in self.cache:
+            if key not in self.stored:
+                raise InputError(f"{self.path}: the table holds no {key}")
+            with np.load(self.path) as data:
+                array = data[key]
+            scale = np.array(self.widths).reshape(-1, 1, 1, 1, 1)
+            if key in LOGARITHMIC:
+                array = np.log(np.maximum(array / scale, 1e-30))
+            elif key in PER_WIDTH:
+                array = array / scale
+            self.cache[key] = array
+        return self.cache[key]
 
     def length_index(self, length_um):
         index = self.length_positions.get(round(length_um, 3))
@@ -218,7 +225,7 @@ class Table:
         """One finger of the given width (the reference width by default); linear in VSB, VGS and VDS, exact in L and W."""
         index = self.length_index(length_um)
         slot, width = self.width_index(width_um)
-        value = interpolate(self.normal[quantity][slot, index], (self.vsb, self.vgs, self.vds), (vsb, vgs, vds))
+        value = interpolate(self.normal(quantity)[slot, index], (self.vsb, self.vgs, self.vds), (vsb, vgs, vds))
         if quantity in LOGARITHMIC:
             return float(np.exp(value) * width)
         if quantity in PER_WIDTH:
@@ -232,7 +239,7 @@ class Table:
             if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
                 raise InputError(f"operating point {value:.4g} V lies off the table's axis {axis[0]:g} to {axis[-1]:g} V")
         slot, _ = self.width_index(width_um)
-        column = interpolate(self.by_vds[slot, index], (self.vsb, self.vds), (vsb, vds))
+        column = interpolate(np.moveaxis(self.normal("ids")[slot, index], 2, 1), (self.vsb, self.vds), (vsb, vds))
         target = np.log(current_per_width)
         if not column[1] <= target <= column[-1]:
             raise InputError(f"current density {current_per_width:.3g} A/m is off the table at L={length_um:g} um")
@@ -242,7 +249,7 @@ class Table:
         """Drain voltage at which the device carries the given current, or None if it never does."""
         index = self.length_index(length_um)
         slot, _ = self.width_index(width_um)
-        column = interpolate(self.normal["ids"][slot, index], (self.vsb, self.vgs), (vsb, vgs))
+        column = interpolate(self.normal("ids")[slot, index], (self.vsb, self.vgs), (vsb, vgs))
         target = np.log(current_per_width)
         if target > column[-1]:
             return None
