@@ -66,9 +66,12 @@ First review
      - At 1 uA per branch the op-amp draws 4 uA and the front end 6.4 to 7.8 uA, over the 6 uA row, and the
        input common mode was given as 0.38 to 0.72 V.
      - medium
-     - The op-amp is biased from I_b in units of I_b/4. It draws 13 units (IBIAS leg 4, tail 4, folding branches
-       2, bias legs 3), so its tail-to-folding ratio is the planned 2:1 and it stays under 1 uA up to
-       I_b = 307 nA. The bench and the sizer take the input level from 0.77 V at -40 C to 0.45 V at 180 C.
+     - The op-amp is biased from I_b in units of I_b/4. The tail and both folding branches draw 6 units, which the
+       1 uA op-amp budget covers up to I_b = 667 nA. The IBIAS leg and the three bias legs draw 7 more units,
+       0.47 uA at the largest planned I_b of 268 nA, from the front end's bias budget. The folding branches carry
+       a quarter of the tail rather than half, because the NMOS cascode's impact ionisation grows with the folding
+       current (``reports/opamp.md``, "Current budget"). The bench and the sizer take the input level from
+       0.77 V at -40 C to 0.45 V at 180 C.
      - ``test_supply_current_within_1ua_at_largest_bias``, ``test_input_level_at_temperature_ends``,
        ``test_budget_check_uses_largest_bias``. The ``supply_current`` row comes with the ptat step.
    * - 8

@@ -16,6 +16,9 @@ NOMINAL_BIAS = 160e-9          # I_b at 300.15 K and typical rppd
 ROOM = 300.15
 NOMINAL_SHEET = 260.0          # rppd ohms per square at res_typ
 UNITS_PER_BIAS = 4             # one unit current is I_b / 4
+TAIL_UNITS = 4                 # I_b, 0.27 uA at the largest I_b
+SINK_UNITS = 3                 # each folding branch carries SINK_UNITS - TAIL_UNITS / 2
+INPUT_FINGERS = 2
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 FOLD_TARGET = (0.25, 0.30)
@@ -82,32 +85,34 @@ def width_for(table, length, gm_id, current, fingers=1):
 
 def size(choice, design_point):
     unit = NOMINAL_BIAS / UNITS_PER_BIAS
+    fold = (SINK_UNITS - TAIL_UNITS / 2) * unit
     ntable, ptable = design_point.tables[NMOS], design_point.tables[PMOS]
     nunit = width_for(ntable, choice.unit_length, choice.nunit_gm_id, unit)
     punit = width_for(ptable, choice.unit_length, choice.punit_gm_id, unit)
-    winput = width_for(ptable, choice.input_length, choice.input_gm_id, 2 * unit, 2)
-    wncas = width_for(ntable, choice.ncascode_length, choice.ncascode_gm_id, unit)
-    wpcas = width_for(ptable, choice.pcascode_length, choice.pcascode_gm_id, unit)
+    winput = width_for(ptable, choice.input_length, choice.input_gm_id, TAIL_UNITS / 2 * unit, INPUT_FINGERS)
+    wncas = width_for(ntable, choice.ncascode_length, choice.ncascode_gm_id, fold)
+    wpcas = width_for(ptable, choice.pcascode_length, choice.pcascode_gm_id, fold)
+    wload = width_for(ptable, choice.unit_length, choice.punit_gm_id, fold)
 
     lu, ws = choice.unit_length, choice.stack_width
 
     devices = [
         Mos("MNB", NMOS, "IBIAS", "IBIAS", "VSS", "VSS", nunit, lu, 4),
-        Mos("MN3", NMOS, "FA", "IBIAS", "VSS", "VSS", nunit, lu, 3),
-        Mos("MN4", NMOS, "FB", "IBIAS", "VSS", "VSS", nunit, lu, 3),
+        Mos("MN3", NMOS, "FA", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
+        Mos("MN4", NMOS, "FB", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
         Mos("MNBP", NMOS, "VBP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
         Mos("MNBC", NMOS, "VCP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
         Mos("MN5", NMOS, "X", "VCN", "FA", "VSS", wncas, choice.ncascode_length, 1),
         Mos("MN6", NMOS, "OUT", "VCN", "FB", "VSS", wncas, choice.ncascode_length, 1),
         Mos("MPB", PMOS, "VBP", "VBP", "VDD", "VDD", punit, lu, 1),
-        Mos("MP0", PMOS, "TAIL", "VBP", "VDD", "VDD", punit, lu, 4),
+        Mos("MP0", PMOS, "TAIL", "VBP", "VDD", "VDD", punit, lu, TAIL_UNITS),
         Mos("MPBC", PMOS, "VCN", "VBP", "VDD", "VDD", punit, lu, 1),
-        Mos("MP1", PMOS, "FA", "INP", "TAIL", "VDD", winput, choice.input_length, 2),
-        Mos("MP2", PMOS, "FB", "INN", "TAIL", "VDD", winput, choice.input_length, 2),
+        Mos("MP1", PMOS, "FA", "INP", "TAIL", "VDD", winput, choice.input_length, INPUT_FINGERS),
+        Mos("MP2", PMOS, "FB", "INN", "TAIL", "VDD", winput, choice.input_length, INPUT_FINGERS),
         Mos("MP7", PMOS, "X", "VCP", "LA", "VDD", wpcas, choice.pcascode_length, 1),
         Mos("MP8", PMOS, "OUT", "VCP", "LB", "VDD", wpcas, choice.pcascode_length, 1),
-        Mos("MP9", PMOS, "LA", "X", "VDD", "VDD", punit, lu, 1),
-        Mos("MP10", PMOS, "LB", "X", "VDD", "VDD", punit, lu, 1),
+        Mos("MP9", PMOS, "LA", "X", "VDD", "VDD", wload, lu, 1),
+        Mos("MP10", PMOS, "LB", "X", "VDD", "VDD", wload, lu, 1),
     ]
     devices += stack_devices("MNC", NMOS, "VCN", "VSS", "NC", ws, lu, choice.nstack)
     devices += stack_devices("MPC", PMOS, "VCP", "VDD", "PC", ws, lu, choice.pstack)
@@ -316,9 +321,10 @@ def command(args):
         raise InputError(f"--tables {folder}: no tables (run 'kamsizer tables' first)")
     design, walked = walk(folder, data, gain_db)
     worst_bias = max(bias_current(temp, corner.res) for corner, temp, _ in limits.points(data, "opamp_gain"))
-    current = supply_units(design) * worst_bias / UNITS_PER_BIAS
+    current = core_units(design) * worst_bias / UNITS_PER_BIAS
     if current > budget:
-        raise InputError(f"--ibudget {args.ibudget}: the op-amp draws {current * 1e6:.3g} uA at the largest I_b")
+        raise InputError(f"--ibudget {args.ibudget}: tail and folding branches draw {current * 1e6:.3g} uA "
+                         f"at the largest I_b")
     headroom, needed = load_headroom(design)
     if headroom < needed:
         raise InputError(f"mirror unit W={design.choice.mirror_width:g}u L={design.choice.mirror_length:g}u leaves "
@@ -338,10 +344,15 @@ def command(args):
         print(f"wrote {out / relative}")
 
 
-def supply_units(design):
-    """Unit currents drawn from VDD: the IBIAS leg, the tail, both folding branches and the three bias legs."""
-    legs = ("MP0", "MP9", "MP10", "MNBP", "MNBC", "MPBC")
-    return UNITS_PER_BIAS + sum(design.device(name).fingers for name in legs)
+def core_units(design):
+    """Unit currents of the tail and both folding branches, which the op-amp's budget covers."""
+    tail = design.device("MP0").fingers
+    return tail + 2 * (design.device("MN4").fingers - tail / 2)
+
+
+def bias_units(design):
+    """Unit currents of the IBIAS leg and the three bias legs, which the front end's bias budget covers."""
+    return design.device("MNB").fingers + sum(design.device(name).fingers for name in ("MNBP", "MNBC", "MPBC"))
 
 
 def load_headroom(design):

@@ -87,9 +87,7 @@ def deck(device, corner, temp):
                 lines.append(f"X{name} d g 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
                 for quantity in QUANTITIES:
                     vectors.append(f"@n.x{name}.n{device.name}[{quantity}]")
-    # ngspice drops a save line of some tens of kilobytes and then writes only the last point, so both the
-    # save list and the data files are split into pieces
-    pieces = [vectors[start:start + SAVE_PIECE] for start in range(0, len(vectors), SAVE_PIECE)]
+    pieces = split(vectors)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += ["save " + " ".join(piece) for piece in pieces]
     for index_d, vds in enumerate(VDS):
@@ -101,6 +99,12 @@ def deck(device, corner, temp):
     return "\n".join(lines), vectors
 
 
+def split(vectors):
+    """ngspice drops a save line of some tens of kilobytes and then writes only the last point, so both the
+    save list and the data files are split into pieces."""
+    return [vectors[start:start + SAVE_PIECE] for start in range(0, len(vectors), SAVE_PIECE)]
+
+
 def sweep(job):
     device_name, corner, temp, run_root, out_folder = job
     device = kit.DEVICES[device_name]
@@ -110,7 +114,7 @@ def sweep(job):
     count_w, count_l, count_b = len(WIDTHS_UM), len(lengths(device)), len(VSB)
     shape = (count_w, count_l, count_b, len(VGS), len(VDS))
     arrays = {quantity: np.zeros(shape) for quantity in QUANTITIES}
-    pieces = [vectors[start:start + SAVE_PIECE] for start in range(0, len(vectors), SAVE_PIECE)]
+    pieces = split(vectors)
     for index_d in range(len(VDS)):
         data = {}
         for index_p, piece in enumerate(pieces):

@@ -80,8 +80,11 @@ def report(design, generator, folder, gain_db, budget, current, walked):
         generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror,
         headroom=number(headroom), needed=number(needed),
         walked=walked, gain_target=number(gain_db), margin=number(opamp.GAIN_MARGIN_DB),
-        units=opamp.supply_units(design), current_ua=number(current * 1e6), largest_bias_na=number(largest * 1e9),
-        budget_ua=number(budget * 1e6))
+        core_units=number(opamp.core_units(design)), bias_units=number(opamp.bias_units(design)),
+        tail_units=design.device("MP0").fingers, sink_units=design.device("MN4").fingers,
+        fold_units=number(design.device("MN4").fingers - design.device("MP0").fingers / 2),
+        bias_ua=number(opamp.bias_units(design) * largest / opamp.UNITS_PER_BIAS * 1e6),
+        current_ua=number(current * 1e6), largest_bias_na=number(largest * 1e9), budget_ua=number(budget * 1e6))
 
 
 def write_all(design, staging, generator, load, budget, current, gain_db, folder, walked):

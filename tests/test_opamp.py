@@ -208,7 +208,7 @@ def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, design_path, temp
     monkeypatch.setattr(views, "write_all", lambda *arguments: [])
     (tmp_path / "tables").mkdir()
 
-    largest = opamp.supply_units(stub) * opamp.bias_current(180.0, "typ") / opamp.UNITS_PER_BIAS
+    largest = opamp.core_units(stub) * opamp.bias_current(180.0, "typ") / opamp.UNITS_PER_BIAS
     out = tmp_path / "out"
     args = argparse.Namespace(gain="80dB", load="1p", ibudget=f"{largest * margin * 1e9:.6g}n",
                               tables=str(tmp_path / "tables"), limits=str(write_limits(tmp_path / "limits.toml", temps)),
@@ -286,7 +286,14 @@ def test_bias_current_differs_between_ss_wcs_and_ss_bcs(design, hot_tables, limi
 def test_supply_current_within_1ua_at_largest_bias(design, limits_data):
     largest = max(opamp.bias_current(temp, corner.res) for corner, temp, _ in limits.points(limits_data, "opamp_gain"))
     assert largest == pytest.approx(opamp.bias_current(180.0, "bcs"))
-    assert opamp.supply_units(design) * largest / 4 <= SUPPLY_BUDGET
+    assert opamp.core_units(design) * largest / 4 <= SUPPLY_BUDGET
+    assert (opamp.core_units(design) + opamp.bias_units(design)) * largest / 4 <= SUPPLY_BUDGET
+
+
+def test_core_and_bias_units_follow_fingers(design):
+    assert opamp.core_units(design) == design.device("MP0").fingers + 2 * (design.device("MN4").fingers
+                                                                          - design.device("MP0").fingers / 2)
+    assert opamp.core_units(design) == 6 and opamp.bias_units(design) == 7
 
 
 def test_input_level_at_temperature_ends():
