@@ -42,7 +42,7 @@ signoff:
 test:
 	$(PYTHON) -m pytest -q tests
 
-frontend: install tables design netlist layout signoff
+frontend: install tables design rebuilt netlist layout signoff
 
 study-output-level: netlist
 	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b output_level.sp | grep gain_db

@@ -19,7 +19,9 @@ make install
 make frontend
 ```
 
-This builds the gm/ID tables at every temperature of the specification, sizes the op-amp, netlists the schematic with xschem, draws the layout and runs `signoff run signoff/frontend.toml`. The separate steps are `make tables`, `make design`, `make netlist`, `make layout` and `make signoff`.
+This builds the gm/ID tables at every temperature of the specification, sizes the op-amp, sizes it once more into `build/rebuilt/` for the comparison with the committed views, netlists the schematic with xschem, draws the layout and runs `signoff run signoff/frontend.toml`. The separate steps are `make tables`, `make design`, `make rebuilt`, `make netlist`, `make layout` and `make signoff`.
+
+`make study-output-level` repeats the output-level case of the design review (`doc/design_review.rst`) at ff_bcs, 180 C and 3.0 V.
 
 The tests run with
 
