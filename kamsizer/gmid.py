@@ -45,7 +45,6 @@ class Point:
     def __init__(self, folder, process, temp):
         self.tables = {model: tables.load(folder, model, process, temp)
                        for model in ("sg13_hv_nmos", "sg13_hv_pmos")}
-        self.temp = temp
 
     def table(self, device):
         return self.tables[device.model]

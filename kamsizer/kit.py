@@ -17,11 +17,12 @@ class Device:
     length_min: float    # metres, lower end of the model's valid range
     length_max: float
     width_min: float     # per finger
+    width_max: float
 
 
 DEVICES = {
-    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45e-6, 10e-6, 0.3e-6),
-    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40e-6, 10e-6, 0.3e-6),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45e-6, 10e-6, 0.3e-6, 10e-6),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40e-6, 10e-6, 0.3e-6, 10e-6),
 }
 
 

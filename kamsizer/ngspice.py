@@ -5,7 +5,6 @@ from pathlib import Path
 from . import kit
 
 
-
 class SimulationError(Exception):
     pass
 

@@ -97,7 +97,7 @@ def size(choice, design_point):
     lu, ws = choice.unit_length, choice.stack_width
 
     devices = [
-        Mos("MNB", NMOS, "IBIAS", "IBIAS", "VSS", "VSS", nunit, lu, 4),
+        Mos("MNB", NMOS, "IBIAS", "IBIAS", "VSS", "VSS", nunit, lu, UNITS_PER_BIAS),
         Mos("MN3", NMOS, "FA", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
         Mos("MN4", NMOS, "FB", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
         Mos("MNBP", NMOS, "VBP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
@@ -143,8 +143,7 @@ class Operating:
 
 def solve(design, point, vdd, bias, vcm, vg=None):
     d = design.device
-    unit = bias / UNITS_PER_BIAS
-    vbn = point.diode(d("MNB"), UNITS_PER_BIAS * unit)
+    vbn = point.diode(d("MNB"), bias)
     if vg is None:
         vg = vdd - point.diode(design.mirror, bias)
 

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import shutil
-import sys
 import tempfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -226,7 +225,7 @@ class Table:
                          f"{[round(value * 1e6, 3) for value in self.widths]}")
 
     def lookup(self, quantity, length_um, vgs, vds, vsb=0.0, width_um=None):
-        """One finger of the given width (the reference width by default); linear in VSB, VGS and VDS, exact in L and W."""
+        """One finger of the given width (the reference width by default); exact in L and W, see interpolate."""
         index = self.length_index(length_um)
         slot, width = self.width_index(width_um)
         value = interpolate(self.normal(quantity)[slot, index], (self.vsb, self.vgs, self.vds), (vsb, vgs, vds))

@@ -3,11 +3,11 @@ from pathlib import Path
 import jinja2
 
 from . import opamp, units
-from .gmid import Point
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("kamsizer", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-BIAS_EXPRESSION = "160n * (temper + 273.15) / 300.15 * 260 / rsh_rppd"
+BIAS_EXPRESSION = (f"{opamp.NOMINAL_BIAS * 1e9:g}n * (temper + 273.15) / {opamp.ROOM:g} * {opamp.NOMINAL_SHEET:g}"
+                   " / rsh_rppd")
 PITCH_X, PITCH_Y = 240, 200
 
 
@@ -56,7 +56,7 @@ def bench(name, design, generator, load):
 
 
 def report(design, generator, folder, gain_db, budget, current, walked):
-    point = Point(folder, "tt", 27.0)
+    point = opamp.point_at(folder, "tt", 27.0)
     _, small_all, _ = opamp.solve(design, point, 3.3, opamp.NOMINAL_BIAS, opamp.input_level(27.0))
     devices = []
     for device in design.devices:

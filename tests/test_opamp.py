@@ -179,7 +179,7 @@ REPORT_ROWS = [("ff_wcs", -40.0, 3.6, 113e-9, 85.97), ("ss_bcs", 180.0, 3.0, 268
 
 @pytest.mark.parametrize("rows", [REPORT_ROWS, list(reversed(REPORT_ROWS))], ids=["forward", "reverse"])
 def test_report_names_lowest_gain_and_largest_bias(monkeypatch, tmp_path, design_path, rows):
-    monkeypatch.setattr(views, "Point", lambda *arguments: None)
+    monkeypatch.setattr(opamp, "point_at", lambda *arguments: None)
     monkeypatch.setattr(opamp, "solve", lambda *arguments, **options: ({}, {}, 0.0))
     predictions = [opamp.Operating(corner, temp, vdd, bias, 0.6, 2.0, {"FB": 0.27}, {}, gain)
                    for corner, temp, vdd, bias, gain in rows]

@@ -6,24 +6,24 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 try:
+    from .. import kit
     from . import primitives
     from .netlist import Device, NetlistError, Subckt, read_subckt
 except ImportError:
     # klayout -zz -r runs this file as a plain script, outside the package
     _here = os.path.dirname(os.path.abspath(globals().get("__file__", sys.argv[0])))
     sys.path.insert(0, os.path.dirname(os.path.dirname(_here)))
+    from kamsizer import kit
     from kamsizer.layout import primitives
     from kamsizer.layout.netlist import Device, NetlistError, Subckt, read_subckt
 
 CELL = "opamp_fc"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
-MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+MODELS = {name: device.polarity for name, device in kit.DEVICES.items()}
 BULK = {"n": "VSS", "p": "VDD"}
 
 # SIZE LIMITS IN NM
 NG_MAX = 8
-FINGER_W_MIN, FINGER_W_MAX = 300, 10_000
-L_MAX = 10_000
 
 # FLOORPLAN IN NM
 DEVICE_GAP = 420              # Activ to Activ in a row
@@ -43,6 +43,10 @@ MAX_UNITS = 4
 
 class LayoutError(NetlistError):
     pass
+
+
+def _nm(metres: float) -> int:
+    return round(metres * 1e9)
 
 
 def _um(nm: int) -> str:
@@ -76,15 +80,17 @@ def check(subckt: Subckt) -> None:
             raise LayoutError(
                 f"{at}: w={_um(device.w)} over ng={device.ng} fingers is not a whole "
                 f"multiple of {primitives.GRID} nm per finger")
-        if not FINGER_W_MIN <= device.finger_width <= FINGER_W_MAX:
+        limits = kit.DEVICES[device.model.lower()]
+        width_min, width_max = _nm(limits.width_min), _nm(limits.width_max)
+        length_min, length_max = _nm(limits.length_min), _nm(limits.length_max)
+        if not width_min <= device.finger_width <= width_max:
             raise LayoutError(f"{at}: W per finger {_um(device.finger_width)} outside "
-                              f"{_um(FINGER_W_MIN)}..{_um(FINGER_W_MAX)}")
-        length_min = primitives.L_MIN[device.model.lower()]
+                              f"{_um(width_min)}..{_um(width_max)}")
         if device.l % primitives.GRID:
             raise LayoutError(f"{at}: l={_um(device.l)} is not on the {primitives.GRID} nm grid")
-        if not length_min <= device.l <= L_MAX:
+        if not length_min <= device.l <= length_max:
             raise LayoutError(f"{at}: l={_um(device.l)} outside "
-                              f"{_um(length_min)}..{_um(L_MAX)} for {device.model}")
+                              f"{_um(length_min)}..{_um(length_max)} for {device.model}")
         if device.b.upper() != BULK[kind]:
             raise LayoutError(f"{at}: bulk is {device.b}; the layout ties every "
                               f"{device.model} bulk to {BULK[kind]}")

@@ -56,8 +56,6 @@ TGO_ENC = 400           # TGO.a 270, TGO.c 340
 PSD_ENC_GATE = 400      # pSD.i1
 NWELL_ENC_PACT = 620    # NW.c1
 
-L_MIN = {"sg13_hv_nmos": 450, "sg13_hv_pmos": 400}  # Gat.a3, Gat.a4
-
 
 class GridError(ValueError):
     pass

@@ -15,7 +15,8 @@ Bvg VG VSS I = {{ bias_expression }}
 XMREP VG VG VDD VDD sg13_hv_pmos w={{ mirror.width }}u l={{ mirror.length }}u ng=1 m=1
 
 * SERVO
-* Holds OUT at VG through INN at DC. The LC low-pass opens the loop far below the measurement frequency.
+* Holds OUT at VG, less the input offset, through INN at DC. The LC low-pass opens the loop far below the
+* measurement frequency.
 Vin INP VBE dc 0 ac 1
 Bservo INN 0 V = v(VBE) + v(SERVO)
 Eerror ERROR 0 OUT VG 1
