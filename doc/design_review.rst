@@ -4,7 +4,8 @@ Design review
 The plan of the front end went through a design review before design work, by reviewers who had only the
 requirements and the plan. A second set of cases, found by reading the plan and the specification, came later
 and is entered below the first. Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. Where the part is not built yet, the row names the step that brings it, and
+and the test or run that covers it. The figures in the failing cases of the first review are the reviewers' own
+figures, quoted from their findings. Where the part is not built yet, the row names the step that brings it, and
 the case stands in ``signoff/pending`` until then.
 
 First review
@@ -101,7 +102,8 @@ Second review
      - ``opamp_dc`` and ``opamp_level`` bias IBIAS with the planned PTAT I_b of the corner, set the input level
        with an npn13G2 at 5 I_b, and servo OUT to VG, the gate of a replica of the planned mirror unit
        (sg13_hv_pmos, W = 0.3 um, L = 10 um) at I_b. The gain prediction solves the same levels from the tables.
-       The mirror unit is sized for a V_SG of about 1 V or more, so the PMOS load and cascode keep their
+       The mirror unit is sized for a V_SG of about 1 V or more (1.051 V lowest in ``signoff run
+       signoff/frontend.toml`` inside ``.ci/run`` at commit 8ca3a7d), so the PMOS load and cascode keep their
        headroom at every corner.
      - Project rows ``opamp_output_level`` (OUT within 1 mV of VG) and ``opamp_load_headroom``
        (VDD - VG at least 0.47 V, twice 6 kT/q at 180 C) in ``signoff/frontend.toml``, at every corner,
