@@ -108,3 +108,32 @@ Second review
      - Project rows ``opamp_output_level`` (OUT within 1 mV of VG) and ``opamp_load_headroom``
        (VDD - VG at least 0.47 V, twice 6 kT/q at 180 C) in ``signoff/frontend.toml``, at every corner,
        temperature and supply of ``opamp_gain``.
+
+Table review
+------------
+
+A review of the gm/ID tables found the cases below. The figures in the first row come from single-device runs
+of sg13_hv_nmos at tt and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - fT was computed from the model's ``cgg``, which leaves out the gate overlaps. At L = 1 um, W = 1.5 um,
+       V_GS = 0.7 V, V_DS = 1.0 V and V_SB = 0 the model's cgg is 3.41 fF, the overlaps ``cgsol`` and ``cgdol``
+       bring it to 4.58 fF, and the AC gate current gives 4.86 fF, so fT read about 1.4 times high. The last
+       0.27 fF is gate-to-bulk overlap and fringe capacitance that the model reports in no output variable. It
+       is linear and does not move with V_GS or V_DS.
+     - medium
+     - The tables hold ``cgate``, the whole gate capacitance, and fT = gm/(2 pi cgate). ``cgate`` is the sum
+       of cgg, cgsol and cgdol at each point and a remainder ``cgbo`` for each width, length and V_SB, taken
+       from one AC run of every device on its own gate source at V_GS = 0.9 V and V_DS = 1.0 V. The sizer does
+       not read fT or the gate capacitance yet, so the op-amp's design is unchanged.
+     - ``test_transit_frequency_matches_ac_gate_current`` (fT within 10 % and cgate within 2 % of an AC run
+       of one device, for both devices), ``test_sweep_adds_gate_capacitance_that_the_model_does_not_report``.

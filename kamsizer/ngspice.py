@@ -2,6 +2,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from . import kit
 
 
@@ -37,27 +39,55 @@ def run(folder, deck_text, name="deck.sp"):
     return log
 
 
-def read_wrdata(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames; returns a dict of float lists."""
+def read_raw(path, names, points):
+    """Vectors of the one plot in an ngspice binary raw file, each checked for the expected point count."""
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"{path}: ngspice wrote no data")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise SimulationError(f"{path}: empty data file")
-    header = lines[0].split()
-    missing = [name for name in columns if name not in header]
+        raise SimulationError(f"{path}: ngspice wrote no raw file")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: no binary section")
+    header = content[:marker].decode("ascii", errors="replace").splitlines()
+    fields, variables = {}, []
+    try:
+        listing = header.index("Variables:")
+    except ValueError:
+        raise SimulationError(f"{path}: no variable list")
+    for line in header[:listing]:
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    for line in header[listing + 1:]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(variables)):
+            raise SimulationError(f"{path}: unparsed variable line '{line.strip()}'")
+        variables.append(plain_name(parts[1]))
+    try:
+        count, stored = int(fields["No. Variables"]), int(fields["No. Points"])
+        flags = fields["Flags"].split()
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: header lacks the variable count, point count or flags")
+    if count != len(variables):
+        raise SimulationError(f"{path}: {len(variables)} variables listed, header says {count}")
+    if stored != points:
+        raise SimulationError(f"{path}: {stored} points, expected {points}")
+    width = 2 if "complex" in flags else 1
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != stored * count * width * 8:
+        raise SimulationError(f"{path}: {len(data)} bytes of data, expected {stored * count * width * 8}")
+    missing = [name for name in names if name not in variables]
     if missing:
-        raise SimulationError(f"{path}: columns missing: {', '.join(missing)}")
-    data = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise SimulationError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: unparsed line")
-        for name, value in zip(header, values):
-            data[name].append(value)
-    return data
+        raise SimulationError(f"{path}: vectors missing: {', '.join(missing[:3])}"
+                              + (f" and {len(missing) - 3} more" if len(missing) > 3 else ""))
+    values = np.frombuffer(data, dtype="<f8").reshape(stored, count * width)
+    if width == 2:
+        values = values[:, 0::2] + 1j * values[:, 1::2]
+    columns = {name: index for index, name in enumerate(variables)}
+    return {name: np.array(values[:, columns[name]]) for name in names}
+
+
+def plain_name(name):
+    """ngspice writes a device quantity that is a current or voltage as i(@...) or v(@...)."""
+    if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+        return name[2:-1]
+    return name

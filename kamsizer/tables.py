@@ -19,10 +19,15 @@ VGS = np.round(np.arange(0.0, 1.8001, 0.02), 4)
 VDS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
        2.2, 2.4, 2.7, 3.0, 3.3, 3.6)
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "iavl", "gjd", "gjs")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "iavl", "gjd", "gjs")
+MODEL_GATE = ("cgg", "cgsol", "cgdol")
 LOGARITHMIC = ("ids", "gm", "gds", "gmb", "iavl", "gjd", "gjs", "gavl")
-PER_WIDTH = LOGARITHMIC + ("cgg",)
-SAVE_PIECE = 200                   # vectors per save line and data file
+PER_WIDTH = LOGARITHMIC + ("cgg", "cgsol", "cgdol", "cgbo", "cgate")
+SAVE_PIECE = 200                   # vectors per save line
+GATE_BIAS = (0.9, 1.0)             # V, gate and drain magnitudes of the AC run
+GATE_FREQUENCY = 1e6
+SWEEP_RAW, GATE_OP_RAW, GATE_AC_RAW = "sweep.raw", "gate_op.raw", "gate_ac.raw"
+NAN_NOTICE = "The temperature limiting function received NaN"
 
 
 def lengths(device):
@@ -70,73 +75,112 @@ def table_name(device, corner, temp):
 # SWEEP DECK
 
 def deck(device, corner, temp):
+    """One nested DC sweep: the gate inside, a drain index outside that a B source maps onto VDS."""
     sign = 1 if device.polarity == "n" else -1
+    points = ", ".join(f"{index}, {sign * vds:g}" for index, vds in enumerate(VDS))
     lines = [f"* {device.name} table at {corner} {temp:g} C",
              f".lib cornerMOShv.lib mos_{corner}",
              f".temp {temp:g}",
              "vg g 0 0",
-             "vd d 0 0"]
+             "vx x 0 0",
+             f"bd d 0 v = pwl(v(x), {points})"]
     vectors = []
     for index_b, vsb in enumerate(VSB):
         lines.append(f"vb{index_b} b{index_b} 0 {-sign * vsb:g}")
-    for index_w, width in enumerate(WIDTHS_UM):
-        for index_l, length in enumerate(lengths(device)):
-            for index_b, _ in enumerate(VSB):
-                name = f"m{index_w}_{index_l}_{index_b}"
-                lines.append(f"X{name} d g 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
-                for quantity in QUANTITIES:
-                    vectors.append(f"@n.x{name}.n{device.name}[{quantity}]")
-    pieces = split(vectors)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += ["save " + " ".join(piece) for piece in pieces]
-    for index_d, vds in enumerate(VDS):
-        lines.append(f"alter vd dc={sign * vds:g}")
-        lines.append(f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.02:g}")
-        for index_p, piece in enumerate(pieces):
-            lines.append(f"wrdata sweep{index_d}_{index_p}.txt " + " ".join(piece))
-    lines += [".endc", ".end", ""]
+    for name, width, length, index_b in instances(device):
+        lines.append(f"X{name} d g 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
+        vectors += [f"@n.x{name}.n{device.name}[{quantity}]" for quantity in QUANTITIES]
+    lines += [".control"]
+    lines += ["save " + " ".join(piece) for piece in split(vectors)]
+    lines += [f"dc vg 0 {sign * VGS[-1]:g} {sign * 0.02:g} vx 0 {len(VDS) - 1} 1",
+              f"write {SWEEP_RAW}",
+              ".endc", ".end", ""]
     return "\n".join(lines), vectors
 
 
+def gate_deck(device, corner, temp):
+    """Each device on its own gate source, so that the AC gate current gives its whole gate capacitance."""
+    sign = 1 if device.polarity == "n" else -1
+    lines = [f"* {device.name} gate capacitance at {corner} {temp:g} C",
+             f".lib cornerMOShv.lib mos_{corner}",
+             f".temp {temp:g}",
+             f"vd d 0 {sign * GATE_BIAS[1]:g}"]
+    vectors = []
+    for index_b, vsb in enumerate(VSB):
+        lines.append(f"vb{index_b} b{index_b} 0 {-sign * vsb:g}")
+    for name, width, length, index_b in instances(device):
+        lines.append(f"vg{name} g{name} 0 dc {sign * GATE_BIAS[0]:g} ac 1")
+        lines.append(f"X{name} d g{name} 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
+        vectors += [f"@n.x{name}.n{device.name}[{quantity}]" for quantity in MODEL_GATE]
+    currents = [f"i(vg{name})" for name, *_ in instances(device)]
+    lines += [".control"]
+    lines += ["save " + " ".join(piece) for piece in split(vectors + currents)]
+    lines += ["op", f"write {GATE_OP_RAW}",
+              f"ac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}", f"write {GATE_AC_RAW}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), vectors, currents
+
+
+def instances(device):
+    for index_w, width in enumerate(WIDTHS_UM):
+        for index_l, length in enumerate(lengths(device)):
+            for index_b, _ in enumerate(VSB):
+                yield f"m{index_w}_{index_l}_{index_b}", width, length, index_b
+
+
 def split(vectors):
-    """ngspice drops a save line of some tens of kilobytes and then writes only the last point, so both the
-    save list and the data files are split into pieces."""
+    """ngspice drops a save line of some tens of kilobytes and then writes only the last point, so the save
+    list is split into pieces."""
     return [vectors[start:start + SAVE_PIECE] for start in range(0, len(vectors), SAVE_PIECE)]
 
+
+def check_log(folder, log):
+    """The NaN notice of ngspice's thermal-node limiter is traced to the npn13G2's self-heating node in the
+    op-amp benches. A table deck holds MOS devices alone, so the notice there has no known cause."""
+    if NAN_NOTICE in log:
+        raise ngspice.SimulationError(f"{folder}: '{NAN_NOTICE}' in a MOS-only sweep, whose cause is not traced")
+
+
+# SWEEP
 
 def sweep(job):
     device_name, corner, temp, run_root, out_folder = job
     device = kit.DEVICES[device_name]
     folder = ngspice.prepare(Path(run_root) / f"{device_name}_{corner}_{temp:g}C")
+    shape = (len(WIDTHS_UM), len(lengths(device)), len(VSB), len(VGS), len(VDS))
+
     text, vectors = deck(device, corner, temp)
-    ngspice.run(folder, text)
-    count_w, count_l, count_b = len(WIDTHS_UM), len(lengths(device)), len(VSB)
-    shape = (count_w, count_l, count_b, len(VGS), len(VDS))
+    check_log(folder, ngspice.run(folder, text))
+    data = ngspice.read_raw(folder / SWEEP_RAW, vectors, len(VGS) * len(VDS))
+    (folder / SWEEP_RAW).unlink()
     arrays = {quantity: np.zeros(shape) for quantity in QUANTITIES}
-    pieces = split(vectors)
-    for index_d in range(len(VDS)):
-        data = {}
-        for index_p, piece in enumerate(pieces):
-            data.update(ngspice.read_wrdata(folder / f"sweep{index_d}_{index_p}.txt", piece))
-        for index_w in range(count_w):
-            for index_l in range(count_l):
-                for index_b in range(count_b):
-                    for quantity in QUANTITIES:
-                        name = f"@n.xm{index_w}_{index_l}_{index_b}.n{device.name}[{quantity}]"
-                        column = np.abs(np.array(data[name]))
-                        if column.shape[0] != len(VGS):
-                            raise ngspice.SimulationError(f"{folder}: {column.shape[0]} points, expected {len(VGS)}")
-                        arrays[quantity][index_w, index_l, index_b, :, index_d] = column
+    for (name, *_), index in zip(instances(device), np.ndindex(shape[:3])):
+        for quantity in QUANTITIES:
+            column = np.abs(data[f"@n.x{name}.n{device.name}[{quantity}]"])
+            arrays[quantity][index] = column.reshape(len(VDS), len(VGS)).T
     if not np.all(arrays["ids"][..., -1, -1] > 100 * arrays["ids"][..., 0, -1]):
         raise ngspice.SimulationError(f"{folder}: drain current does not follow the gate sweep")
+
+    text, vectors, currents = gate_deck(device, corner, temp)
+    check_log(folder, ngspice.run(folder, text, name="gate.sp"))
+    operating = ngspice.read_raw(folder / GATE_OP_RAW, vectors, 1)
+    response = ngspice.read_raw(folder / GATE_AC_RAW, currents, 1)
+    unreported = np.zeros(shape[:3] + (1, 1))
+    for (name, *_), index, current in zip(instances(device), np.ndindex(shape[:3]), currents):
+        whole = abs(response[current][0].imag) / (2 * np.pi * GATE_FREQUENCY)
+        reported = sum(abs(operating[f"@n.x{name}.n{device.name}[{quantity}]"][0]) for quantity in MODEL_GATE)
+        unreported[index] = whole - reported
+    arrays["cgbo"] = np.broadcast_to(unreported, shape).copy()
+
     widths = np.array(WIDTHS_UM).reshape(-1, 1, 1, 1, 1) * 1e-6
     meta = {"device": device.name, "corner": corner, "temp": temp, "width": WIDTH, "widths_um": list(WIDTHS_UM),
             "lengths_um": list(lengths(device)), "vgs": VGS.tolist(), "vds": list(VDS), "vsb": list(VSB),
             "kit_hashes": kit.kit_hashes()}
-    gm, ids, gds, cgg = arrays["gm"], arrays["ids"], arrays["gds"], arrays["cgg"]
+    gm, ids, gds = arrays["gm"], arrays["ids"], arrays["gds"]
+    cgate = arrays["cgg"] + arrays["cgsol"] + arrays["cgdol"] + arrays["cgbo"]
     with np.errstate(divide="ignore", invalid="ignore"):
-        derived = {"gm_id": gm / ids, "gm_ro": gm / gds, "ft": gm / (2 * np.pi * cgg), "id_w": ids / widths,
-                   "gavl": avalanche_conductance(arrays["iavl"])}
+        derived = {"cgate": cgate, "gm_id": gm / ids, "gm_ro": gm / gds, "ft": gm / (2 * np.pi * cgate),
+                   "id_w": ids / widths, "gavl": avalanche_conductance(arrays["iavl"])}
     target = Path(out_folder) / table_name(device.name, corner, temp)
     np.savez_compressed(target, meta=json.dumps(meta), **arrays, **derived)
     return f"table {device.name} {corner} {temp:g} C: {target.name}"

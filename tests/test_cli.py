@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
 from kamsizer import kit
@@ -120,3 +124,17 @@ def test_tables_refuses_limits_with_garbled_temperature(run_kamsizer, tmp_path):
                           "--out", out, "--runs", tmp_path / "build" / "runs")
     assert_refused(result, "hot")
     assert not out.exists()
+
+
+# MODULE ENTRY
+
+def test_module_runs_as_the_command(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    command = [sys.executable, "-m", "kamsizer", "tables", "--pdk", "nokit", "--dev", "sg13_hv_nmos",
+               "--temps", "27", "--out", tmp_path / "tables", "--runs", tmp_path / "runs"]
+    result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert_refused(result, "--pdk nokit")
+
+    result = subprocess.run([sys.executable, "-m", "kamsizer", "--help"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "tables" in result.stdout

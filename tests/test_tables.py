@@ -23,10 +23,10 @@ def thermal_voltage(temp):
 
 
 def direct_op(folder, device_name, width_um, point, corner="tt", temp=27.0):
-    """gm, ids, gds and cgg of one device from an ngspice .op at the given bias."""
+    """gm, ids and gds of one device from an ngspice .op at the given bias."""
     sign = 1 if kit.DEVICES[device_name].polarity == "n" else -1
     instance = f"@n.xm1.n{device_name}"
-    quantities = ("ids", "gm", "gds", "cgg")
+    quantities = ("ids", "gm", "gds")
     deck = "\n".join([
         f"* {device_name} operating point",
         f".lib cornerMOShv.lib mos_{corner}",
@@ -67,11 +67,60 @@ def test_table_matches_direct_op(room_tables, tmp_path, device_name):
     simulated = direct_op(tmp_path / "op", device_name, table.width * 1e6, point)
 
     expected = {"gm_id": simulated["gm"] / simulated["ids"],
-                "gm_ro": simulated["gm"] / simulated["gds"],
-                "ft": simulated["gm"] / (2 * math.pi * simulated["cgg"])}
+                "gm_ro": simulated["gm"] / simulated["gds"]}
     for quantity, value in expected.items():
         tabled = table.lookup(quantity, point["length"], point["vgs"], point["vds"], point["vsb"])
         assert tabled == pytest.approx(value, rel=0.01), quantity
+
+
+# TRANSIT FREQUENCY AGAINST AN AC RUN
+
+def ac_transit(folder, device_name, width_um, point, frequency=1e6):
+    """gm from the operating point and the whole gate capacitance from the AC gate current of one device."""
+    sign = 1 if kit.DEVICES[device_name].polarity == "n" else -1
+    instance = f"@n.xm1.n{device_name}"
+    deck = "\n".join([
+        f"* {device_name} gate current",
+        ".lib cornerMOShv.lib mos_tt",
+        ".temp 27",
+        f"vg g 0 dc {sign * point['vgs']:g} ac 1",
+        f"vd d 0 {sign * point['vds']:g}",
+        f"vb b 0 {-sign * point['vsb']:g}",
+        f"Xm1 d g 0 b {device_name} w={width_um:g}u l={point['length']:g}u ng=1 m=1",
+        ".control",
+        "op",
+        f"print {instance}[gm]",
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        "print imag(i(vg))",
+        ".endc",
+        ".end",
+        ""])
+    folder.mkdir(parents=True)
+    kit_spice = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text((kit_spice / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    (folder / "ac.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gm = re.search(rf"^{re.escape(instance)}\[gm\]\s*=\s*(\S+)", result.stdout, flags=re.M)
+    current = re.search(r"^imag\(i\(vg\)\)\s*=\s*(\S+)", result.stdout, flags=re.M)
+    assert gm and current, result.stdout
+    capacitance = abs(float(current.group(1))) / (2 * math.pi * frequency)
+    return abs(float(gm.group(1))), capacitance
+
+
+@pytest.mark.parametrize("device_name, point", [
+    ("sg13_hv_nmos", {"length": 1.0, "vgs": 0.7, "vds": 1.0, "vsb": 0.0}),
+    ("sg13_hv_pmos", OP_POINTS["sg13_hv_pmos"]),
+])
+def test_transit_frequency_matches_ac_gate_current(room_tables, tmp_path, device_name, point):
+    # nmos at this point: the model's cgg is 3.41 fF, the overlaps bring 4.58 fF and the AC gate current 4.86 fF
+    table = tables.load(room_tables, device_name, "tt", 27.0)
+    gm, capacitance = ac_transit(tmp_path / "ac", device_name, table.width * 1e6, point)
+    tabled = table.lookup("ft", point["length"], point["vgs"], point["vds"], point["vsb"])
+    assert tabled == pytest.approx(gm / (2 * math.pi * capacitance), rel=0.10)
+    assert table.lookup("cgate", point["length"], point["vgs"], point["vds"], point["vsb"]) == pytest.approx(
+        capacitance, rel=0.02)
 
 
 @pytest.mark.parametrize("device_name", ["sg13_hv_nmos", "sg13_hv_pmos"])
