@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install tables design rebuilt netlist layout signoff test frontend study-output-level clean
+.PHONY: install tables design rebuilt netlist layout signoff test frontend study-output-level study-thermal-notice clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -46,6 +46,10 @@ frontend: install tables design rebuilt netlist layout signoff
 
 study-output-level: netlist
 	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b output_level.sp | grep gain_db
+
+study-thermal-notice: netlist
+	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b thermal_notice.sp 2>&1 \
+		| grep -E "selft|temperature limiting"
 
 clean:
 	rm -rf build

@@ -23,6 +23,8 @@ This builds the gm/ID tables at every temperature of the specification, sizes th
 
 `make study-output-level` repeats the output-level case of the design review (`doc/design_review.rst`) at ff_bcs, 180 C and 3.0 V.
 
+`make study-thermal-notice` runs the op-amp's level bench at tt, 125 C and 3.0 V with and without self-heating in the input-level npn13G2, the case of the thermal-node NaN notice in the table review of `doc/design_review.rst`.
+
 The tests run with
 
 ```
@@ -41,4 +43,4 @@ make test
 | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_dc.sp`, `benches/opamp_level.sp`, `reports/opamp.md` |
 | `kamsizer predict gain` | the predicted gain at `SIGNOFF_CORNER`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` |
 
-A bad input stops a command with one line naming it and exit code 2.
+`python -m kamsizer` runs the same command line. A bad input stops a command with one line naming it and exit code 2.
