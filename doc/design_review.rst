@@ -137,3 +137,23 @@ of sg13_hv_nmos at tt and 27 C.
        not read fT or the gate capacitance yet, so the op-amp's design is unchanged.
      - ``test_transit_frequency_matches_ac_gate_current`` (fT within 10 % and cgate within 2 % of an AC run
        of one device, for both devices), ``test_sweep_adds_gate_capacitance_that_the_model_does_not_report``.
+   * - 2
+     - ngspice prints "The temperature limiting function received NaN" in 74 of the 112 run logs of a whole
+       ``signoff run`` (commit ea14131). The notice comes from the limiter of a self-heating thermal node, and
+       in the op-amp benches the only such node is in the VBIC model of ``XQBE``, the npn13G2 that sets the
+       input level. It is printed while ngspice searches for the operating point (or, in ``opamp_level`` at
+       -40 C, the second DC point), in the first Newton iterate at 125 and 180 C and during gmin stepping in
+       the cold runs, never in a converged solution. The hot runs start from VBIC's critical junction voltage,
+       and a copy of the npn13G2 with ``off`` on its VBIC instance converges there without the notice. Which
+       expression first turns NaN was not found.
+     - low
+     - None needed, because no figure comes from such a point. ``XQBE`` heats itself by 4.7 to 7.2 mK, which
+       matches rth = 11.35 kK/W at Nx = 1 times V_BE x 5 I_b, and moves V_BE by about 10 uV of common mode.
+       Scratch runs of both benches at all 56 points, on the schematic and the extracted netlist of commit
+       ea14131, with ``selft=1`` as in the benches and ``selft=0`` on ``XQBE``, differ by at most 1.6e-6 dB in
+       ``gain_db``, 9.3e-8 mV in ``out_offset_mv`` and 1.1e-10 V in ``load_headroom_v``. With ``selft=0`` no
+       run prints the notice. Those scratch decks are not committed.
+     - ``make study-thermal-notice`` repeats the level bench at tt, 125 C and 3.0 V with both values of
+       ``selft`` (at commit 0462691: V_BE 0.524206 V against 0.524215 V, a rise of 6.31 mK, and the same
+       offset and headroom to six digits). A table sweep holds MOS devices alone, so ``kamsizer tables``
+       fails a sweep whose log holds the notice (``test_sweep_refuses_thermal_nan_notice``).
