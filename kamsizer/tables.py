@@ -78,15 +78,9 @@ def deck(device, corner, temp):
     """One nested DC sweep: the gate inside, a drain index outside that a B source maps onto VDS."""
     sign = 1 if device.polarity == "n" else -1
     points = ", ".join(f"{index}, {sign * vds:g}" for index, vds in enumerate(VDS))
-    lines = [f"* {device.name} table at {corner} {temp:g} C",
-             f".lib cornerMOShv.lib mos_{corner}",
-             f".temp {temp:g}",
-             "vg g 0 0",
-             "vx x 0 0",
-             f"bd d 0 v = pwl(v(x), {points})"]
+    lines = preamble(device, corner, temp, "table")
+    lines += ["vg g 0 0", "vx x 0 0", f"bd d 0 v = pwl(v(x), {points})"]
     vectors = []
-    for index_b, vsb in enumerate(VSB):
-        lines.append(f"vb{index_b} b{index_b} 0 {-sign * vsb:g}")
     for name, width, length, index_b in instances(device):
         lines.append(f"X{name} d g 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
         vectors += [f"@n.x{name}.n{device.name}[{quantity}]" for quantity in QUANTITIES]
@@ -101,13 +95,9 @@ def deck(device, corner, temp):
 def gate_deck(device, corner, temp):
     """Each device on its own gate source, so that the AC gate current gives its whole gate capacitance."""
     sign = 1 if device.polarity == "n" else -1
-    lines = [f"* {device.name} gate capacitance at {corner} {temp:g} C",
-             f".lib cornerMOShv.lib mos_{corner}",
-             f".temp {temp:g}",
-             f"vd d 0 {sign * GATE_BIAS[1]:g}"]
+    lines = preamble(device, corner, temp, "gate capacitance")
+    lines.append(f"vd d 0 {sign * GATE_BIAS[1]:g}")
     vectors = []
-    for index_b, vsb in enumerate(VSB):
-        lines.append(f"vb{index_b} b{index_b} 0 {-sign * vsb:g}")
     for name, width, length, index_b in instances(device):
         lines.append(f"vg{name} g{name} 0 dc {sign * GATE_BIAS[0]:g} ac 1")
         lines.append(f"X{name} d g{name} 0 b{index_b} {device.name} w={width:g}u l={length:g}u ng=1 m=1")
@@ -119,6 +109,14 @@ def gate_deck(device, corner, temp):
               f"ac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}", f"write {GATE_AC_RAW}",
               ".endc", ".end", ""]
     return "\n".join(lines), vectors, currents
+
+
+def preamble(device, corner, temp, title):
+    sign = 1 if device.polarity == "n" else -1
+    lines = [f"* {device.name} {title} at {corner} {temp:g} C",
+             f".lib cornerMOShv.lib mos_{corner}",
+             f".temp {temp:g}"]
+    return lines + [f"vb{index_b} b{index_b} 0 {-sign * vsb:g}" for index_b, vsb in enumerate(VSB)]
 
 
 def instances(device):
