@@ -4,6 +4,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 LIMITS := signoff/frontend.limits.toml
 OPAMP := opamp folded-cascode --gain 80dB --load 1p --ibudget 1u
+CELLS := opamp_fc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -24,17 +25,20 @@ rebuilt:
 	mkdir -p build/rebuilt
 	kamsizer $(OPAMP) --out build/rebuilt
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
-netlist:
-	mkdir -p "$$HOME/.xschem" build/netlist
-	rm -f build/netlist/opamp_fc.spice
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o build/netlist -N opamp_fc.spice design/opamp_fc.sch
-	test -s build/netlist/opamp_fc.spice
+netlist: $(CELLS:%=build/netlist/%.spice)
 
-layout:
-	mkdir -p build/gds
-	klayout -zz -r kamsizer/layout/opamp_fc.py -rd netlist=build/netlist/opamp_fc.spice -rd gds=build/gds/opamp_fc.gds
+layout: $(CELLS:%=build/gds/%.gds)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: design/%.sch
+	mkdir -p "$$HOME/.xschem" build/netlist
+	rm -f $@
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/netlist -N $*.spice $<
+	test -s $@
+
+build/gds/%.gds: build/netlist/%.spice $(wildcard kamsizer/layout/*.py) kamsizer/devices.py kamsizer/kit.py
+	kamsizer layout $* --netlist $< --gds $@
 
 signoff:
 	signoff run signoff/frontend.toml

@@ -71,8 +71,8 @@ First review
        1 uA op-amp budget covers up to I_b = 667 nA. The IBIAS leg and the three bias legs draw 7 more units,
        0.47 uA at the largest planned I_b of 268 nA, from the front end's bias budget. The folding branches carry
        a quarter of the tail rather than half, because the NMOS cascode's impact ionisation grows with the folding
-       current (``reports/opamp.md``, "Current budget"). The bench and the sizer take the input level from
-       0.77 V at -40 C to 0.45 V at 180 C.
+       current (report "Folded-cascode op-amp opamp_fc", section "Current budget"). The bench and the sizer take
+       the input level from 0.77 V at -40 C to 0.45 V at 180 C.
      - ``test_supply_current_within_1ua_at_largest_bias``, ``test_input_level_at_temperature_ends``,
        ``test_budget_check_uses_largest_bias``. The ``supply_current`` row comes with the ptat step.
    * - 8

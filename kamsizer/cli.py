@@ -33,6 +33,11 @@ def command_predict(args):
     predict.command(args)
 
 
+def command_layout(args):
+    from .layout import launch
+    launch.command(args)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="kamsizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -65,6 +70,13 @@ def parser():
     sub.add_argument("--against-run", action="store_true",
                      help="also print gain_err_db against gain_db in $SIGNOFF_DIR/run.log")
     sub.set_defaults(handler=command_predict)
+
+    sub = commands.add_parser("layout", help="GDS of a cell, drawn by KLayout from the cell's netlist")
+    sub.add_argument("cell")
+    sub.add_argument("--netlist", help="default build/netlist/CELL.spice")
+    sub.add_argument("--gds", help="default build/gds/CELL.gds")
+    sub.add_argument("--units", help="units of one NMOS and one PMOS row each; by default the squarest cell")
+    sub.set_defaults(handler=command_layout)
     return top
 
 

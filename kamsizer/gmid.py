@@ -1,42 +1,21 @@
-from dataclasses import dataclass
-
-from . import tables
+from . import kit, tables
 from .errors import InputError
 
 BISECTIONS = 32
-END_STRIP = 0.34      # um, the model's diffusion length at an outer strip
-INNER_STRIP = 0.38    # um, shared between two gates
+MODELS = "sg13g2_moshv_mod.lib"
 
 
 def junction_area(device, side):
     """Drain ('d') or source ('s') diffusion area in um2, as the kit's model computes it from w and ng."""
-    width, fingers = max(device.width_um, 0.15), device.fingers
+    end = kit.parameter(MODELS, device.model, "z1") * 1e6         # outer strip
+    inner = kit.parameter(MODELS, device.model, "z2") * 1e6       # shared between two gates
+    width = max(device.width_um, kit.parameter(MODELS, device.model, "wmin") * 1e6)
+    fingers = device.fingers
     if fingers % 2:
-        return width * (END_STRIP + (fingers - 1) / 2 * INNER_STRIP)
+        return width * (end + (fingers - 1) / 2 * inner)
     if side == "d":
-        return width * INNER_STRIP / 2 * fingers
-    return width * (2 * END_STRIP + max(0, (fingers - 2) / 2) * INNER_STRIP)
-
-
-@dataclass(frozen=True)
-class Mos:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    width_um: float      # per finger
-    length_um: float
-    fingers: int = 1
-
-    @property
-    def width_total(self):
-        return self.width_um * 1e-6 * self.fingers
-
-    @property
-    def polarity(self):
-        return "p" if self.model.endswith("pmos") else "n"
+        return width * inner / 2 * fingers
+    return width * (2 * end + max(0, (fingers - 2) / 2) * inner)
 
 
 class Point:
@@ -50,22 +29,27 @@ class Point:
         return self.tables[device.model]
 
     def value(self, quantity, device, vgs, vds, vsb=0.0):
-        vds, vsb = max(vds, self.table(device).vds[0]), max(vsb, 0.0)
         if quantity in ("gm_id", "gm_ro", "ft"):
             factor = 1.0
         elif quantity in ("gjd", "gjs"):
-            factor = junction_area(device, quantity[-1]) / (device.width_um * END_STRIP)
+            end = kit.parameter(MODELS, device.model, "z1") * 1e6
+            factor = junction_area(device, quantity[-1]) / (device.width_um * end)
         else:
             factor = device.fingers
-        return self.table(device).lookup(quantity, device.length_um, vgs, vds, vsb, device.width_um) * factor
+        try:
+            return self.table(device).lookup(quantity, device.length_um, vgs, vds, vsb, device.width_um) * factor
+        except InputError as error:
+            raise InputError(f"{device.name} at V_GS {vgs:.4g} V, V_DS {vds:.4g} V, V_SB {vsb:.4g} V: {error}")
 
     def current(self, device, vgs, vds, vsb=0.0):
         return self.value("ids", device, vgs, vds, vsb)
 
     def vgs_for(self, device, current, vds, vsb=0.0):
-        table = self.table(device)
-        vds, vsb = max(vds, table.vds[0]), max(vsb, 0.0)
-        return table.vgs_for(current / device.width_total, device.length_um, vds, vsb, device.width_um)
+        try:
+            return self.table(device).vgs_for(current / device.width_total, device.length_um, vds, vsb,
+                                              device.width_um)
+        except InputError as error:
+            raise InputError(f"{device.name} at {current:.4g} A, V_DS {vds:.4g} V, V_SB {vsb:.4g} V: {error}")
 
     def diode(self, device, current):
         vgs = 0.6

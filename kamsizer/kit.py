@@ -1,9 +1,12 @@
+import functools
 import hashlib
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError
+from .units import PREFIXES
 
 KIT = "ihp-sg13g2"
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -85,3 +88,63 @@ def spice_env():
     env["PDK"] = KIT
     env["OMP_NUM_THREADS"] = "1"
     return env
+
+
+# KIT PARAMETERS
+# A section is a .LIB block up to its .ENDL, or a .subckt block up to its .ends. A parameter is a
+# '.param NAME = VALUE' line in it, or a NAME=VALUE default on the .subckt line and its continuations.
+NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?", re.IGNORECASE)
+
+
+def _sections(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def parameter(file_name, section, name):
+    """One number from a named section of a kit library file in models_folder(), in SI units."""
+    path = models_folder() / file_name
+    if not path.is_file():
+        raise InputError(f"{path}: kit library file missing")
+    return _parameter(str(path), section, name)
+
+
+@functools.lru_cache(maxsize=None)
+def _parameter(path, section, name):
+    file_name = Path(path).name
+    inside, found = None, []
+    for line in _sections(Path(path).read_text()):
+        words = line.split()
+        head = words[0].lower()
+        if inside is None:
+            if head in (".lib", ".subckt") and len(words) > 1 and words[1].lower() == section.lower():
+                inside = ".endl" if head == ".lib" else ".ends"
+                if head == ".subckt":
+                    found += _assignments(" ".join(words[2:]), name)
+            continue
+        if head == inside:
+            break
+        if head == ".param":
+            found += _assignments(line[len(words[0]):], name)
+    if inside is None:
+        raise InputError(f"{file_name}: no section {section}")
+    if len(found) != 1:
+        raise InputError(f"{file_name}, section {section}: " +
+                         (f"no parameter {name}" if not found else f"parameter {name} set {len(found)} times"))
+    match = NUMBER.fullmatch(found[0])
+    if not match:
+        raise InputError(f"{file_name}, section {section}: {name} = {found[0]} is not a number")
+    return float(match.group(1)) * PREFIXES[(match.group(2) or "").lower()]
+
+
+def _assignments(text, name):
+    return [value for key, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", text)
+            if key.lower() == name.lower()]

@@ -1,9 +1,7 @@
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
 from .errors import InputError
 
 
@@ -73,18 +71,3 @@ def points(data, row_name):
         vdds = vdds if isinstance(vdds, list) else [vdds]
         result += [(here, float(temp), float(vdd)) for temp in temps for vdd in vdds]
     return result
-
-
-def rppd_sheet(res_corner):
-    """Sheet resistance of rppd in ohms per square at the kit's resistor corner."""
-    path = kit.models_folder() / "cornerRES.lib"
-    if not path.is_file():
-        raise InputError(f"{path}: kit resistor corners missing")
-    text = path.read_text()
-    section = re.search(rf"^\.LIB res_{res_corner}\s*$(.*?)^\.ENDL", text, flags=re.M | re.S | re.I)
-    if not section:
-        raise InputError(f"res corner {res_corner}: no section res_{res_corner} in {path.name}")
-    value = re.search(r"\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", section.group(1))
-    if not value:
-        raise InputError(f"res corner {res_corner}: no rsh_rppd in {path.name}")
-    return float(value.group(1))

@@ -1,6 +1,4 @@
 import math
-import shutil
-import tempfile
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -8,27 +6,40 @@ from pathlib import Path
 
 from scipy import optimize
 
-from . import kit, limits, units
+from . import kit, limits, units, views
+from .devices import mos
 from .errors import InputError
-from .gmid import Mos, Point, density_for
+from .gmid import Point, density_for
 
+CELL = "opamp_fc"
 NOMINAL_BIAS = 160e-9          # I_b at 300.15 K and typical rppd
 ROOM = 300.15
-NOMINAL_SHEET = 260.0          # rppd ohms per square at res_typ
 UNITS_PER_BIAS = 4             # one unit current is I_b / 4
 TAIL_UNITS = 4                 # I_b, 0.27 uA at the largest I_b
 SINK_UNITS = 3                 # each folding branch carries SINK_UNITS - TAIL_UNITS / 2
 INPUT_FINGERS = 2
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+PORTS = (("VDD", "inout", "top", 0, -60), ("VSS", "inout", "bottom", 0, 60), ("INP", "in", "left", -80, -40),
+         ("INN", "in", "left", -80, 0), ("OUT", "out", "right", 100, 0), ("IBIAS", "in", "left", -80, 40))
 FOLD_TARGET = (0.25, 0.30)
 GAIN_MARGIN_DB = 3.0
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 
+def sheet(res_corner):
+    """rppd ohms per square at the kit's resistor corner."""
+    return kit.parameter("cornerRES.lib", f"res_{res_corner}", "rsh_rppd")
+
+
 def bias_current(temp, res_corner):
     """PTAT bias of the front end: 160 nA at 27 C, scaled by the rppd sheet of the corner."""
-    return NOMINAL_BIAS * (temp + 273.15) / ROOM * NOMINAL_SHEET / limits.rppd_sheet(res_corner)
+    return NOMINAL_BIAS * (temp + 273.15) / ROOM * sheet("typ") / sheet(res_corner)
+
+
+def bias_expression():
+    """bias_current as an ngspice expression of the bench's temperature and rppd sheet."""
+    return (f"{NOMINAL_BIAS * 1e9:g}n * (temper + 273.15) / {ROOM:g} * {sheet('typ'):g}"
+            " / rsh_rppd")
 
 
 def input_level(temp):
@@ -71,7 +82,7 @@ class Design:
 
     @property
     def mirror(self):
-        return Mos("MREP", PMOS, "VG", "VG", "VDD", "VDD", self.choice.mirror_width, self.choice.mirror_length, 1)
+        return mos("MREP", PMOS, "VG", "VG", "VDD", "VDD", self.choice.mirror_width, self.choice.mirror_length, 1)
 
 
 # SIZING
@@ -97,22 +108,22 @@ def size(choice, design_point):
     lu, ws = choice.unit_length, choice.stack_width
 
     devices = [
-        Mos("MNB", NMOS, "IBIAS", "IBIAS", "VSS", "VSS", nunit, lu, UNITS_PER_BIAS),
-        Mos("MN3", NMOS, "FA", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
-        Mos("MN4", NMOS, "FB", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
-        Mos("MNBP", NMOS, "VBP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
-        Mos("MNBC", NMOS, "VCP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
-        Mos("MN5", NMOS, "X", "VCN", "FA", "VSS", wncas, choice.ncascode_length, 1),
-        Mos("MN6", NMOS, "OUT", "VCN", "FB", "VSS", wncas, choice.ncascode_length, 1),
-        Mos("MPB", PMOS, "VBP", "VBP", "VDD", "VDD", punit, lu, 1),
-        Mos("MP0", PMOS, "TAIL", "VBP", "VDD", "VDD", punit, lu, TAIL_UNITS),
-        Mos("MPBC", PMOS, "VCN", "VBP", "VDD", "VDD", punit, lu, 1),
-        Mos("MP1", PMOS, "FA", "INP", "TAIL", "VDD", winput, choice.input_length, INPUT_FINGERS),
-        Mos("MP2", PMOS, "FB", "INN", "TAIL", "VDD", winput, choice.input_length, INPUT_FINGERS),
-        Mos("MP7", PMOS, "X", "VCP", "LA", "VDD", wpcas, choice.pcascode_length, 1),
-        Mos("MP8", PMOS, "OUT", "VCP", "LB", "VDD", wpcas, choice.pcascode_length, 1),
-        Mos("MP9", PMOS, "LA", "X", "VDD", "VDD", wload, lu, 1),
-        Mos("MP10", PMOS, "LB", "X", "VDD", "VDD", wload, lu, 1),
+        mos("MNB", NMOS, "IBIAS", "IBIAS", "VSS", "VSS", nunit, lu, UNITS_PER_BIAS),
+        mos("MN3", NMOS, "FA", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
+        mos("MN4", NMOS, "FB", "IBIAS", "VSS", "VSS", nunit, lu, SINK_UNITS),
+        mos("MNBP", NMOS, "VBP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
+        mos("MNBC", NMOS, "VCP", "IBIAS", "VSS", "VSS", nunit, lu, 1),
+        mos("MN5", NMOS, "X", "VCN", "FA", "VSS", wncas, choice.ncascode_length, 1),
+        mos("MN6", NMOS, "OUT", "VCN", "FB", "VSS", wncas, choice.ncascode_length, 1),
+        mos("MPB", PMOS, "VBP", "VBP", "VDD", "VDD", punit, lu, 1),
+        mos("MP0", PMOS, "TAIL", "VBP", "VDD", "VDD", punit, lu, TAIL_UNITS),
+        mos("MPBC", PMOS, "VCN", "VBP", "VDD", "VDD", punit, lu, 1),
+        mos("MP1", PMOS, "FA", "INP", "TAIL", "VDD", winput, choice.input_length, INPUT_FINGERS),
+        mos("MP2", PMOS, "FB", "INN", "TAIL", "VDD", winput, choice.input_length, INPUT_FINGERS),
+        mos("MP7", PMOS, "X", "VCP", "LA", "VDD", wpcas, choice.pcascode_length, 1),
+        mos("MP8", PMOS, "OUT", "VCP", "LB", "VDD", wpcas, choice.pcascode_length, 1),
+        mos("MP9", PMOS, "LA", "X", "VDD", "VDD", wload, lu, 1),
+        mos("MP10", PMOS, "LB", "X", "VDD", "VDD", wload, lu, 1),
     ]
     devices += stack_devices("MNC", NMOS, "VCN", "VSS", "NC", ws, lu, choice.nstack)
     devices += stack_devices("MPC", PMOS, "VCP", "VDD", "PC", ws, lu, choice.pstack)
@@ -122,7 +133,7 @@ def size(choice, design_point):
 def stack_devices(prefix, model, top, rail, inner, width, length, count):
     """Series devices with every gate on the top drain, numbered from the top."""
     nodes = [top] + [f"{inner}{index}" for index in range(1, count)] + [rail]
-    return [Mos(f"{prefix}{index + 1}", model, nodes[index], top, nodes[index + 1], rail, width, length, 1)
+    return [mos(f"{prefix}{index + 1}", model, nodes[index], top, nodes[index + 1], rail, width, length, 1)
             for index in range(count)]
 
 
@@ -310,7 +321,6 @@ def generator_line(args):
 
 
 def command(args):
-    from . import views
     gain_db = units.decibels(args.gain, "--gain")
     load = units.quantity(args.load, "F", "--load")
     budget = units.quantity(args.ibudget, "A", "--ibudget")
@@ -328,20 +338,65 @@ def command(args):
     if headroom < needed:
         raise InputError(f"mirror unit W={design.choice.mirror_width:g}u L={design.choice.mirror_length:g}u leaves "
                          f"{headroom:.3g} V for the output branch's PMOS pair, below {needed:.3g} V")
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".opamp-", dir=out))
-    try:
-        files = views.write_all(design, staging, generator_line(args), load, budget, current, gain_db, folder, walked)
-        for relative in files:
-            target = out / relative
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.move(staging / relative, target)
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
-    for relative in files:
-        print(f"wrote {out / relative}")
+    report = {"gain_db": gain_db, "budget": budget, "current": current, "walked": walked}
+    for path in views.write(args.out, files(design, generator_line(args), load, folder, report)):
+        print(f"wrote {path}")
 
+
+# VIEWS
+
+def files(design, generator, load, folder, report):
+    """Every view of the cell as {path: text}."""
+    rows = [[d for d in design.devices if d.polarity == "p"], [d for d in design.devices if d.polarity == "n"]]
+    ports = [(name, direction) for name, direction, *_ in PORTS]
+    mirror = {"width": views.number(design.choice.mirror_width), "length": views.number(design.choice.mirror_length)}
+    bench = {"generator": generator, "bias_expression": bias_expression(), "mirror": mirror,
+             "load": f"{views.number(load * 1e12)}p"}
+    return {
+        f"design/{CELL}.sch": views.schematic(generator, rows, ports),
+        f"design/{CELL}.sym": views.symbol(f"{CELL}/{CELL}.sym.j2", generator, PORTS),
+        f"design/{CELL}.toml": dump(design, generator),
+        f"benches/{CELL}_dc.sp": views.render(f"{CELL}/{CELL}_dc.sp.j2", **bench),
+        f"benches/{CELL}_level.sp": views.render(f"{CELL}/{CELL}_level.sp.j2", **bench),
+        f"reports/{CELL}.md": report_text(design, generator, folder, **report),
+    }
+
+
+def report_text(design, generator, folder, gain_db, budget, current, walked):
+    number = views.number
+    point = point_at(folder, "tt", 27.0)
+    _, small_all, _ = solve(design, point, 3.3, NOMINAL_BIAS, input_level(27.0))
+    devices = []
+    for device in design.devices:
+        row = {"name": device.name, "model": device.model, "drain": device.drain, "gate": device.gate,
+               "source": device.source, "bulk": device.bulk, "width": number(device.width_um),
+               "length": number(device.length_um), "fingers": device.fingers,
+               "gm_id": "", "vgs": "", "vds": "", "current": ""}
+        if device.name in small_all:
+            small = small_all[device.name]
+            row.update(gm_id=number(small["gm"] / small["ids"]), vgs=number(small["vgs"]), vds=number(small["vds"]),
+                       current=number(small["ids"] * 1e9))
+        devices.append(row)
+    predictions = [{"corner": item.corner, "temp": f"{item.temp:g}", "vdd": f"{item.vdd:g}",
+                    "bias": number(item.bias * 1e9), "vg": number(item.vg), "fold": number(item.nodes["FB"]),
+                    "gain": number(item.gain_db)} for item in design.predictions]
+    lowest = min(predictions, key=lambda row: float(row["gain"]))
+    largest = max(item.bias for item in design.predictions)
+    mirror = {"width": number(design.choice.mirror_width), "length": number(design.choice.mirror_length)}
+    headroom, needed = load_headroom(design)
+    return views.render(
+        f"{CELL}/{CELL}.md.j2",
+        generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror,
+        headroom=number(headroom), needed=number(needed),
+        walked=walked, gain_target=number(gain_db), margin=number(GAIN_MARGIN_DB),
+        core_units=number(core_units(design)), bias_units=number(bias_units(design)),
+        tail_units=design.device("MP0").fingers, sink_units=design.device("MN4").fingers,
+        fold_units=number(design.device("MN4").fingers - design.device("MP0").fingers / 2),
+        bias_ua=number(bias_units(design) * largest / UNITS_PER_BIAS * 1e6),
+        current_ua=number(current * 1e6), largest_bias_na=number(largest * 1e9), budget_ua=number(budget * 1e6))
+
+
+# BUDGETS
 
 def core_units(design):
     """Unit currents of the tail and both folding branches, which the op-amp's budget covers."""
@@ -382,7 +437,7 @@ def load_design(path):
     try:
         data = tomllib.loads(path.read_text())
         choice = Choice(**data["choice"])
-        devices = [Mos(**entry) for entry in data["device"]]
+        devices = [mos(**entry) for entry in data["device"]]
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise InputError(f"{path}: not a design file ({error})")
     return Design(choice, devices)

@@ -2,14 +2,12 @@ import bisect
 import json
 import math
 import os
-import shutil
-import tempfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, limits, ngspice
+from . import kit, limits, ngspice, views
 from .errors import InputError
 
 WIDTH = 1.5e-6                     # reference finger width
@@ -187,23 +185,14 @@ def sweep(job):
 def build(pdk, devices, temps, out="build/tables", runs="build/runs/tables", corners=kit.MOS_CORNERS, workers=None):
     kit.check_kit(pdk)
     chosen = [kit.device(name) for name in devices]
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".tables-", dir=out.parent))
-    jobs = [(device.name, corner, temp, str(runs), str(staging))
-            for device in chosen for corner in corners for temp in temps]
-    workers = workers or kit.cores()
-    try:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+    with views.staged(out) as staging:
+        jobs = [(device.name, corner, temp, str(runs), str(staging))
+                for device in chosen for corner in corners for temp in temps]
+        with ProcessPoolExecutor(max_workers=workers or kit.cores()) as pool:
             futures = [pool.submit(sweep, job) for job in jobs]
             for done, future in enumerate(as_completed(futures), start=1):
                 print(f"[{done}/{len(jobs)}] {future.result()}", flush=True)
-        out.mkdir(parents=True, exist_ok=True)
-        for path in sorted(staging.iterdir()):
-            os.replace(path, out / path.name)
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
-    return out
+    return Path(out)
 
 
 def avalanche_conductance(iavl):

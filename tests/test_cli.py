@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import klayout.db as kdb
 import pytest
 
 from kamsizer import kit
@@ -17,7 +18,7 @@ def assert_refused(result, named):
 
 
 def staging_left(folder):
-    return sorted(str(path) for pattern in (".tables-*", ".opamp-*") for path in folder.rglob(pattern))
+    return sorted(str(path) for pattern in (".staging-*",) for path in folder.rglob(pattern))
 
 
 # TABLES
@@ -138,3 +139,83 @@ def test_module_runs_as_the_command(tmp_path):
     result = subprocess.run([sys.executable, "-m", "kamsizer", "--help"], cwd=tmp_path, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0 and "tables" in result.stdout
+
+
+# LAYOUT
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+EXAMPLE = os.path.join(CASES, "opamp_fc_example.spice")
+LAYOUT_CASES = {
+    "m2": ("XN1 OUT INP VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=2", "XN1: m=2"),
+    "valueless": ("XN1 OUT INP VSS VSS sg13_hv_nmos w= l=1u", "XN1: a parameter without a value"),
+    "three_nets": ("XN1 OUT INP VSS sg13_hv_nmos w=1u l=1u", "XN1: sg13_hv_nmos takes 4 nets"),
+    "undefined": ("x1 OUT INP VSS bias_cell", "no subcircuit named bias_cell"),
+}
+
+
+def test_layout_refuses_unknown_cell(run_kamsizer, tmp_path):
+    result = run_kamsizer("layout", "nocell", "--netlist", EXAMPLE, "--gds", tmp_path / "nocell.gds")
+    assert_refused(result, "layout nocell: no such cell")
+    assert not (tmp_path / "nocell.gds").exists()
+
+
+def test_layout_refuses_missing_netlist(run_kamsizer, tmp_path):
+    result = run_kamsizer("layout", "opamp_fc")
+    assert_refused(result, "build/netlist/opamp_fc.spice: no such netlist")
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_layout_refuses_garbled_units(run_kamsizer, tmp_path):
+    result = run_kamsizer("layout", "opamp_fc", "--netlist", EXAMPLE, "--units", "two")
+    assert_refused(result, "--units two")
+
+
+@pytest.mark.parametrize("case", sorted(LAYOUT_CASES))
+def test_layout_refuses_bad_netlist(run_kamsizer, tmp_path, case):
+    line, named = LAYOUT_CASES[case]
+    netlist = tmp_path / "bad.spice"
+    netlist.write_text(f"* bad\n.subckt opamp_fc VDD VSS INP INN OUT IBIAS\n{line}\n.ends\n")
+    result = run_kamsizer("layout", "opamp_fc", "--netlist", netlist, "--gds", tmp_path / "gds" / "opamp_fc.gds")
+    assert_refused(result, named)
+    assert not (tmp_path / "gds").exists()
+    assert staging_left(tmp_path) == []
+
+
+def test_layout_writes_the_gds_at_the_default_path(run_kamsizer, tmp_path):
+    os.makedirs(tmp_path / "build" / "netlist")
+    with open(EXAMPLE) as source, open(tmp_path / "build" / "netlist" / "opamp_fc.spice", "w") as copy:
+        copy.write(source.read())
+    result = run_kamsizer("layout", "opamp_fc")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert result.stdout.startswith("build/gds/opamp_fc.gds: opamp_fc, 20 devices in ")
+    assert os.listdir(tmp_path / "build" / "gds") == ["opamp_fc.gds"]
+
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / "opamp_fc.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["opamp_fc"]
+
+
+def test_layout_refuses_without_klayout(run_kamsizer, tmp_path):
+    os.makedirs(tmp_path / "empty")
+    result = run_kamsizer("layout", "opamp_fc", "--netlist", EXAMPLE, "--gds", tmp_path / "opamp_fc.gds",
+                          PATH=tmp_path / "empty")
+    assert_refused(result, "klayout: not found on PATH")
+    assert not (tmp_path / "opamp_fc.gds").exists()
+
+
+# A KLayout that exits 0 without drawing, or dies on a signal, is a failure, and the GDS already there stays.
+@pytest.mark.parametrize("script", ["exit 0", "echo 'ERROR: out of memory' >&2; kill -SEGV $$"],
+                         ids=["silent", "crash"])
+def test_layout_refuses_a_failed_klayout(run_kamsizer, tmp_path, script):
+    os.makedirs(tmp_path / "bin")
+    fake = tmp_path / "bin" / "klayout"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    gds = tmp_path / "gds" / "opamp_fc.gds"
+    os.makedirs(gds.parent)
+    gds.write_bytes(b"kept")
+    result = run_kamsizer("layout", "opamp_fc", "--netlist", EXAMPLE, "--gds", gds,
+                          PATH=f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert_refused(result, "klayout failed with exit code")
+    assert os.listdir(gds.parent) == ["opamp_fc.gds"] and gds.read_bytes() == b"kept"

@@ -1,17 +1,23 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from kamsizer.layout import primitives as pr
-from kamsizer.layout.netlist import NetlistError, read_subckt
-from kamsizer.layout.opamp_fc import PORTS, build, matched_pairs
+from kamsizer.layout.netlist import NetlistError, read_subcircuit
+from kamsizer.layout.opamp_fc import build
+from kamsizer.layout.place import matched_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests" / "cases" / "opamp_fc_example.spice"
+FRONTEND = ROOT / "tests" / "cases" / "frontend_like.spice"
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")   # the example's .subckt line
+
+
+# (ng, W per finger, L) in nm as the netlist gives them
+def netlist_sizes(devices):
+    return sorted((device.fingers, round(device.parameters["w"] / device.fingers * 1e9),
+                   round(device.parameters["l"] * 1e9)) for device in devices)
 
 
 def layer(layout, name):
@@ -43,6 +49,7 @@ def test_top_cell_and_port_labels(example):
         labels[t.string] = t
         # each label sits on its own metal
         assert metal3.interacting(kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).count() == 1
+    assert read_subcircuit(EXAMPLE, "opamp_fc").ports == PORTS
     assert sorted(labels) == sorted(PORTS)
     pins = region(layout, top, "Metal3.pin")
     assert pins.count() == len(PORTS) and (pins - metal3).is_empty()
@@ -66,10 +73,10 @@ def drawn_devices(layout):
 
 def test_devices_and_fingers_match_netlist(example):
     _, layout, _ = example
-    ckt = read_subckt(str(EXAMPLE), "opamp_fc")
+    ckt = read_subcircuit(EXAMPLE, "opamp_fc")
     gates, drawn = drawn_devices(layout)
-    assert gates == sum(d.ng for d in ckt.devices)
-    assert drawn == sorted((d.ng, d.finger_width, d.l) for d in ckt.devices)
+    assert gates == sum(d.fingers for d in ckt.devices)
+    assert drawn == netlist_sizes(ckt.devices)
 
 
 @pytest.mark.parametrize("units", [1, 3])
@@ -79,8 +86,8 @@ def test_any_number_of_units_draws_every_device(tmp_path, units):
     assert info["units"] == units
     layout = kdb.Layout()
     layout.read(str(gds))
-    ckt = read_subckt(str(EXAMPLE), "opamp_fc")
-    assert drawn_devices(layout)[1] == sorted((d.ng, d.finger_width, d.l) for d in ckt.devices)
+    ckt = read_subcircuit(EXAMPLE, "opamp_fc")
+    assert drawn_devices(layout)[1] == netlist_sizes(ckt.devices)
     texts = [s.text.string for s in layout.top_cell().shapes(layer(layout, "Metal3.text")).each()]
     assert sorted(texts) == sorted(PORTS)
 
@@ -263,7 +270,7 @@ def test_committed_design_stays_compact(tmp_path):
 
 
 def test_pairs_skip_diodes_and_stacks():
-    devices = read_subckt(str(EXAMPLE), "opamp_fc").devices
+    devices = read_subcircuit(EXAMPLE, "opamp_fc").devices
     pairs = {(a.name, b.name) for a, b in matched_pairs(devices)}
     assert ("XMNC1", "XMNC2") not in pairs and ("XMPC1", "XMPC2") not in pairs
     assert not any("XMNB" in pair or "XMPB" in pair for pair in pairs)
@@ -381,28 +388,27 @@ def test_pmos_minimum_length(tmp_path, l, ok):
 
 
 def test_xschem_forms(tmp_path):
-    # continuation lines, comments, the M form, units and upper case
+    # continuation lines, comment lines, the M form, units and upper case
     text = (HEAD + "** a comment\n"
-            "XN1 OUT INP VSS VSS sg13_hv_nmos w=2u\n+ l=500n ng=2 $ inline\n"
+            "XN1 OUT INP VSS VSS sg13_hv_nmos w=2u\n+ l=500n ng=2\n"
             "+ m=1\n"
             "MN2 OUT INP VSS VSS sg13_hv_nmos W=1E-6 L=0.45U NG=1 M=1\n" + TAIL)
     path = tmp_path / "n.spice"
     path.write_text(text)
-    ckt = read_subckt(str(path), "opamp_fc")
-    assert [(d.name, d.w, d.l, d.ng) for d in ckt.devices] == [
-        ("XN1", 2000, 500, 2), ("MN2", 1000, 450, 1), ("XP1", 1000, 1000, 1)]
+    ckt = read_subcircuit(path, "opamp_fc")
+    assert [(d.name, d.parameters["w"], d.parameters["l"], d.fingers) for d in ckt.devices] == [
+        ("XN1", 2e-6, 500e-9, 2), ("MN2", 1e-6, 0.45e-6, 1), ("XP1", 1e-6, 1e-6, 1)]
     works(str(path), tmp_path)
 
 
-def test_command_line(tmp_path):
-    bad = one(tmp_path, "XN1 OUT INP VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=2")
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", "kamsizer.layout.opamp_fc", bad,
-                          str(tmp_path / "x.gds")], capture_output=True, text=True, env=env,
-                         cwd=ROOT)
-    assert run.returncode == 1 and run.stderr.count("error:") == 1 and "m=2" in run.stderr
-    run = subprocess.run([sys.executable, "-m", "kamsizer.layout.opamp_fc", str(EXAMPLE),
-                          str(tmp_path / "ok.gds")], capture_output=True, text=True, env=env,
-                         cwd=ROOT)
-    assert run.returncode == 0, run.stderr
-    assert (tmp_path / "ok.gds").exists()
+# A comment would hide the parameters of a continuation line, since KLayout joins the lines first.
+def test_inline_comment_is_refused(tmp_path):
+    fails(one(tmp_path, "XN1 OUT INP VSS VSS sg13_hv_nmos w=2u $ first\n+ l=1u ng=2 m=2"), tmp_path,
+          "XN1", "inline comment")
+
+
+def test_cell_is_read_from_a_front_end_netlist(example, tmp_path):
+    gds, _, _ = example
+    info = build(str(FRONTEND), str(tmp_path / "frontend.gds"))
+    assert (tmp_path / "frontend.gds").read_bytes() == Path(gds).read_bytes()
+    assert len(info["devices"]) == 20

@@ -4,9 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from kamsizer import limits, opamp, views
+from kamsizer import limits, opamp
+from kamsizer.devices import mos
 from kamsizer.errors import InputError
-from kamsizer.gmid import Mos
 
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
 FOLD_WINDOW = (0.25, 0.30)             # V, fold node at tt, 27 C and 3.3 V
@@ -141,7 +141,7 @@ EXTREME_GAINS = {(-40.0, 3.0): 101.0, (-40.0, 3.6): 86.0, (180.0, 3.0): 92.0, (1
 
 
 def stub_evaluate(monkeypatch, fold):
-    device = Mos("MN1", opamp.NMOS, "D", "G", "VSS", "VSS", 2.0, 5.0, 3)
+    device = mos("MN1", opamp.NMOS, "D", "G", "VSS", "VSS", 2.0, 5.0, 3)
     monkeypatch.setattr(opamp, "point_at", lambda *arguments: None)
     monkeypatch.setattr(opamp, "size", lambda choice, point: opamp.Design(choice, [device]))
     monkeypatch.setattr(opamp, "fold_at_design", lambda design, folder: fold)
@@ -186,7 +186,7 @@ def test_report_names_lowest_gain_and_largest_bias(monkeypatch, tmp_path, design
     design = opamp.load_design(design_path)
     design.predictions = predictions
 
-    text = views.report(design, "stub", tmp_path, 80.0, 1e-6, 0.87e-6, 3)
+    text = opamp.report_text(design, "stub", tmp_path, gain_db=80.0, budget=1e-6, current=0.87e-6, walked=3)
     assert "The lowest predicted gain is 85.97 dB at ff_wcs, -40 C and 3.6 V." in text
     assert "at the largest I_b of 268.4 nA" in text
 
@@ -205,7 +205,7 @@ def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, design_path, temp
     stub = opamp.load_design(design_path)
     stub.predictions = [opamp.Operating("tt", 180.0, 3.0, 0.0, 0.45, 1.5, {}, {}, 90.0)]
     monkeypatch.setattr(opamp, "walk", lambda folder, data, gain_db: (stub, 1))
-    monkeypatch.setattr(views, "write_all", lambda *arguments: [])
+    monkeypatch.setattr(opamp, "files", lambda *arguments: {})
     (tmp_path / "tables").mkdir()
 
     largest = opamp.core_units(stub) * opamp.bias_current(180.0, "typ") / opamp.UNITS_PER_BIAS
@@ -219,7 +219,7 @@ def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, design_path, temp
         assert not out.exists()
     else:
         opamp.command(args)
-        assert not list(out.glob(".opamp-*"))
+        assert not list(tmp_path.rglob(".staging-*"))
 
 
 # LIMITS POINTS
@@ -272,11 +272,12 @@ def test_fold_node_above_six_thermal_voltages_at_180c(design, hot_tables, limits
 def test_bias_current_differs_between_ss_wcs_and_ss_bcs(design, hot_tables, limits_data):
     worst, best = limits.corner(limits_data, "ss_wcs"), limits.corner(limits_data, "ss_bcs")
     assert worst.process == best.process == "ss"
+    # 160 nA x 453.15 K / 300.15 K x 260 Ohm/sq over 234 Ohm/sq at res_bcs and 286 Ohm/sq at res_wcs
+    hand = {"bcs": 268.4e-9, "wcs": 219.6e-9}
     biases = {}
     for corner in (worst, best):
         biases[corner.res] = opamp.predict_point(design, hot_tables, corner, 180.0, 3.0).bias
-        hand = 160e-9 * (180.0 + 273.15) / 300.15 * 260.0 / limits.rppd_sheet(corner.res)
-        assert biases[corner.res] == pytest.approx(hand, rel=1e-9)
+        assert biases[corner.res] == pytest.approx(hand[corner.res], rel=1e-4)
         assert biases[corner.res] == opamp.bias_current(180.0, corner.res)
     assert biases["bcs"] > 1.1 * biases["wcs"]
 
@@ -291,9 +292,16 @@ def test_supply_current_within_1ua_at_largest_bias(design, limits_data):
 
 
 def test_core_and_bias_units_follow_fingers(design):
-    assert opamp.core_units(design) == design.device("MP0").fingers + 2 * (design.device("MN4").fingers
-                                                                          - design.device("MP0").fingers / 2)
+    # tail of 4 units and sinks of 3, so 1 unit in each folding branch; IBIAS leg 4 and three bias legs
+    assert design.device("MP0").fingers == 4 and design.device("MN4").fingers == 3
     assert opamp.core_units(design) == 6 and opamp.bias_units(design) == 7
+
+
+def test_core_units_of_a_wider_tail():
+    # tail of 6 units and sinks of 5 leave 2 units in each folding branch, 10 in all
+    devices = [mos("MP0", opamp.PMOS, "TAIL", "VBP", "VDD", "VDD", 1.0, 10.0, 6),
+               mos("MN4", opamp.NMOS, "FB", "IBIAS", "VSS", "VSS", 1.0, 10.0, 5)]
+    assert opamp.core_units(opamp.Design(opamp.Choice(), devices)) == 10
 
 
 def test_input_level_at_temperature_ends():
@@ -318,7 +326,7 @@ def test_command_refuses_mirror_without_headroom(monkeypatch, tmp_path, design_p
     needed = 12 * 8.617333e-5 * (180.0 + 273.15)
     stub.predictions = [opamp.Operating("tt", 180.0, 3.0, 0.0, 0.45, 3.0 - needed - excess, {}, {}, 90.0)]
     monkeypatch.setattr(opamp, "walk", lambda folder, data, gain_db: (stub, 1))
-    monkeypatch.setattr(views, "write_all", lambda *arguments: [])
+    monkeypatch.setattr(opamp, "files", lambda *arguments: {})
     (tmp_path / "tables").mkdir()
     args = argparse.Namespace(gain="80dB", load="1p", ibudget="1u", tables=str(tmp_path / "tables"),
                               limits=str(write_limits(tmp_path / "limits.toml", [180])), out=str(tmp_path / "out"))

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from kamsizer import gmid, kit, tables
+from kamsizer.devices import mos
 from kamsizer.errors import InputError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
@@ -218,6 +219,27 @@ def test_lookup_refuses_length_off_grid(room_tables):
     with pytest.raises(InputError, match="L=2.5 um"):
         table.lookup("ids", 2.5, 0.7, 1.0)
 
+
+
+# OPERATING POINTS OFF THE TABLE
+
+@pytest.mark.parametrize("vds, vsb, refused", [
+    (0.01, 0.0, False),
+    (0.0099, 0.0, True),
+    (-0.015, 0.0, True),
+    (0.5, -0.001, True),
+])
+def test_operating_point_off_the_table_stops_the_sizer(room_tables, vds, vsb, refused):
+    point = gmid.Point(room_tables, "tt", 27.0)
+    device = mos("MP9", "sg13_hv_pmos", "LA", "X", "VDD", "VDD", 1.5, 10.0, 1)
+    if not refused:
+        assert point.current(device, 0.7, vds, vsb) > 0
+        assert point.vgs_for(device, 1e-8, vds, vsb) > 0
+        return
+    with pytest.raises(InputError, match=rf"MP9 at V_GS 0.7 V, V_DS {vds:.4g} V, V_SB {vsb:.4g} V: .*off the table"):
+        point.current(device, 0.7, vds, vsb)
+    with pytest.raises(InputError, match=rf"MP9 at 1e-08 A, V_DS {vds:.4g} V, V_SB {vsb:.4g} V: .*off the table"):
+        point.vgs_for(device, 1e-8, vds, vsb)
 
 def peak_gm_id(table, length, vds=0.5):
     return max(table.lookup("gm", length, vgs, vds) / table.lookup("ids", length, vgs, vds) for vgs in table.vgs[1:])

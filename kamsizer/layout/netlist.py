@@ -1,189 +1,212 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..devices import TERMINALS, Device
+from ..errors import InputError
 
 
-class NetlistError(ValueError):
+class NetlistError(InputError):
     pass
 
 
+@dataclass(frozen=True)
+class Subcircuit:
+    """A .subckt block: its ports in the order of its .subckt line and its elements in netlist order.
+
+    SPICE names carry no case. KLayout gives element, net and port names in upper case, and model and
+    subcircuit names are kept here in lower case, as the kit spells its MOS models."""
+    name: str
+    ports: tuple
+    devices: tuple
+    path: str
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name.upper():
+                return device
+        raise KeyError(name)
+
+
 # SPICE NUMBERS
-# Suffixes are case-insensitive, and "meg" is tried before "m".
-_SCALE = {
-    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-}
-_NUMBER = re.compile(
-    r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$",
-    re.IGNORECASE,
-)
+SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+PARAMETER = re.compile(r"[a-z_][a-z0-9_]*", re.IGNORECASE)
 
 
-def parse_value(text: str) -> float:
-    match = _NUMBER.match(text.strip())
+def spice_number(text):
+    """'2.25u' -> 2.25e-6, rounded once from the decimal value, so that a size reads back as written."""
+    match = NUMBER.fullmatch(text)
     if not match:
         raise ValueError(f"not a number: {text!r}")
-    value = float(match.group(1))
+    value = Decimal(match.group(1))
     if match.group(2):
-        value *= _SCALE[match.group(2).lower()]
-    return value
-
-
-# whole nanometres or None
-def _to_nm(metres: float) -> int | None:
-    nm = metres * 1e9
-    rounded = round(nm)
-    if abs(nm - rounded) > 1e-6 * max(1.0, abs(nm)):
-        return None
-    return int(rounded)
-
-
-# DEVICES
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    d: str
-    g: str
-    s: str
-    b: str
-    w: int       # total width, nm
-    l: int       # nm
-    ng: int
-    m: int
-    line: int
-
-    @property
-    def finger_width(self) -> int:
-        return self.w // self.ng
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list[str]
-    devices: list[Device] = field(default_factory=list)
-    path: str = ""
+        value = value.scaleb(SCALE[match.group(2).lower()])
+    return float(value)
 
 
 # READER
-def _logical_lines(text: str) -> list[tuple[int, str]]:
-    lines: list[list] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
+class _Delegate(kdb.NetlistSpiceReaderDelegate):
+    """Takes the kit's devices as elements and leaves every other X line to KLayout as a subcircuit instance."""
+
+    def wants_subcircuit(self, name):
+        return name.lower() in TERMINALS
+
+    def control_statement(self, line):
+        self.error(f"{line.split()[0]}: a control statement the reader does not take")
+
+    # KLayout joins continuation lines before it would strip an inline comment, so a comment could swallow
+    # the parameters of the next line. Its own number reader takes '4uu' as 4u and evaluates '4u*2'. Each
+    # parameter is therefore read here, strictly, and inline comments are refused. The element's name comes
+    # only with element(), so a fault found here is kept for it.
+    def parse_element(self, line, element):
+        self.fault = None
+        comment = re.search(r"(^|\s)[$;]", line)
+        if comment:
+            self.fault = "inline comment; put comments on lines of their own"
+            line = line[:comment.start()]
+        words, parameters = [], {}
+        for word in re.sub(r"\s*=\s*", "=", line).split():
+            key, equals, text = word.partition("=")
+            if not equals:
+                if parameters:
+                    self.fault = self.fault or f"{word!r} after the parameters"
+                else:
+                    words.append(word)
+            elif not PARAMETER.fullmatch(key) or not NUMBER.fullmatch(text):
+                self.fault = self.fault or f"parameter {word!r} is not a number"
+            elif key.upper() in parameters:
+                self.fault = self.fault or f"parameter {key.lower()} given twice"
+            else:
+                parameters[key.upper()] = spice_number(text)
+        data = super().parse_element(" ".join(words), element)
+        data.parameters = parameters
+        self.written = {key.lower(): value for key, value in parameters.items()}
+        if element == "X" and data.model_name.lower() not in TERMINALS:
+            if self.fault:
+                self.error(self.fault)
+            if parameters:
+                self.error(f"{data.model_name.lower()} is no device the reader knows, and a subcircuit instance "
+                           "takes no parameters")
+        return data
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        full = element + name
+        if self.fault:
+            self.error(f"{full}: {self.fault}")
+        model = model.lower()
+        terminals = TERMINALS.get(model)
+        if element not in ("X", "M"):
+            self.error(f"{full}: an {element} line; the reader takes the kit's devices and subcircuits on X lines "
+                       "and its MOS on M lines")
+        if terminals is None or (element == "M" and terminals[0] != "drain"):
+            self.error(f"{full}: M line with {model}, which is not a MOS the reader knows")
+        if len(nets) != len(terminals):
+            self.error(f"{full}: {model} takes {len(terminals)} nets ({' '.join(terminals)}), "
+                       f"found {len(nets)}")
+        found = self.elements.setdefault(circuit.name, [])
+        if any(device.name == full for _, device in found):
+            self.error(f"{full}: element named twice")
+        instances = sum(1 for _ in circuit.each_subcircuit())
+        nets = {terminal: net.name for terminal, net in zip(terminals, nets)}
+        found.append((instances, Device(full, model, nets, dict(self.written))))
+        return True
+
+
+# KLayout skips a line that starts with neither a letter nor a dot with no more than a warning, and so a
+# continuation line after a comment or blank line, which it does not join to the line before. Its reader fails
+# with std::bad_alloc on 'w= l=1u' in an X line before the delegate sees the line. All three are looked for
+# here first.
+def _screen(path):
+    lines, open_line = [], False
+    for number, raw in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
         line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        for mark in ("$", ";"):
-            cut = line.find(mark)
-            if cut >= 0:
-                line = line[:cut].rstrip()
-        if not line:
-            continue
         if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: continuation '+' with nothing before it")
-            lines[-1][1] += " " + line[1:].strip()
-            continue
-        lines.append([number, line])
-    return [(number, line) for number, line in lines]
-
-
-_KNOWN = ("w", "l", "ng", "m")
-
-
-def _device(number: int, tokens: list[str], where: str) -> Device:
-    name = tokens[0]
-    at = f"{where}:{number}: {name}"
-    nodes: list[str] = []
-    params: dict[str, str] = {}
-    for token in tokens[1:]:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            key = key.strip().lower()
-            if not key or not value:
-                raise NetlistError(f"{at}: garbled parameter {token!r}")
-            if key in params:
-                raise NetlistError(f"{at}: parameter {key} given twice")
-            params[key] = value.strip()
+            if not open_line:
+                raise NetlistError(f"{path}:{number}: a continuation line after a comment or blank line")
+            lines[-1][1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append([number, line])
+            open_line = True
         else:
-            if params:
-                raise NetlistError(f"{at}: {token!r} after the parameters")
-            nodes.append(token)
-    if len(nodes) != 5:
-        raise NetlistError(
-            f"{at}: expected 'd g s b model' before the parameters, found {len(nodes)} words")
-    d, g, s, b, model = nodes
-    unknown = sorted(set(params) - set(_KNOWN))
-    if unknown:
-        raise NetlistError(f"{at}: unsupported parameter(s) {', '.join(unknown)}")
-
-    # sizes in nm
-    for key in ("w", "l"):
-        if key not in params:
-            raise NetlistError(f"{at}: missing {key}=")
-    sizes: dict[str, int] = {}
-    for key in ("w", "l"):
-        try:
-            value = parse_value(params[key])
-        except ValueError:
-            raise NetlistError(f"{at}: cannot read {key}={params[key]!r}") from None
-        nm = _to_nm(value)
-        if nm is None or nm <= 0:
-            raise NetlistError(f"{at}: {key}={params[key]} is not a positive whole number of nm")
-        sizes[key] = nm
-
-    # counts
-    counts: dict[str, int] = {}
-    for key in ("ng", "m"):
-        text = params.get(key, "1")
-        try:
-            value = parse_value(text)
-        except ValueError:
-            raise NetlistError(f"{at}: cannot read {key}={text!r}") from None
-        if value != int(value) or value < 1:
-            raise NetlistError(f"{at}: {key}={text} is not a positive integer")
-        counts[key] = int(value)
-    return Device(name=name, model=model, d=d, g=g, s=s, b=b, w=sizes["w"], l=sizes["l"],
-                  ng=counts["ng"], m=counts["m"], line=number)
+            open_line = False
+    for number, line in lines:
+        if not (line[0].isalpha() or line[0] == ".") or "=" in line.split()[0]:
+            raise NetlistError(f"{path}:{number}: a line that is neither an element nor a control statement")
+        if re.search(r"=\s*(?:$|[^\s=]+\s*=)", line):
+            raise NetlistError(f"{path}:{number}: {line.split()[0].upper()}: a parameter without a value")
 
 
-def read_subckt(path: str, name: str) -> Subckt:
+def _message(text, path):
+    """KLayout's 'MESSAGE in FILE, line N in Netlist.read' as 'FILE:N: MESSAGE' on one line."""
+    text = " ".join(text.split())
+    text = re.sub(r" in Netlist\.read$", "", text)
+    match = re.fullmatch(r"(.*) in (\S.*), line (\d+)", text)
+    if not match:
+        return f"{path}: {text}"
+    message, source, line = match.groups()
+    if Path(source).resolve() == Path(path).resolve():
+        source = str(path)
+    return f"{source}:{line}: {message}"
+
+
+# KLayout makes an empty circuit with pins numbered from 1 for a subcircuit that the file does not define.
+def _undefined(circuit, elements):
+    pins = [pin.name() for pin in circuit.each_pin()]
+    return (not elements and not any(True for _ in circuit.each_subcircuit())
+            and pins == [str(number) for number in range(1, len(pins) + 1)])
+
+
+def _instance(instance):
+    circuit = instance.circuit_ref()
+    nets = {}
+    for pin in circuit.each_pin():
+        net = instance.net_for_pin(pin.id())
+        nets[pin.name()] = net.name if net is not None else None
+    return Device("X" + instance.name, circuit.name.lower(), nets, {})
+
+
+def read_netlist(path):
+    """Every subcircuit of a SPICE file, by lower-case name."""
+    if not Path(path).is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    _screen(path)
+    delegate = _Delegate()
+    delegate.elements = {}   # circuit name -> [(instances before it, Device)]
+    netlist = kdb.Netlist()
     try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as exc:
-        raise NetlistError(f"cannot read netlist {path}: {exc.strerror}") from None
-    where = str(path)
-    found: Subckt | None = None
-    inside = False
-    for number, line in _logical_lines(text):
-        tokens = line.split()
-        head = tokens[0].lower()
-        if head == ".subckt":
-            if inside:
-                raise NetlistError(f"{where}:{number}: nested .subckt inside {name}")
-            if len(tokens) >= 2 and tokens[1].lower() == name.lower():
-                if found is not None:
-                    raise NetlistError(f"{where}:{number}: subcircuit {name} defined twice")
-                ports = [token for token in tokens[2:] if "=" not in token]
-                found = Subckt(name=tokens[1], ports=ports, path=where)
-                inside = True
+        netlist.read(str(path), kdb.NetlistSpiceReader(delegate))
+    except RuntimeError as error:
+        raise NetlistError(_message(str(error), path)) from None
+
+    elements = delegate.elements
+    subcircuits = {}
+    for circuit in netlist.each_circuit():
+        found = elements.get(circuit.name, [])
+        devices, placed = [], 0
+        for number, instance in enumerate(circuit.each_subcircuit()):
+            reference = instance.circuit_ref()
+            if _undefined(reference, elements.get(reference.name)):
+                raise NetlistError(f"{path}: X{instance.name} in {circuit.name.lower()}: no subcircuit named "
+                                   f"{reference.name.lower()} in the file")
+            while placed < len(found) and found[placed][0] <= number:
+                devices.append(found[placed][1])
+                placed += 1
+            devices.append(_instance(instance))
+        devices += [device for _, device in found[placed:]]
+        if _undefined(circuit, found):
             continue
-        if not inside:
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if head[0] in "xm":
-            device = _device(number, tokens, where)
-            if any(device.name.lower() == other.name.lower() for other in found.devices):
-                raise NetlistError(f"{where}:{number}: device {device.name} defined twice")
-            found.devices.append(device)
-            continue
-        raise NetlistError(
-            f"{where}:{number}: unsupported line in subcircuit {name}: {tokens[0]!r} "
-            "(only transistor instances are drawn)")
-    if found is None:
-        raise NetlistError(f"{where}: no subcircuit named {name}")
-    if inside:
-        raise NetlistError(f"{where}: subcircuit {name} has no .ends")
-    return found
+        name = circuit.name.lower()
+        subcircuits[name] = Subcircuit(name, tuple(pin.name() for pin in circuit.each_pin()), tuple(devices),
+                                       str(path))
+    return subcircuits
+
+
+def read_subcircuit(path, name):
+    subcircuits = read_netlist(path)
+    if name.lower() not in subcircuits:
+        raise NetlistError(f"{path}: no subcircuit named {name}")
+    return subcircuits[name.lower()]

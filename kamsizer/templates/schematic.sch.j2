@@ -6,13 +6,10 @@ V {}
 S {}
 E {}
 {% for item in instances -%}
-C {sg13g2_pr/{{ item.model }}.sym} {{ item.x }} {{ item.y }} 0 0 {name={{ item.name }}
-l={{ item.length }}u
-w={{ item.width }}u
-ng={{ item.fingers }}
-m=1
-model={{ item.model }}
-spiceprefix=X
+C {{ '{' }}{{ item.symbol }}} {{ item.x }} {{ item.y }} 0 0 {name={{ item.name }}
+{% for attribute in item.attributes -%}
+{{ attribute }}
+{% endfor -%}
 }
 {% endfor -%}
 {% for label in labels -%}

@@ -35,12 +35,22 @@ make test
 
 `signoff` is a tool the project needs: it runs the kit's DRC and LVS, extracts parasitics, runs our testbenches on the extracted netlists at every corner of `signoff/frontend.limits.toml` and holds each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
 
+## Cells
+
+| cell | sizer | schematic | layout | benches | report | signed-off figures |
+|---|---|---|---|---|---|---|
+| `opamp_fc` | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, sizes in `design/opamp_fc.toml` | `kamsizer layout opamp_fc`, cell data in `kamsizer/layout/opamp_fc.py` | `benches/opamp_fc_dc.sp` (bench `opamp_dc`), `benches/opamp_fc_level.sp` (bench `opamp_level`) | `reports/opamp_fc.md` | DRC, LVS, `opamp_gain`, `gain_prediction`, `opamp_output_level`, `opamp_load_headroom` |
+| `frontend` | not built yet (`signoff/pending`) | | | | | |
+
+Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and router that every cell's layout uses are in `kamsizer/layout/place.py`.
+
 ## Commands
 
 | command | writes |
 |---|---|
 | `kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps -40,27,180` | `build/tables/`, one file per device, MOS corner and temperature |
-| `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_dc.sp`, `benches/opamp_level.sp`, `reports/opamp.md` |
+| `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_fc_dc.sp`, `benches/opamp_fc_level.sp`, `reports/opamp_fc.md` |
+| `kamsizer layout opamp_fc` | `build/gds/opamp_fc.gds` from `build/netlist/opamp_fc.spice` |
 | `kamsizer predict gain` | the predicted gain at `SIGNOFF_CORNER`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` |
 
 `python -m kamsizer` runs the same command line. A bad input stops a command with one line naming it and exit code 2.

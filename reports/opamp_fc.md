@@ -51,7 +51,7 @@ OUT drives the mirror gates, so it sits one V_SG of the mirror below VDD. The PM
 
 The tail and both folding branches draw 6 unit currents, which is 0.4026 uA at the largest I_b of 268.4 nA against the op-amp budget of 1 uA. The IBIAS leg and the three bias legs draw 7 more units, 0.4697 uA at the same I_b, which the front end's bias budget carries.
 
-The plan's split is a 0.5 uA tail and 0.25 uA in each folding branch, 2:1. Biased from I_b, we keep the folding current below the input device's current instead, at a quarter of the tail. The impact-ionisation current of the NMOS cascode grows with the folding current, while gm of the input device grows with its own current, and that ratio sets the gain at -40 C and 3.6 V. A working-tree variant of this sizer with a 2:1 split at the same budget (tail 7 units, folding branches 3.5 units) reached at best 77.5 dB of predicted gain over the same candidates, so it was not committed.
+The plan's split is a 0.5 uA tail and 0.25 uA in each folding branch, 2:1. Biased from I_b, we keep the folding current below the input device's current instead, at a quarter of the tail. The impact-ionisation current of the NMOS cascode grows with the folding current, while gm of the input device grows with its own current, and that ratio sets the gain at -40 C and 3.6 V.
 
 ## Predicted DC gain
 
