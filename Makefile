@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install tables design rebuilt netlist layout signoff test frontend study-output-level study-thermal-notice clean
+.PHONY: install tables design rebuilt netlist layout signoff test frontend study-output-level study-thermal-notice study-gate-capacitance clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -54,6 +54,10 @@ study-output-level: netlist
 study-thermal-notice: netlist
 	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b thermal_notice.sp 2>&1 \
 		| grep -E "selft|temperature limiting"
+
+study-gate-capacitance:
+	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b gate_capacitance.sp 2>&1 \
+		| grep -E "^vgs"
 
 clean:
 	rm -rf build

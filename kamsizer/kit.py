@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError
-from .units import PREFIXES
+from .units import spice_number
 
 KIT = "ihp-sg13g2"
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -14,7 +14,7 @@ TEMP_RANGE = (-55.0, 200.0)
 
 
 @dataclass(frozen=True)
-class Device:
+class Model:
     name: str
     polarity: str        # "n" or "p"
     length_min: float    # metres, lower end of the model's valid range
@@ -24,8 +24,8 @@ class Device:
 
 
 DEVICES = {
-    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", 0.45e-6, 10e-6, 0.3e-6, 10e-6),
-    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", 0.40e-6, 10e-6, 0.3e-6, 10e-6),
+    "sg13_hv_nmos": Model("sg13_hv_nmos", "n", 0.45e-6, 10e-6, 0.3e-6, 10e-6),
+    "sg13_hv_pmos": Model("sg13_hv_pmos", "p", 0.40e-6, 10e-6, 0.3e-6, 10e-6),
 }
 
 
@@ -93,9 +93,6 @@ def spice_env():
 # KIT PARAMETERS
 # A section is a .LIB block up to its .ENDL, or a .subckt block up to its .ends. A parameter is a
 # '.param NAME = VALUE' line in it, or a NAME=VALUE default on the .subckt line and its continuations.
-NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?", re.IGNORECASE)
-
-
 def _sections(text):
     lines = []
     for raw in text.splitlines():
@@ -139,10 +136,10 @@ def _parameter(path, section, name):
     if len(found) != 1:
         raise InputError(f"{file_name}, section {section}: " +
                          (f"no parameter {name}" if not found else f"parameter {name} set {len(found)} times"))
-    match = NUMBER.fullmatch(found[0])
-    if not match:
-        raise InputError(f"{file_name}, section {section}: {name} = {found[0]} is not a number")
-    return float(match.group(1)) * PREFIXES[(match.group(2) or "").lower()]
+    try:
+        return spice_number(found[0])
+    except ValueError:
+        raise InputError(f"{file_name}, section {section}: {name} = {found[0]} is not a number") from None
 
 
 def _assignments(text, name):

@@ -349,8 +349,7 @@ def files(design, generator, load, folder, report):
     """Every view of the cell as {path: text}."""
     rows = [[d for d in design.devices if d.polarity == "p"], [d for d in design.devices if d.polarity == "n"]]
     ports = [(name, direction) for name, direction, *_ in PORTS]
-    mirror = {"width": views.number(design.choice.mirror_width), "length": views.number(design.choice.mirror_length)}
-    bench = {"generator": generator, "bias_expression": bias_expression(), "mirror": mirror,
+    bench = {"generator": generator, "bias_expression": bias_expression(), "mirror": mirror_size(design),
              "load": f"{views.number(load * 1e12)}p"}
     return {
         f"design/{CELL}.sch": views.schematic(generator, rows, ports),
@@ -360,6 +359,11 @@ def files(design, generator, load, folder, report):
         f"benches/{CELL}_level.sp": views.render(f"{CELL}/{CELL}_level.sp.j2", **bench),
         f"reports/{CELL}.md": report_text(design, generator, folder, **report),
     }
+
+
+def mirror_size(design):
+    """The planned front-end mirror unit, which the benches replicate and the report names."""
+    return {"width": views.number(design.choice.mirror_width), "length": views.number(design.choice.mirror_length)}
 
 
 def report_text(design, generator, folder, gain_db, budget, current, walked):
@@ -382,11 +386,10 @@ def report_text(design, generator, folder, gain_db, budget, current, walked):
                     "gain": number(item.gain_db)} for item in design.predictions]
     lowest = min(predictions, key=lambda row: float(row["gain"]))
     largest = max(item.bias for item in design.predictions)
-    mirror = {"width": number(design.choice.mirror_width), "length": number(design.choice.mirror_length)}
     headroom, needed = load_headroom(design)
     return views.render(
         f"{CELL}/{CELL}.md.j2",
-        generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror,
+        generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror_size(design),
         headroom=number(headroom), needed=number(needed),
         walked=walked, gain_target=number(gain_db), margin=number(GAIN_MARGIN_DB),
         core_units=number(core_units(design)), bias_units=number(bias_units(design)),

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from kamsizer.errors import InputError
-from kamsizer.layout.netlist import NetlistError, read_netlist, read_subcircuit, spice_number
+from kamsizer.layout.netlist import NetlistError, read_netlist, read_subcircuit
+from kamsizer.units import spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "tests" / "cases" / "opamp_fc_example.spice"

@@ -273,11 +273,11 @@ def test_bias_current_differs_between_ss_wcs_and_ss_bcs(design, hot_tables, limi
     worst, best = limits.corner(limits_data, "ss_wcs"), limits.corner(limits_data, "ss_bcs")
     assert worst.process == best.process == "ss"
     # 160 nA x 453.15 K / 300.15 K x 260 Ohm/sq over 234 Ohm/sq at res_bcs and 286 Ohm/sq at res_wcs
-    hand = {"bcs": 268.4e-9, "wcs": 219.6e-9}
+    hand = {"bcs": 268.399e-9, "wcs": 219.599e-9}
     biases = {}
     for corner in (worst, best):
         biases[corner.res] = opamp.predict_point(design, hot_tables, corner, 180.0, 3.0).bias
-        assert biases[corner.res] == pytest.approx(hand[corner.res], rel=1e-4)
+        assert biases[corner.res] == pytest.approx(hand[corner.res], rel=1e-5)
         assert biases[corner.res] == opamp.bias_current(180.0, corner.res)
     assert biases["bcs"] > 1.1 * biases["wcs"]
 

@@ -24,10 +24,10 @@ def thermal_voltage(temp):
 
 
 def direct_op(folder, device_name, width_um, point, corner="tt", temp=27.0):
-    """gm, ids and gds of one device from an ngspice .op at the given bias."""
+    """gm, ids, gds and the model's gate capacitances of one device from an ngspice .op at the given bias."""
     sign = 1 if kit.DEVICES[device_name].polarity == "n" else -1
     instance = f"@n.xm1.n{device_name}"
-    quantities = ("ids", "gm", "gds")
+    quantities = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
     deck = "\n".join([
         f"* {device_name} operating point",
         f".lib cornerMOShv.lib mos_{corner}",
@@ -67,8 +67,10 @@ def test_table_matches_direct_op(room_tables, tmp_path, device_name):
         assert min(abs(np.array(axis) - value)) < 1e-9
     simulated = direct_op(tmp_path / "op", device_name, table.width * 1e6, point)
 
+    # fT now takes the whole gate capacitance, which an .op does not report; the AC test below holds it
     expected = {"gm_id": simulated["gm"] / simulated["ids"],
-                "gm_ro": simulated["gm"] / simulated["gds"]}
+                "gm_ro": simulated["gm"] / simulated["gds"],
+                **{quantity: simulated[quantity] for quantity in tables.MODEL_GATE}}
     for quantity, value in expected.items():
         tabled = table.lookup(quantity, point["length"], point["vgs"], point["vds"], point["vsb"])
         assert tabled == pytest.approx(value, rel=0.01), quantity
@@ -220,7 +222,6 @@ def test_lookup_refuses_length_off_grid(room_tables):
         table.lookup("ids", 2.5, 0.7, 1.0)
 
 
-
 # OPERATING POINTS OFF THE TABLE
 
 @pytest.mark.parametrize("vds, vsb, refused", [
@@ -240,6 +241,7 @@ def test_operating_point_off_the_table_stops_the_sizer(room_tables, vds, vsb, re
         point.current(device, 0.7, vds, vsb)
     with pytest.raises(InputError, match=rf"MP9 at 1e-08 A, V_DS {vds:.4g} V, V_SB {vsb:.4g} V: .*off the table"):
         point.vgs_for(device, 1e-8, vds, vsb)
+
 
 def peak_gm_id(table, length, vds=0.5):
     return max(table.lookup("gm", length, vgs, vds) / table.lookup("ids", length, vgs, vds) for vgs in table.vgs[1:])

@@ -1,12 +1,12 @@
 import re
 from dataclasses import dataclass
-from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ..devices import TERMINALS, Device
 from ..errors import InputError
+from ..units import NUMBER, spice_number
 
 
 class NetlistError(InputError):
@@ -31,24 +31,10 @@ class Subcircuit:
         raise KeyError(name)
 
 
-# SPICE NUMBERS
-SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+# READER
 PARAMETER = re.compile(r"[a-z_][a-z0-9_]*", re.IGNORECASE)
 
 
-def spice_number(text):
-    """'2.25u' -> 2.25e-6, rounded once from the decimal value, so that a size reads back as written."""
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    value = Decimal(match.group(1))
-    if match.group(2):
-        value = value.scaleb(SCALE[match.group(2).lower()])
-    return float(value)
-
-
-# READER
 class _Delegate(kdb.NetlistSpiceReaderDelegate):
     """Takes the kit's devices as elements and leaves every other X line to KLayout as a subcircuit instance."""
 

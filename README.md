@@ -25,6 +25,8 @@ This builds the gm/ID tables at every temperature of the specification, sizes th
 
 `make study-thermal-notice` runs the op-amp's level bench at tt, 125 C and 3.0 V with and without self-heating in the input-level npn13G2, the case of the thermal-node NaN notice in the table review of `doc/design_review.rst`.
 
+`make study-gate-capacitance` prints the model's cgg, cgg with the overlaps and the gate capacitance from an AC run of one sg13_hv_nmos at three biases, the fT case in the table review of `doc/design_review.rst`.
+
 The tests run with
 
 ```
