@@ -112,8 +112,9 @@ Second review
 Table review
 ------------
 
-A review of the gm/ID tables found the cases below. The figures in the first row come from single-device runs
-of sg13_hv_nmos at tt and 27 C.
+A review of the gm/ID tables found the cases below. The figures in the first row come from
+``make study-gate-capacitance`` at commit 394eaef, an operating point and an AC run of one sg13_hv_nmos at tt
+and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +130,7 @@ of sg13_hv_nmos at tt and 27 C.
        V_GS = 0.7 V, V_DS = 1.0 V and V_SB = 0 the model's cgg is 3.41 fF, the overlaps ``cgsol`` and ``cgdol``
        bring it to 4.58 fF, and the AC gate current gives 4.86 fF, so fT read about 1.4 times high. The last
        0.27 fF is gate-to-bulk overlap and fringe capacitance that the model reports in no output variable. It
-       is linear and does not move with V_GS or V_DS.
+       stays at 0.2734 fF at V_GS = 0.9 V and at V_DS = 0.5 V.
      - medium
      - The tables hold ``cgate``, the whole gate capacitance, and fT = gm/(2 pi cgate). ``cgate`` is the sum
        of cgg, cgsol and cgdol at each point and a remainder ``cgbo`` for each width, length and V_SB, taken
