@@ -4,7 +4,9 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 LIMITS := signoff/frontend.limits.toml
 OPAMP := opamp folded-cascode --gain 80dB --load 1p --ibudget 1u
-CELLS := opamp_fc
+CELLS := opamp_fc frontend
+LAID_OUT := opamp_fc
+PTAT := ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -18,16 +20,18 @@ tables:
 	kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps-from $(LIMITS)
 
 design:
+	kamsizer $(PTAT)
 	kamsizer $(OPAMP)
 
 rebuilt:
 	rm -rf build/rebuilt
 	mkdir -p build/rebuilt
+	kamsizer $(PTAT) --out build/rebuilt
 	kamsizer $(OPAMP) --out build/rebuilt
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(LAID_OUT:%=build/gds/%.gds)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: design/%.sch

@@ -26,7 +26,8 @@ First review
      - high
      - The + input goes to A, the R_b branch, and the - input to B. The opamp_fc ports INP and INN follow that
        naming.
-     - The loop bench sign check in both chopper states, ptat step (``kamsizer:bench:loop`` in pending).
+     - ``test_swapped_inputs_end_at_rail_or_zero`` (INP and INN swapped in a copy of the front end drive I_b to a
+       rail or to zero). The loop bench's check in both chopper states comes with part 2 of the ptat step.
    * - 2
      - Folding nodes at 0.1 V put the NMOS sinks in weak-inversion triode, with g_ds/I_D of 0.83 /V at 27 C
        and 2.1 /V at 180 C, which costs 15 to 23 dB.
@@ -41,7 +42,8 @@ First review
        dVBE by 1.4 %.
      - high
      - Four off npn13G2 balance devices for each half of every 5x device, and a leakage table in the ptat report.
-     - Ptat step (``kamsizer:cell:frontend`` in pending).
+     - The balance devices in ``design/frontend.sch``, the leakage table of the report "PTAT front end
+       frontend", and ``tests/test_bias.py``, which holds the predicted V_BE shift against ngspice.
    * - 4
      - Halving the cascode L of a long-L weak-inversion folded cascode costs only 2 to 6 dB, so the fault may not
        fail a design with margin.
@@ -158,3 +160,61 @@ and 27 C.
        ``selft`` (at commit 0462691: V_BE 0.524206 V against 0.524215 V, a rise of 6.31 mK, and the same
        offset and headroom to six digits). A table sweep holds MOS devices alone, so ``kamsizer tables``
        fails a sweep whose log holds the notice (``test_sweep_refuses_thermal_nan_notice``).
+
+Review of the ptat step
+-----------------------
+
+Before the ptat step, one more review read the requirements, the plan, the built op-amp and the two work items
+of the step, and backed each case with ngspice runs of a test loop. The figures in the failing cases are that
+review's own. The rows after the third are cases found while the step was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At -40 C, 0.33 mV at the op-amp's input moves I_b by 1 %, and switch charge at each chopper edge is a
+       spike of 15 to 30 % in I_b, so a t99 read point by point never settles on a sound chopped loop.
+     - high
+     - t99 is taken on the trailing mean of I_b over one chopper period.
+     - Part 2 of the ptat step (``frontend:spec:startup_ramp`` and ``startup_zero`` in pending).
+   * - 2
+     - With nothing at VG the loop, broken at VG, had 36.3 degrees of phase margin at ss_wcs, -40 C and 3.0 V.
+     - medium
+     - ``kamsizer ptat`` sizes a PMOS capacitor between VG and VDD with a loop check on the schematic at every
+       point of ``ib_range`` and keeps the smallest that leaves 10 degrees above the 45 of ``loop_pm``. On this
+       design the check gives 48.1 degrees at -40 C without it. One finger of W = 1.5 um and L = 10 um gives
+       62.65 degrees at least (ff_wcs, -40 C, 3.6 V, unity gain at 213.2 kHz), as printed by ``make design``
+       and listed in the report "PTAT front end frontend", section "Compensation".
+     - The loop check in ``kamsizer ptat`` and ``test_ptat.py``'s tests of ``phase_margin``. The ``loop`` bench
+       comes with part 2 (``kamsizer:bench:loop`` in pending).
+   * - 3
+     - Each Nx = 1 half leaks about 6.65 nA at 180 C, so Q_L leaks 13.3 nA, 5.4 % of I_b, and both V_BE values
+       fall by about 2.4 mV.
+     - medium
+     - The model counts leakage per half, and the I_b and V_BE predictions include it.
+     - ``tests/test_bias.py``: the predicted shift at 180 C against an ngspice run of the halves with and without
+       their substrate leak (-2.320 mV predicted, -2.320 mV simulated for VBE1).
+   * - 4
+     - The plan gives the op-amp's input range as 0.45 to 0.77 V. The model of the bias pair, checked against
+       ngspice within 10 uV, puts node B at 0.401 V (180 C, sf_wcs) to 0.741 V (-40 C, fs_bcs).
+     - low
+     - The op-amp's sizer and benches take the input level from the front end's model instead of a line.
+     - ``tests/test_bias.py`` and the op-amp's prediction tests.
+   * - 5
+     - ngspice's operating-point search does not find the loop at the cold, low-supply corners. It fails at
+       the joints of the rppd strings, where r3_cmc is singular with no voltage across a segment, and then at the
+       npn13G2 thermal node's NaN. At ss_bcs, -40 C and 3.0 V its fallback ended on a false solution with
+       34 nA at IBOUT and the supply absorbing current.
+     - high
+     - Every front-end bench starts from a 10 us supply ramp with ``uic`` and reads its figures long after the
+       start-up, with a 1e15 Ohm shunt at every node and time steps of at most 50 ns, which the thermal node
+       needs at the end of the ramp. The loop check seeds its operating point with the settled voltages and
+       fails when the two differ by more than 1 % in I_b.
+     - The ``ib`` and ``psr`` benches at every point of their rows in ``signoff run``, and the loop check of
+       ``kamsizer ptat``.

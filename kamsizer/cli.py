@@ -28,6 +28,11 @@ def command_opamp(args):
     opamp.command(args)
 
 
+def command_ptat(args):
+    from . import ptat
+    ptat.command(args)
+
+
 def command_predict(args):
     from . import predict
     predict.command(args)
@@ -59,16 +64,34 @@ def parser():
     sub.add_argument("--ibudget", required=True)
     sub.add_argument("--tables", default="build/tables")
     sub.add_argument("--limits", default="signoff/frontend.limits.toml")
+    sub.add_argument("--frontend", default="design/frontend.toml",
+                     help="front-end design whose bias loop and mirror leg set I_b, the input level and VG")
     sub.add_argument("--out", default=".", help="folder that receives design/, benches/ and reports/")
     sub.set_defaults(handler=command_opamp)
 
+    sub = commands.add_parser("ptat", help="size the PTAT bias loop and bipolar core of the front end")
+    sub.add_argument("--ib", required=True)
+    sub.add_argument("--ratio", required=True)
+    sub.add_argument("--tmin", required=True)
+    sub.add_argument("--tmax", required=True)
+    sub.add_argument("--vdd", required=True, help="supply range LOW:HIGH in V")
+    sub.add_argument("--res", default="rppd", help="resistor material of R_b and R_beta")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--limits", default="signoff/frontend.limits.toml")
+    sub.add_argument("--opamp", default="design/opamp_fc.toml")
+    sub.add_argument("--runs", default="build/runs/ptat")
+    sub.add_argument("--out", default=".", help="folder that receives design/, benches/ and reports/")
+    sub.set_defaults(handler=command_ptat)
+
     sub = commands.add_parser("predict", help="predicted figures at the SIGNOFF_* point")
-    sub.add_argument("figure", choices=["gain"])
+    sub.add_argument("figure", choices=["gain", "ib"])
     sub.add_argument("--tables", default="build/tables")
     sub.add_argument("--limits", default="signoff/frontend.limits.toml")
     sub.add_argument("--design", default="design/opamp_fc.toml")
+    sub.add_argument("--frontend", default="design/frontend.toml",
+                     help="front-end design whose bias loop and mirror leg set I_b, the input level and VG")
     sub.add_argument("--against-run", action="store_true",
-                     help="also print gain_err_db against gain_db in $SIGNOFF_DIR/run.log")
+                     help="also print the error against the figure in $SIGNOFF_DIR/run.log (gain_db or ib_na)")
     sub.set_defaults(handler=command_predict)
 
     sub = commands.add_parser("layout", help="GDS of a cell, drawn by KLayout from the cell's netlist")

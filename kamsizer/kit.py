@@ -1,5 +1,7 @@
+import ast
 import functools
 import hashlib
+import operator
 import os
 import re
 from dataclasses import dataclass
@@ -92,7 +94,8 @@ def spice_env():
 
 # KIT PARAMETERS
 # A section is a .LIB block up to its .ENDL, or a .subckt block up to its .ends. A parameter is a
-# '.param NAME = VALUE' line in it, or a NAME=VALUE default on the .subckt line and its continuations.
+# '.param NAME = VALUE' line in it, or a NAME=VALUE default on the .subckt line and its continuations. A model
+# parameter is a NAME = VALUE on a .model card inside the section.
 def _sections(text):
     lines = []
     for raw in text.splitlines():
@@ -108,40 +111,131 @@ def _sections(text):
 
 def parameter(file_name, section, name):
     """One number from a named section of a kit library file in models_folder(), in SI units."""
+    found = _section(_library(file_name), section).parameters.get(name.lower(), [])
+    value = _single(file_name, section, name, found)
+    try:
+        return spice_number(value)
+    except ValueError:
+        raise InputError(f"{file_name}, section {section}: {name} = {value} is not a number") from None
+
+
+def expression(file_name, section, name, **values):
+    """A section's parameter that may be an expression of others, in SI units.
+
+    Names in it resolve from the keyword values first, then from the section's own parameters."""
+    found = _section(_library(file_name), section).parameters.get(name.lower(), [])
+    return _evaluate(file_name, section, name, _single(file_name, section, name, found), values, ())
+
+
+def model_parameter(file_name, section, name, default=None, **values):
+    """A parameter of the .model card inside a section, evaluated as expression() does.
+
+    default stands for the model's own default where the card leaves the parameter out."""
+    entry = _section(_library(file_name), section)
+    if not entry.cards:
+        raise InputError(f"{file_name}, section {section}: no .model card")
+    found = entry.model.get(name.lower(), [])
+    if not found and default is not None:
+        return default
+    text = _single(file_name, section, name, found, "model parameter")
+    return _evaluate(file_name, section, name, text, values, ())
+
+
+def _library(file_name):
     path = models_folder() / file_name
     if not path.is_file():
         raise InputError(f"{path}: kit library file missing")
-    return _parameter(str(path), section, name)
+    return str(path)
+
+
+def _single(file_name, section, name, found, kind="parameter"):
+    if len(found) != 1:
+        raise InputError(f"{file_name}, section {section}: " +
+                         (f"no {kind} {name}" if not found else f"{kind} {name} set {len(found)} times"))
+    return found[0]
+
+
+@dataclass(frozen=True)
+class _Section:
+    parameters: dict     # lower-case name -> list of value texts
+    model: dict
+    cards: int
 
 
 @functools.lru_cache(maxsize=None)
-def _parameter(path, section, name):
+def _section(path, section):
     file_name = Path(path).name
-    inside, found = None, []
-    for line in _sections(Path(path).read_text()):
+    inside, parameters, model, cards = None, {}, {}, 0
+    # Some kit files carry Latin-1 characters in their comments.
+    for line in _sections(Path(path).read_text(errors="replace")):
         words = line.split()
         head = words[0].lower()
         if inside is None:
             if head in (".lib", ".subckt") and len(words) > 1 and words[1].lower() == section.lower():
                 inside = ".endl" if head == ".lib" else ".ends"
                 if head == ".subckt":
-                    found += _assignments(" ".join(words[2:]), name)
+                    _collect(parameters, " ".join(words[2:]))
             continue
         if head == inside:
             break
         if head == ".param":
-            found += _assignments(line[len(words[0]):], name)
+            _collect(parameters, line[len(words[0]):])
+        elif head == ".model":
+            cards += 1
+            _collect(model, " ".join(words[3:]))
     if inside is None:
         raise InputError(f"{file_name}: no section {section}")
-    if len(found) != 1:
-        raise InputError(f"{file_name}, section {section}: " +
-                         (f"no parameter {name}" if not found else f"parameter {name} set {len(found)} times"))
+    return _Section(parameters, model, cards)
+
+
+def _collect(table, text):
+    for key, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", text):
+        table.setdefault(key.lower(), []).append(value.strip("'{}"))
+
+
+# KIT EXPRESSIONS
+SUFFIXED = re.compile(r"(?<![A-Za-z0-9_.])((?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])(?![A-Za-z0-9_])",
+                      re.IGNORECASE)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos, ast.Gt: operator.gt,
+             ast.Lt: operator.lt, ast.GtE: operator.ge, ast.LtE: operator.le}
+
+
+def _evaluate(file_name, section, name, text, values, seen):
+    where = f"{file_name}, section {section}"
+    if name.lower() in seen:
+        raise InputError(f"{where}: {name} depends on itself")
+    plain = SUFFIXED.sub(lambda match: repr(spice_number(match.group(0))), text)
     try:
-        return spice_number(found[0])
-    except ValueError:
-        raise InputError(f"{file_name}, section {section}: {name} = {found[0]} is not a number") from None
+        tree = ast.parse(plain, mode="eval")
+    except SyntaxError:
+        raise InputError(f"{where}: {name} = {text} is not an expression") from None
+    given = {key.lower(): value for key, value in values.items()}
+    parameters = _section(_library(file_name), section).parameters
 
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            key = node.id.lower()
+            if key in given:
+                return float(given[key])
+            found = parameters.get(key, [])
+            if not found:
+                raise InputError(f"{where}: {name} = {text} needs {node.id}, which is neither given nor set there")
+            return _evaluate(file_name, section, node.id, _single(file_name, section, node.id, found), values,
+                             seen + (name.lower(),))
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        if isinstance(node, ast.Compare) and len(node.ops) == 1 and type(node.ops[0]) in OPERATORS:
+            return float(OPERATORS[type(node.ops[0])](value(node.left), value(node.comparators[0])))
+        raise InputError(f"{where}: {name} = {text} is not an expression")
 
-def _assignments(text, name):
-    return [value for key, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", text)
-            if key.lower() == name.lower()]
+    try:
+        return value(tree)
+    except ZeroDivisionError:
+        raise InputError(f"{where}: {name} = {text} divides by zero with the values given") from None

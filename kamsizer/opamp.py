@@ -6,14 +6,14 @@ from pathlib import Path
 
 from scipy import optimize
 
-from . import kit, limits, units, views
+from . import bias, kit, limits, units, views
 from .devices import mos
 from .errors import InputError
 from .gmid import Point, density_for
 
 CELL = "opamp_fc"
-NOMINAL_BIAS = 160e-9          # I_b at 300.15 K and typical rppd
-ROOM = 300.15
+FRONTEND = "design/frontend.toml"
+DESIGN_POINT = ("tt", 27.0, 3.3)  # process, temperature and supply of the sizing
 UNITS_PER_BIAS = 4             # one unit current is I_b / 4
 TAIL_UNITS = 4                 # I_b, 0.27 uA at the largest I_b
 SINK_UNITS = 3                 # each folding branch carries SINK_UNITS - TAIL_UNITS / 2
@@ -24,27 +24,6 @@ PORTS = (("VDD", "inout", "top", 0, -60), ("VSS", "inout", "bottom", 0, 60), ("I
 FOLD_TARGET = (0.25, 0.30)
 GAIN_MARGIN_DB = 3.0
 BOLTZMANN_OVER_Q = 8.617333e-5
-
-
-def sheet(res_corner):
-    """rppd ohms per square at the kit's resistor corner."""
-    return kit.parameter("cornerRES.lib", f"res_{res_corner}", "rsh_rppd")
-
-
-def bias_current(temp, res_corner):
-    """PTAT bias of the front end: 160 nA at 27 C, scaled by the rppd sheet of the corner."""
-    return NOMINAL_BIAS * (temp + 273.15) / ROOM * sheet("typ") / sheet(res_corner)
-
-
-def bias_expression():
-    """bias_current as an ngspice expression of the bench's temperature and rppd sheet."""
-    return (f"{NOMINAL_BIAS * 1e9:g}n * (temper + 273.15) / {ROOM:g} * {sheet('typ'):g}"
-            " / rsh_rppd")
-
-
-def input_level(temp):
-    """V_BE of the 5x bias device, straight line through 0.77 V at -40 C and 0.45 V at 180 C."""
-    return 0.77 + (temp + 40.0) * (0.45 - 0.77) / 220.0
 
 
 @dataclass
@@ -61,8 +40,6 @@ class Choice:
     stack_width: float = 0.3
     nstack: int = 2
     pstack: int = 1
-    mirror_width: float = 0.3     # planned front-end mirror unit, replica in the bench
-    mirror_length: float = 10.0
 
 
 @dataclass
@@ -80,10 +57,6 @@ class Design:
     def stack(self, prefix):
         return sorted((d for d in self.devices if d.name.startswith(prefix)), key=lambda d: -int(d.name[len(prefix):]))
 
-    @property
-    def mirror(self):
-        return mos("MREP", PMOS, "VG", "VG", "VDD", "VDD", self.choice.mirror_width, self.choice.mirror_length, 1)
-
 
 # SIZING
 
@@ -94,8 +67,8 @@ def width_for(table, length, gm_id, current, fingers=1):
     return min((round(value * 1e6, 3) for value in table.widths), key=lambda value: abs(math.log(value / per_finger)))
 
 
-def size(choice, design_point):
-    unit = NOMINAL_BIAS / UNITS_PER_BIAS
+def size(choice, design_point, ib):
+    unit = ib / UNITS_PER_BIAS
     fold = (SINK_UNITS - TAIL_UNITS / 2) * unit
     ntable, ptable = design_point.tables[NMOS], design_point.tables[PMOS]
     nunit = width_for(ntable, choice.unit_length, choice.nunit_gm_id, unit)
@@ -152,11 +125,9 @@ class Operating:
     gain_db: float
 
 
-def solve(design, point, vdd, bias, vcm, vg=None):
+def solve(design, point, vdd, ib, vcm, vg):
     d = design.device
-    vbn = point.diode(d("MNB"), bias)
-    if vg is None:
-        vg = vdd - point.diode(design.mirror, bias)
+    vbn = point.diode(d("MNB"), ib)
 
     vsg_bp = 0.8
     for _ in range(6):
@@ -251,12 +222,23 @@ def point_at(folder, process, temp):
     return POINTS[key]
 
 
-def predict_point(design, folder, corner, temp, vdd):
+def predict_point(design, folder, corner, temp, vdd, loop):
+    """Operating point and gain at I_b, input level and VG as the front end's loop sets them there."""
     point = point_at(folder, corner.process, temp)
-    bias = bias_current(temp, corner.res)
-    vcm = input_level(temp)
-    nodes, small, gain = solve(design, point, vdd, bias, vcm)
-    return Operating(corner.name, temp, vdd, bias, vcm, nodes["OUT"], nodes, small, gain)
+    ib = bias.bias_current(temp, corner.res, corner.hbt, loop.resistor)
+    vcm = bias.input_level(temp, corner.res, corner.hbt, loop.resistor)
+    vg, _ = bias.mirror_gate(point, loop.mirror, vdd, ib)
+    nodes, small, gain = solve(design, point, vdd, ib, vcm, vg)
+    return Operating(corner.name, temp, vdd, ib, vcm, vg, nodes, small, gain)
+
+
+def design_operating(design, folder, loop):
+    """Table solution at the sizing point, with the loop's nominal I_b."""
+    process, temp, vdd = DESIGN_POINT
+    point = point_at(folder, process, temp)
+    vcm = bias.input_level(temp, "typ", "typ", loop.resistor)
+    vg, _ = bias.mirror_gate(point, loop.mirror, vdd, loop.ib)
+    return solve(design, point, vdd, loop.ib, vcm, vg)
 
 
 # WALK
@@ -275,33 +257,39 @@ def describe(choice):
             f"nstack={choice.nstack} pstack={choice.pstack}")
 
 
-def fold_at_design(design, folder):
-    point = point_at(folder, "tt", 27.0)
-    nodes, _, _ = solve(design, point, 3.3, NOMINAL_BIAS, input_level(27.0))
+def sizing_point(folder):
+    process, temp, _ = DESIGN_POINT
+    return point_at(folder, process, temp)
+
+
+def fold_at_design(design, folder, loop):
+    nodes, _, _ = design_operating(design, folder, loop)
     return nodes["FA"]
 
 
-def evaluate(choice, folder, extremes):
+def evaluate(choice, folder, extremes, loop):
     """Fold-node voltage, lowest gain at the extremes and gate area of one candidate, or the reason it has none."""
-    design = size(choice, point_at(folder, "tt", 27.0))
+    design = size(choice, sizing_point(folder), loop.ib)
     area = sum(device.width_total * device.length_um * 1e-6 for device in design.devices)
     try:
-        fold = fold_at_design(design, folder)
+        fold = fold_at_design(design, folder, loop)
         if not FOLD_TARGET[0] <= fold <= FOLD_TARGET[1]:
             return choice, None, f"fold node {fold:.3f} V outside {FOLD_TARGET[0]:g} to {FOLD_TARGET[1]:g} V"
-        worst = min(predict_point(design, folder, corner, temp, vdd).gain_db for corner, temp, vdd in extremes)
+        worst = min(predict_point(design, folder, corner, temp, vdd, loop).gain_db
+                    for corner, temp, vdd in extremes)
     except InputError as error:
         return choice, None, f"no operating point ({error})"
     return choice, (worst, area), f"fold {fold:.3f} V, worst gain {worst:.1f} dB, area {area * 1e12:.0f} um2"
 
 
-def walk(folder, data, gain_db, log=print, workers=None):
+def walk(folder, data, gain_db, loop, log=print, workers=None):
     everywhere = limits.points(data, "opamp_gain")
     temps = [point[1] for point in everywhere]
     extremes = [item for item in everywhere if item[1] in (min(temps), max(temps))]
     choices = list(candidates())
+    count = len(choices)
     with ProcessPoolExecutor(max_workers=workers or kit.cores()) as pool:
-        results = list(pool.map(evaluate, choices, [folder] * len(choices), [extremes] * len(choices)))
+        results = list(pool.map(evaluate, choices, [folder] * count, [extremes] * count, [loop] * count))
     best = None
     for choice, figures, words in results:
         log(f"candidate {describe(choice)}: {words}")
@@ -309,15 +297,18 @@ def walk(folder, data, gain_db, log=print, workers=None):
             best = (choice, figures[1])
     if best is None:
         raise InputError(f"--gain {gain_db:g}dB: no candidate reaches it with {GAIN_MARGIN_DB:g} dB margin at every corner")
-    design = size(best[0], point_at(folder, "tt", 27.0))
-    design.predictions = [predict_point(design, folder, corner, temp, vdd) for corner, temp, vdd in everywhere]
-    return design, len(choices)
+    design = size(best[0], sizing_point(folder), loop.ib)
+    design.predictions = [predict_point(design, folder, corner, temp, vdd, loop) for corner, temp, vdd in everywhere]
+    return design, count
 
 
 # FILES
 
 def generator_line(args):
-    return f"kamsizer opamp folded-cascode --gain {args.gain} --load {args.load} --ibudget {args.ibudget}"
+    line = f"kamsizer opamp folded-cascode --gain {args.gain} --load {args.load} --ibudget {args.ibudget}"
+    if args.frontend != FRONTEND:
+        line += f" --frontend {args.frontend}"
+    return line
 
 
 def command(args):
@@ -328,48 +319,69 @@ def command(args):
     folder = Path(args.tables)
     if not folder.is_dir():
         raise InputError(f"--tables {folder}: no tables (run 'kamsizer tables' first)")
-    design, walked = walk(folder, data, gain_db)
-    worst_bias = max(bias_current(temp, corner.res) for corner, temp, _ in limits.points(data, "opamp_gain"))
-    current = core_units(design) * worst_bias / UNITS_PER_BIAS
+    loop = bias.load_loop(args.frontend)
+    design, walked = walk(folder, data, gain_db, loop)
+    largest = max(bias.bias_current(temp, corner.res, corner.hbt, loop.resistor)
+                  for corner, temp, _ in limits.points(data, "opamp_gain"))
+    current = core_units(design) * largest / UNITS_PER_BIAS
     if current > budget:
         raise InputError(f"--ibudget {args.ibudget}: tail and folding branches draw {current * 1e6:.3g} uA "
                          f"at the largest I_b")
     headroom, needed = load_headroom(design)
     if headroom < needed:
-        raise InputError(f"mirror unit W={design.choice.mirror_width:g}u L={design.choice.mirror_length:g}u leaves "
-                         f"{headroom:.3g} V for the output branch's PMOS pair, below {needed:.3g} V")
+        mirror = loop.mirror
+        raise InputError(f"--frontend {args.frontend}: the mirror leg, unit W={mirror.unit_width:g}u "
+                         f"L={mirror.unit_length:g}u under cascode W={mirror.cascode_width:g}u "
+                         f"L={mirror.cascode_length:g}u, leaves {headroom:.3g} V for the output branch's PMOS pair, "
+                         f"below {needed:.3g} V")
     report = {"gain_db": gain_db, "budget": budget, "current": current, "walked": walked}
-    for path in views.write(args.out, files(design, generator_line(args), load, folder, report)):
+    for path in views.write(args.out, files(design, generator_line(args), load, folder, loop, report)):
         print(f"wrote {path}")
 
 
 # VIEWS
 
-def files(design, generator, load, folder, report):
+def files(design, generator, load, folder, loop, report):
     """Every view of the cell as {path: text}."""
     rows = [[d for d in design.devices if d.polarity == "p"], [d for d in design.devices if d.polarity == "n"]]
     ports = [(name, direction) for name, direction, *_ in PORTS]
-    bench = {"generator": generator, "bias_expression": bias_expression(), "mirror": mirror_size(design),
-             "load": f"{views.number(load * 1e12)}p"}
+    mirror = loop.mirror
+    bench = {"generator": generator, "load": f"{views.number(load * 1e12)}p",
+             "bias_expression": bias.bias_expression(loop.resistor, loop.tmin, loop.tmax),
+             "segments": loop.resistor.count, "material": loop.resistor.segment.material,
+             "ratio": loop.ratio, "halves": bias.HALVES,
+             "leg": replica([mirror.unit(), mirror.cascode()]), "stack": replica(mirror.stack_devices())}
     return {
         f"design/{CELL}.sch": views.schematic(generator, rows, ports),
         f"design/{CELL}.sym": views.symbol(f"{CELL}/{CELL}.sym.j2", generator, PORTS),
         f"design/{CELL}.toml": dump(design, generator),
         f"benches/{CELL}_dc.sp": views.render(f"{CELL}/{CELL}_dc.sp.j2", **bench),
         f"benches/{CELL}_level.sp": views.render(f"{CELL}/{CELL}_level.sp.j2", **bench),
-        f"reports/{CELL}.md": report_text(design, generator, folder, **report),
+        f"reports/{CELL}.md": report_text(design, generator, folder, loop, **report),
     }
 
 
-def mirror_size(design):
-    """The planned front-end mirror unit, which the benches replicate and the report names."""
-    return {"width": views.number(design.choice.mirror_width), "length": views.number(design.choice.mirror_length)}
+def replica(devices):
+    """Bench lines of front-end devices, which the benches copy to set VG and VC."""
+    return [{"name": device.name, "drain": device.drain, "gate": device.gate, "source": device.source,
+             "bulk": device.bulk, "model": device.model, "width": views.number(device.width_um),
+             "length": views.number(device.length_um)} for device in devices]
 
 
-def report_text(design, generator, folder, gain_db, budget, current, walked):
+def mirror_words(loop):
+    """Sizes of the front end's mirror leg and the nominal loop, as the report names them."""
+    mirror, number = loop.mirror, views.number
+    return {"unit_width": number(mirror.unit_width), "unit_length": number(mirror.unit_length),
+            "cascode_width": number(mirror.cascode_width), "cascode_length": number(mirror.cascode_length),
+            "stack": mirror.stack, "stack_width": number(mirror.stack_width),
+            "stack_length": number(mirror.stack_length), "ratio": loop.ratio, "halves": bias.HALVES,
+            "segments": loop.resistor.count, "material": loop.resistor.segment.material,
+            "ib_na": number(loop.ib * 1e9)}
+
+
+def report_text(design, generator, folder, loop, gain_db, budget, current, walked):
     number = views.number
-    point = point_at(folder, "tt", 27.0)
-    _, small_all, _ = solve(design, point, 3.3, NOMINAL_BIAS, input_level(27.0))
+    _, small_all, _ = design_operating(design, folder, loop)
     devices = []
     for device in design.devices:
         row = {"name": device.name, "model": device.model, "drain": device.drain, "gate": device.gate,
@@ -389,7 +401,7 @@ def report_text(design, generator, folder, gain_db, budget, current, walked):
     headroom, needed = load_headroom(design)
     return views.render(
         f"{CELL}/{CELL}.md.j2",
-        generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror_size(design),
+        generator=generator, devices=devices, predictions=predictions, lowest=lowest, mirror=mirror_words(loop),
         headroom=number(headroom), needed=number(needed),
         walked=walked, gain_target=number(gain_db), margin=number(GAIN_MARGIN_DB),
         core_units=number(core_units(design)), bias_units=number(bias_units(design)),
@@ -441,7 +453,7 @@ def load_design(path):
         data = tomllib.loads(path.read_text())
         choice = Choice(**data["choice"])
         devices = [mos(**entry) for entry in data["device"]]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
         raise InputError(f"{path}: not a design file ({error})")
     return Design(choice, devices)
 

@@ -9,12 +9,17 @@ from kamsizer import kit, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+FRONTEND = ROOT / "tests" / "cases" / "frontend_design.toml"
 
 
 def design_lengths():
+    """Lengths of the committed op-amp and of the front end's mirror leg, which the op-amp's benches copy."""
     import tomllib
     devices = tomllib.loads((ROOT / "design" / "opamp_fc.toml").read_text())["device"]
-    return tuple(sorted({device["length_um"] for device in devices}))
+    mirror = tomllib.loads(FRONTEND.read_text())["mirror"]
+    lengths = {device["length_um"] for device in devices}
+    lengths |= {mirror[key] for key in ("unit_length_um", "cascode_length_um", "stack_length_um")}
+    return tuple(sorted(lengths))
 
 
 LENGTHS_UM = design_lengths()
@@ -37,6 +42,11 @@ def limits_path():
 @pytest.fixture(scope="session")
 def design_path():
     return ROOT / "design" / "opamp_fc.toml"
+
+
+@pytest.fixture(scope="session")
+def frontend_path():
+    return FRONTEND
 
 
 @pytest.fixture(scope="session")

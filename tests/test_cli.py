@@ -70,13 +70,14 @@ def test_predict_refuses_without_output(run_kamsizer, snapshot, room_tables, des
 
 
 @pytest.mark.parametrize("present", [False, True], ids=["no_folder", "empty_folder"])
-def test_predict_refuses_missing_table(run_kamsizer, snapshot, tmp_path, design_path, limits_path, present):
+def test_predict_refuses_missing_table(run_kamsizer, snapshot, tmp_path, design_path, limits_path, frontend_path,
+                                      present):
     folder = tmp_path / "tables"
     if present:
         folder.mkdir()
     before = snapshot(folder)
     result = run_kamsizer("predict", "gain", "--tables", folder, "--design", design_path, "--limits", limits_path,
-                          **TYPICAL)
+                          "--frontend", frontend_path, **TYPICAL)
     assert_refused(result, f"{folder.name}/sg13_hv_nmos_tt_27C.npz: no table")
     assert snapshot(folder) == before
 
@@ -105,13 +106,14 @@ def test_opamp_refuses_without_output(run_kamsizer, snapshot, tmp_path, room_tab
 
 # LIMITS FILE INPUTS
 
-def test_opamp_refuses_row_with_unknown_corner(run_kamsizer, tmp_path):
+def test_opamp_refuses_row_with_unknown_corner(run_kamsizer, tmp_path, frontend_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
                       '[[spec]]\nname = "opamp_gain"\ncorners = ["tt", "ss"]\n')
     (tmp_path / "tables").mkdir()
     result = run_kamsizer("opamp", "folded-cascode", "--gain", "80dB", "--load", "1p", "--ibudget", "1u",
-                          "--tables", tmp_path / "tables", "--limits", limits, "--out", tmp_path / "out")
+                          "--tables", tmp_path / "tables", "--limits", limits, "--frontend", frontend_path,
+                          "--out", tmp_path / "out")
     assert_refused(result, "ss")
     assert not (tmp_path / "out").exists()
 

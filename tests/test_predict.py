@@ -9,15 +9,15 @@ LOG_HEAD = "Circuit: * opamp_dc testbench\n\nNo. of Data Rows : 1\ngain         
 
 
 @pytest.fixture(scope="module")
-def predicted(room_tables, design_path, limits_path):
-    return predict.predicted_gain(design_path, room_tables, limits_path, "tt", 27.0, 3.3)
+def predicted(room_tables, design_path, limits_path, frontend_path):
+    return predict.predicted_gain(design_path, room_tables, limits_path, frontend_path, "tt", 27.0, 3.3)
 
 
 @pytest.fixture
-def predict_gain(run_kamsizer, room_tables, design_path, limits_path):
+def predict_gain(run_kamsizer, room_tables, design_path, limits_path, frontend_path):
     def run(*options, **variables):
         return run_kamsizer("predict", "gain", "--tables", room_tables, "--design", design_path,
-                            "--limits", limits_path, *options, **variables)
+                            "--limits", limits_path, "--frontend", frontend_path, *options, **variables)
     return run
 
 
@@ -39,6 +39,11 @@ def test_predict_prints_table_gain(predict_gain, predicted):
     result = predict_gain(**TYPICAL)
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout) == {"gain_pred_db": pytest.approx(predicted, rel=5e-4)}
+
+
+def test_predict_refuses_missing_front_end(predict_gain, tmp_path):
+    result = predict_gain("--frontend", tmp_path / "frontend.toml", **TYPICAL)
+    assert_refused(result, f"{tmp_path / 'frontend.toml'}: no front-end design")
 
 
 @pytest.mark.parametrize("temp", ["30", "125"])

@@ -1,0 +1,522 @@
+import math
+import re
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import bias, kit, limits, ngspice, opamp, units, views
+from .devices import Device, mos
+from .errors import InputError
+
+CELL = "frontend"
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+PORTS = (("VDD", "inout", "top", 0, -100), ("VSS", "inout", "bottom", 0, 100), ("VBE1", "out", "right", 100, -40),
+         ("VBE2", "out", "right", 100, 0), ("IBOUT", "out", "right", 100, 40))
+OPAMP_SYMBOL = "design/opamp_fc.sym"
+BENCH_WINDOW = (60e-6, 100e-6)     # two chopper periods at 50 kHz, after the start-up has settled
+PHASE_TARGET = 45.0
+PHASE_MARGIN = 10.0                # kept above the row for the wiring after layout
+CAP_FINGERS = (0, 1, 2, 3, 4, 6, 8)
+LEAK_TEMP = 180.0
+STARTUP_CHAIN = 5
+
+
+@dataclass
+class Choice:
+    unit_width: float = 0.3
+    unit_length: float = 10.0
+    cascode_width: float = 0.3
+    cascode_length: float = 2.0
+    stack: int = 3                 # devices in series that set VC
+    stack_width: float = 0.3
+    stack_length: float = 10.0
+    sink_width: float = 0.3        # NMOS diode and sink of the cascode bias
+    sink_length: float = 10.0
+    sink_fingers: int = 2
+    startup_width: float = 0.3
+    startup_length: float = 10.0
+    detector_fingers: int = 4      # NMOS that holds the start-up gate low while I_b flows
+    cap_width: float = 1.5
+    cap_length: float = 10.0
+    cap_fingers: int = 0
+
+
+@dataclass
+class Design:
+    choice: Choice
+    resistor: bias.BiasResistor
+    ib: float
+    tmin: float
+    tmax: float
+    devices: list = field(default_factory=list)
+
+    @property
+    def ratio(self):
+        return self.resistor.ratio
+
+    @property
+    def mirror(self):
+        c = self.choice
+        return bias.Mirror(c.unit_width, c.unit_length, c.cascode_width, c.cascode_length, c.stack, c.stack_width,
+                           c.stack_length)
+
+    def legs(self):
+        """Cascoded mirror legs as (node, units)."""
+        return [("A", 1), ("B", self.ratio), ("VBE1", 1), ("VBE2", self.ratio), ("IBOUT", 1), ("IBIAS", 1)]
+
+
+# DEVICES
+
+def npn(name, collector, base):
+    return Device(name, "npn13G2", {"collector": collector, "base": base, "emitter": "VSS", "substrate": "VSS"},
+                  {"Nx": 1})
+
+
+def series(prefix, segment, count, top, bottom):
+    nodes = [top] + [f"{prefix}_{index}" for index in range(1, count)] + [bottom]
+    return [Device(f"{prefix}{index + 1}", segment.material,
+                   {"plus": nodes[index], "minus": nodes[index + 1], "bulk": "VSS"},
+                   {"w": segment.width, "l": segment.length, "b": 0})
+            for index in range(count)]
+
+
+def build(design):
+    """Every device of the front end, in schematic rows: mirror, bias and start-up, resistors, bipolar core."""
+    c, ratio = design.choice, design.ratio
+    mirror = []
+    for node, count in design.legs():
+        mirror.append(mos(f"MPU{node}", PMOS, f"S{node}", "VG", "VDD", "VDD", c.unit_width, c.unit_length, count))
+        mirror.append(mos(f"MPK{node}", PMOS, node, "VC", f"S{node}", "VDD", c.cascode_width, c.cascode_length,
+                          count))
+
+    support = [mos("MPUN", PMOS, "VN", "VG", "VDD", "VDD", c.unit_width, c.unit_length),
+               mos("MNN", NMOS, "VN", "VN", "VSS", "VSS", c.sink_width, c.sink_length, c.sink_fingers),
+               mos("MNS", NMOS, "VC", "VN", "VSS", "VSS", c.sink_width, c.sink_length, c.sink_fingers)]
+    support += opamp.stack_devices("MPS", PMOS, "VC", "VDD", "NS", c.stack_width, c.stack_length, c.stack)
+    chain = ["VDD"] + [f"NX{index}" for index in range(1, STARTUP_CHAIN)] + ["X"]
+    support += [mos(f"MPD{index + 1}", PMOS, chain[index + 1], chain[index + 1], chain[index], "VDD",
+                    c.startup_width, c.startup_length) for index in range(STARTUP_CHAIN)]
+    support += [mos("MNX", NMOS, "X", "VN", "VSS", "VSS", c.startup_width, c.startup_length, c.detector_fingers),
+                mos("MNU", NMOS, "VG", "X", "VSS", "VSS", c.startup_width, c.startup_length),
+                mos("MNV", NMOS, "VC", "X", "VSS", "VSS", c.startup_width, c.startup_length)]
+    if c.cap_fingers:
+        support.append(mos("MPC", PMOS, "VDD", "VG", "VDD", "VDD", c.cap_width, c.cap_length, c.cap_fingers))
+    support.append(Device("XOP", opamp.CELL, {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VG",
+                                               "IBIAS": "IBIAS"}))
+
+    resistors = series("RB", design.resistor.segment, design.resistor.count, "A", "CLB")
+    resistors += series("RBETA", design.resistor.segment, design.resistor.beta_count, "B", "BB")
+
+    core = []
+    for half in (1, 2):
+        core += [npn(f"QLB{half}", "CLB", "CLB"), npn(f"QRB{half}", "B", "BB"), npn(f"QL{half}", "VBE1", "VBE1"),
+                 npn(f"QR{half}", "VBE2", "VBE2")]
+    balance = bias.balance_devices(ratio)
+    core += [npn(f"QDB{index + 1}", "B", "VSS") for index in range(balance)]
+    core += [npn(f"QDR{index + 1}", "VBE2", "VSS") for index in range(balance)]
+    return [mirror, support, resistors, core]
+
+
+def flat(design):
+    return [device for row in design.devices for device in row]
+
+
+# NETLIST FOR OWN RUNS
+# The same lines that xschem writes, so that the sizer's runs see the circuit the schematic holds.
+def spice_line(device):
+    if device.model in (NMOS, PMOS):
+        return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                f"w={views.number(device.width_total * 1e6)}u l={views.number(device.length_um)}u "
+                f"ng={device.fingers} m=1")
+    if device.model == "npn13G2":
+        nets = " ".join(device.net(terminal) for terminal in ("collector", "base", "emitter", "substrate"))
+        return f"X{device.name} {nets} npn13G2 Nx={device.parameters['Nx']}"
+    if device.model in bias.MATERIALS:
+        nets = " ".join(device.net(terminal) for terminal in ("plus", "minus", "bulk"))
+        p = device.parameters
+        return f"X{device.name} {nets} {device.model} w={p['w']:.4g} l={p['l']:.6g} b=0 m=1"
+    ports = " ".join(device.net(name) for name, *_ in opamp.PORTS)
+    return f"{device.name} {ports} {device.model}"
+
+
+def subcircuit(name, ports, devices):
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + [spice_line(device) for device in devices] + [".ends"])
+
+
+def netlist(design, opamp_design, renames=None):
+    """The front end and the op-amp as subcircuits, with optional net renames for the op-amp's pins."""
+    devices = flat(design)
+    if renames:
+        devices = [replace(device, nets={key: renames.get((device.name, key), value)
+                                         for key, value in device.nets.items()}) for device in devices]
+    ports = [name for name, *_ in PORTS]
+    return "\n".join([subcircuit(opamp.CELL, [name for name, *_ in opamp.PORTS], opamp_design.devices),
+                      subcircuit(CELL, ports, devices)]) + "\n"
+
+
+def corner_lines(corner, temp, vdd):
+    folder = kit.models_folder()
+    return "\n".join([f".lib {folder}/cornerMOShv.lib mos_{corner.process}",
+                      f".lib {folder}/cornerRES.lib res_{corner.res}",
+                      f".lib {folder}/cornerCAP.lib cap_{corner.cap}",
+                      f".lib {folder}/cornerHBT.lib hbt_{corner.hbt}",
+                      f".temp {temp:g}", f".param vdd={vdd:g}"])
+
+
+# STARTING POINT
+# ngspice's operating-point search does not find this loop at the cold, low-supply corners: it runs into the
+# npn13G2 thermal node's NaN and can stop on a false solution with the supply absorbing current. Every run
+# therefore starts from a supply ramp, and the loop check seeds its operating point with the settled voltages.
+RAMP = 10e-6
+SETTLED = 100e-6
+STEP = "0.05u"                     # largest time step; longer steps meet the npn13G2 thermal node's NaN at the ramp's end
+SHUNT = "1e15"                     # Ohm at every node, for the r3_cmc joints that carry only base current
+
+
+def probe_nodes(design, opamp_design, instance):
+    """Every net of the front end and the op-amp as the loop check's deck names it, ground left out."""
+    ports = [name for name, *_ in PORTS]
+    names = []
+    for device in flat(design):
+        for net in device.nets.values():
+            name = net if net in ports else f"{instance}.{net}"
+            if net != "VSS" and name not in names:
+                names.append(name)
+    inner = {net for device in opamp_design.devices for net in device.nets.values()} - {name for name, *_ in opamp.PORTS}
+    return names + [f"{instance}.XOP.{net}" for net in sorted(inner)]
+
+
+# LOOP CHECK
+# The loop is broken between the op-amp's output and the gate line VG with Middlebrook's double injection,
+# which keeps the loading on both sides. T = (Tv Ti - 1) / (Tv + Ti + 2).
+LOOP_HEAD = """* loop gain of the front end, broken at VG
+{corner}
+{netlist}
+XFE VDD 0 VBE1 VBE2 IBOUT frontend
+Vout IBOUT 0 1.0
+Iinject 0 XFE.VG dc 0 ac 0
+.option rshunt={shunt}
+"""
+SETTLE_DECK = LOOP_HEAD + """Vdd VDD 0 pwl(0 0 {ramp} {{vdd}})
+Vinject XFE.VG XFE.VGO dc 0
+.tran 0.2u {finish} 0 {step} uic
+{measures}
+.end
+"""
+LOOP_DECK = LOOP_HEAD + """Vdd VDD 0 {{vdd}}
+Vinject XFE.VG XFE.VGO dc 0 ac 1
+.nodeset {nodeset}
+.control
+op
+print i(vout)
+ac dec 10 1 10meg
+let forward = -v(xfe.vgo) / v(xfe.vg)
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 10 1 10meg
+let through = ac2.vinject#branch
+let returned = through / (1 - through)
+let loop = (ac1.forward * returned - 1) / (ac1.forward + returned + 2)
+wrdata loop.txt loop
+.endc
+.end
+"""
+SETTLE_TOLERANCE = 0.01           # operating point against the settled ramp, in I_b
+
+
+def phase_margin(frequency, gain):
+    """Unity-gain frequency and phase margin of a loop gain that is positive at low frequency."""
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(magnitude)) or magnitude[0] <= 1:
+        raise InputError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz: no gain to cross unity with")
+    start = math.degrees(np.angle(gain[0]))
+    if not -120.0 < start < 60.0:
+        raise InputError(f"loop gain phase {start:.0f} deg at {frequency[0]:g} Hz: the loop is not a negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if not below.size:
+        raise InputError(f"loop gain stays above unity up to {frequency[-1]:g} Hz")
+    high = below[0]
+    low = high - 1
+    share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    unity = math.exp(math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low])))
+    return unity, 180.0 + phase[low] + share * (phase[high] - phase[low])
+
+
+def loop_run(job):
+    """One loop check in its own run folder: (unity-gain frequency, phase margin, I_b)."""
+    folder, head, nodes = job
+    folder = ngspice.prepare(folder)
+    measures = "\n".join(f".meas tran settled{index} find v({node}) at={SETTLED:g}" for index, node in enumerate(nodes))
+    measures += f"\n.meas tran settled_ib find i(vout) at={SETTLED:g}"
+    log = ngspice.run(folder, SETTLE_DECK.format(**head, measures=measures), name="settle.sp")
+    found = dict(re.findall(r"^(settled\w*)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    missing = [node for index, node in enumerate(nodes) if f"settled{index}" not in found]
+    if missing or "settled_ib" not in found:
+        raise ngspice.SimulationError(f"{folder}: the settled ramp gave no voltage at {', '.join(missing[:3])}")
+    settled = float(found["settled_ib"])
+    seeds = " ".join(f"v({node})={float(found[f'settled{index}']):.6g}" for index, node in enumerate(nodes))
+
+    log = ngspice.run(folder, LOOP_DECK.format(**head, nodeset=seeds))
+    currents = re.findall(r"^i\(vout\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if len(currents) != 1:
+        raise ngspice.SimulationError(f"{folder}: no operating-point current at IBOUT")
+    current = float(currents[0])
+    if abs(current - settled) > SETTLE_TOLERANCE * abs(settled):
+        raise ngspice.SimulationError(f"{folder}: operating point at {current * 1e9:.4g} nA, the settled ramp at "
+                                      f"{settled * 1e9:.4g} nA")
+    path = folder / "loop.txt"
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{folder}: no loop gain written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 3:
+        raise ngspice.SimulationError(f"{path}: expected frequency, real and imaginary columns")
+    unity, margin = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return unity, margin, current
+
+
+def loop_checks(design, opamp_design, points, runs, workers=None):
+    text = netlist(design, opamp_design, renames={("XOP", "OUT"): "VGO"})
+    nodes = probe_nodes(design, opamp_design, "XFE")
+    nodes = [node for node in nodes if node != "XFE.VG"] + ["XFE.VG", "XFE.VGO"]
+    jobs = [(Path(runs) / f"{corner.name}_{temp:g}C_{vdd:g}V",
+             {"corner": corner_lines(corner, temp, vdd), "netlist": text, "shunt": SHUNT,
+              "ramp": f"{RAMP * 1e6:g}u", "finish": f"{SETTLED * 1e6 + 1:g}u", "step": STEP}, nodes)
+            for corner, temp, vdd in points]
+    with ProcessPoolExecutor(max_workers=workers or kit.cores()) as pool:
+        return list(pool.map(loop_run, jobs))
+
+
+def compensate(design, opamp_design, points, runs, log=print):
+    """Smallest MOS capacitor at VG whose lowest phase margin keeps PHASE_MARGIN above the row.
+
+    The cold points set the lowest margin, so candidates are tried there and the chosen one everywhere."""
+    coldest = min(temp for _, temp, _ in points)
+    cold = [point for point in points if point[1] == coldest]
+    for fingers in CAP_FINGERS:
+        trial = replace(design, choice=replace(design.choice, cap_fingers=fingers))
+        trial.devices = build(trial)
+        results = loop_checks(trial, opamp_design, cold, Path(runs) / f"cap{fingers}")
+        lowest = min(margin for _, margin, _ in results)
+        log(f"compensation {fingers} x W={trial.choice.cap_width:g}u L={trial.choice.cap_length:g}u: "
+            f"lowest phase margin {lowest:.1f} deg at {coldest:g} C")
+        if lowest >= PHASE_TARGET + PHASE_MARGIN:
+            results = loop_checks(trial, opamp_design, points, Path(runs) / f"cap{fingers}_all")
+            if min(margin for _, margin, _ in results) >= PHASE_TARGET + PHASE_MARGIN:
+                return trial, results
+    raise InputError(f"no compensation up to {CAP_FINGERS[-1]} fingers gives {PHASE_TARGET + PHASE_MARGIN:g} deg "
+                     "at every point")
+
+
+# PREDICTIONS
+
+@dataclass
+class Prediction:
+    corner: str
+    temp: float
+    vdd: float
+    ib: float
+    vbe1: float
+    vbe2: float
+    vg: float
+    idd: float
+
+
+def branch_count(design, opamp_design):
+    """Supply current in units of I_b: the mirror legs, the cascode-bias legs and the op-amp's own legs."""
+    mirror = sum(count for _, count in design.legs())
+    own = 2                                               # VN leg and the sink that sets VC
+    return mirror + own + opamp_supply_units(opamp_design) / opamp.UNITS_PER_BIAS
+
+
+def opamp_supply_units(opamp_design):
+    """Unit currents that the op-amp draws from VDD, besides its IBIAS leg: tail, folds and bias legs."""
+    return opamp.core_units(opamp_design) + opamp.bias_units(opamp_design) - opamp_design.device("MNB").fingers
+
+
+def predict(design, opamp_design, folder, point):
+    corner, temp, vdd = point
+    ib = bias.bias_current(temp, corner.res, corner.hbt, design.resistor)
+    vbe1, vbe2 = bias.vbe(temp, corner.hbt, ib, design.ratio)
+    table = opamp.point_at(folder, corner.process, temp)
+    vg, _ = bias.mirror_gate(table, design.mirror, vdd, ib)
+    return Prediction(corner.name, temp, vdd, ib, vbe1, vbe2, vg, ib * branch_count(design, opamp_design))
+
+
+# COMMAND
+
+def parse(args):
+    ib = units.quantity(args.ib, "A", "--ib")
+    try:
+        ratio = float(args.ratio)
+        tmin, tmax = float(args.tmin), float(args.tmax)
+    except ValueError:
+        raise InputError(f"--ratio {args.ratio} --tmin {args.tmin} --tmax {args.tmax}: not numbers")
+    bias.check(ib=ib, ratio=ratio, tmin=tmin, tmax=tmax)
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*:\s*([0-9]*\.?[0-9]+)\s*", args.vdd)
+    if not match or float(match.group(1)) >= float(match.group(2)):
+        raise InputError(f"--vdd {args.vdd}: give the supply range as LOW:HIGH in V")
+    return ib, int(ratio), tmin, tmax, (float(match.group(1)), float(match.group(2)))
+
+
+def generator_line(args):
+    line = f"kamsizer ptat --ib {args.ib} --ratio {args.ratio} --tmin {args.tmin} --tmax {args.tmax} --vdd {args.vdd}"
+    return line + (f" --res {args.res}" if args.res != "rppd" else "")
+
+
+def command(args):
+    ib, ratio, tmin, tmax, supply = parse(args)
+    data = limits.read(args.limits)
+    window = bias.ib_window(data)
+    corners = list(limits.corners(data).values())
+    folder = Path(args.tables)
+    if not folder.is_dir():
+        raise InputError(f"--tables {folder}: no tables (run 'kamsizer tables' first)")
+    opamp_design = opamp.load_design(args.opamp)
+
+    # resistor study
+    windows, fitting = bias.study(ib, ratio, tmin, tmax, corners, window)
+    chosen = next(item for item in windows if item.material == args.res) if args.res in bias.MATERIALS else None
+    if chosen is None:
+        raise InputError(f"--res {args.res}: not one of {', '.join(bias.MATERIALS)}")
+    if not chosen.fits:
+        raise InputError(f"--res {args.res}: I_b would span {chosen.low.ib * 1e9:.4g} to {chosen.high.ib * 1e9:.4g} nA,"
+                         f" outside {window[0] * 1e9:g} to {window[1] * 1e9:g} nA")
+    for item in windows:
+        print(f"{item.material}: I_b {item.low.ib * 1e9:.4g} to {item.high.ib * 1e9:.4g} nA"
+              f" ({'fits' if item.fits else 'does not fit'})")
+
+    # sizing
+    design = Design(Choice(), chosen.resistor, ib, tmin, tmax)
+    design.devices = build(design)
+    points = [point for point in limits.points(data, "ib_range") if supply[0] <= point[2] <= supply[1]]
+    design, loops = compensate(design, opamp_design, points, Path(args.runs))
+    predictions = [predict(design, opamp_design, folder, point) for point in points]
+    report = {"windows": windows, "points": points, "loops": loops, "predictions": predictions,
+              "leaks": leakage_table(design), "supply": supply}
+    for path in views.write(args.out, files(design, opamp_design, generator_line(args), report)):
+        print(f"wrote {path}")
+
+
+# LEAKAGE
+
+def leakage_table(design):
+    """Leakage at LEAK_TEMP of every device on A, B, VBE1 and VBE2 that the model gives, per device."""
+    hot = bias.half(LEAK_TEMP, "typ")
+    point = bias.bias_point(LEAK_TEMP, "typ", "typ", design.resistor)
+    vbe1, vbe2 = bias.vbe(LEAK_TEMP, "typ", point.ib, design.ratio)
+    rows = []
+    nodes = {"A": point.top, "B": point.top, "VBE1": vbe1, "VBE2": vbe2}
+    for device in flat(design):
+        if device.model != "npn13G2" or device.net("collector") not in nodes:
+            continue
+        node = device.net("collector")
+        if device.net("base") == "VSS":
+            current, kind = bias.off_current(hot, nodes[node]), "balance device, collector to base, emitter and substrate"
+        else:
+            current, kind = bias.substrate_current(hot, nodes[node]), "collector to substrate"
+        rows.append({"device": device.name, "node": node, "path": kind, "current": current, "ib": point.ib})
+    return rows
+
+
+# VIEWS
+
+def files(design, opamp_design, generator, report):
+    block = views.Block(OPAMP_SYMBOL, opamp.PORTS)
+    ports = [(name, direction) for name, direction, *_ in PORTS]
+    bench = {"generator": generator, "shunt": SHUNT, "step": STEP, "ramp": f"{RAMP * 1e6:g}u", "start": f"{BENCH_WINDOW[0] * 1e6:g}u", "stop": f"{BENCH_WINDOW[1] * 1e6:g}u",
+             "finish": f"{BENCH_WINDOW[1] * 1e6 + 1:g}u",
+             "low": f"{report['supply'][0]:g}", "high": f"{report['supply'][1]:g}"}
+    return {
+        f"design/{CELL}.sch": views.schematic(generator, design.devices, ports, blocks=[block]),
+        f"design/{CELL}.sym": views.symbol(f"{CELL}/{CELL}.sym.j2", generator, PORTS),
+        f"design/{CELL}.toml": dump(design, generator),
+        f"benches/{CELL}_ib.sp": views.render(f"{CELL}/{CELL}_ib.sp.j2", **bench),
+        f"benches/{CELL}_psr.sp": views.render(f"{CELL}/{CELL}_psr.sp.j2", **bench),
+        f"reports/{CELL}.md": report_text(design, opamp_design, generator, **report),
+    }
+
+
+def report_text(design, opamp_design, generator, windows, points, loops, predictions, leaks, supply):
+    number = views.number
+    resistor = design.resistor
+    segment = resistor.segment
+    study = [{"material": item.material, "low": number(item.low.ib * 1e9), "low_at": f"{item.low.corner}, "
+              f"{item.low.temp:g} C", "high": number(item.high.ib * 1e9),
+              "high_at": f"{item.high.corner}, {item.high.temp:g} C", "ratio": number(item.high.ib / item.low.ib),
+              "fits": "yes" if item.fits else "no"} for item in windows]
+    beta = []
+    for hbt in ("bcs", "wcs"):
+        with_beta = bias.bias_point(27.0, "typ", hbt, resistor)
+        device = bias.half(27.0, hbt)
+        collector, base = bias.on_currents(device, with_beta.left)
+        beta.append({"hbt": hbt, "ib": number(with_beta.ib * 1e9), "beta": number(collector / base),
+                     "error": number(100 * base / (collector + base))})
+    rows = [{"corner": p.corner, "temp": f"{p.temp:g}", "vdd": f"{p.vdd:g}", "ib": number(p.ib * 1e9),
+             "idd": number(p.idd * 1e6), "vbe1": number(p.vbe1), "vbe2": number(p.vbe2), "vg": number(p.vg)}
+            for p in predictions]
+    margins = [{"corner": corner.name, "temp": f"{temp:g}", "vdd": f"{vdd:g}", "unity": number(unity / 1e3),
+                "margin": number(margin)} for (corner, temp, vdd), (unity, margin, _) in zip(points, loops)]
+    lowest = min(margins, key=lambda row: float(row["margin"]))
+    shift = bias.vbe_shift(LEAK_TEMP, "typ", bias.bias_current(LEAK_TEMP, "typ", "typ", resistor), design.ratio)
+    devices = [{"name": d.name, "model": d.model,
+                "nets": " ".join(f"{key}={value}" for key, value in d.nets.items()),
+                "size": size_text(d)} for d in flat(design)]
+    leak_rows = [{"device": row["device"], "node": row["node"], "path": row["path"],
+                  "current": number(row["current"] * 1e9), "share": number(100 * row["current"] / row["ib"])}
+                 for row in leaks]
+    c = design.choice
+    return views.render(
+        f"{CELL}/{CELL}.md.j2", generator=generator, study=study, beta=beta, rows=rows, margins=margins,
+        lowest=lowest, devices=devices, leaks=leak_rows, ib=number(design.ib * 1e9), ratio=design.ratio,
+        segments=resistor.count, beta_segments=resistor.beta_count, material=segment.material,
+        width=number(segment.width * 1e6), length=number(segment.length * 1e6),
+        rb=number(resistor.rb(27.0, "typ") / 1e3), rbeta=number(resistor.rbeta(27.0, "typ") / 1e3),
+        eta=number(bias.eta(27.0)), leak=number(bias.leakage(LEAK_TEMP, "typ") * 1e9),
+        shift1=number(-shift[0] * 1e3), shift2=number(-shift[1] * 1e3), branches=number(branch_count(design, opamp_design)),
+        cap_fingers=c.cap_fingers, cap_width=number(c.cap_width), cap_length=number(c.cap_length),
+        target=number(PHASE_TARGET), margin=number(PHASE_MARGIN), lowest_ib=number(min(p.ib for p in predictions) * 1e9),
+        highest_ib=number(max(p.ib for p in predictions) * 1e9), highest_idd=number(max(p.idd for p in predictions) * 1e6))
+
+
+def size_text(device):
+    if device.model in (NMOS, PMOS):
+        return f"W {views.number(device.width_um)} um x {device.fingers}, L {views.number(device.length_um)} um"
+    if device.model == "npn13G2":
+        return f"Nx {device.parameters['Nx']}"
+    if device.model in bias.MATERIALS:
+        return f"w {views.number(device.parameters['w'] * 1e6)} um, l {views.number(device.parameters['l'] * 1e6)} um"
+    return "instance of opamp_fc"
+
+
+# DESIGN FILE
+
+def dump(design, command_line):
+    s = design.resistor.segment
+    m = design.mirror
+    lines = [f"# generated by {command_line}", "", "[bias]", f"ib = {design.ib!r}", f"ratio = {design.ratio}",
+             f"tmin = {design.tmin!r}", f"tmax = {design.tmax!r}", f'material = "{s.material}"',
+             f"segment_width_um = {round(s.width * 1e6, 6)!r}", f"segment_length_um = {round(s.length * 1e6, 6)!r}",
+             f"rb_segments = {design.resistor.count}", f"rbeta_segments = {design.resistor.beta_count}", "",
+             "[mirror]", f"unit_width_um = {m.unit_width!r}", f"unit_length_um = {m.unit_length!r}",
+             f"cascode_width_um = {m.cascode_width!r}", f"cascode_length_um = {m.cascode_length!r}",
+             f"stack = {m.stack}", f"stack_width_um = {m.stack_width!r}", f"stack_length_um = {m.stack_length!r}",
+             "", "[choice]"]
+    lines += [f"{key} = {value!r}" for key, value in vars(design.choice).items()]
+    return "\n".join(lines) + "\n"
+
+
+def load_design(path):
+    """The front end as `kamsizer ptat` wrote it, rebuilt from its bias, mirror and choice tables."""
+    path = Path(path)
+    loop = bias.load_loop(path)
+    try:
+        choice = Choice(**tomllib.loads(path.read_text())["choice"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a front-end design file ({error})")
+    design = Design(choice, loop.resistor, loop.ib, loop.tmin, loop.tmax)
+    design.devices = build(design)
+    return design

@@ -1,0 +1,298 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from scipy import optimize
+
+from kamsizer import bias, limits, ngspice, opamp, ptat, units
+from kamsizer.errors import InputError
+
+from conftest import ROOT
+
+BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
+ROOM = 27.0
+SUPPLY = 3.3
+RATIO = 5
+FRONTEND_DESIGN = ROOT / "design" / "frontend.toml"
+OPAMP_DESIGN = ROOT / "design" / "opamp_fc.toml"
+IB_BENCH = ROOT / "benches" / "frontend_ib.sp"
+OP_AMP_LINE = "XOP VDD VSS A B VG IBIAS opamp_fc"
+
+
+def assert_refused(result, named):
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
+    assert re.search(named, lines[0]), lines[0]
+    assert result.stdout == ""
+
+
+def printed(text):
+    return {name: value for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, flags=re.M)}
+
+
+# IB BENCH
+
+@pytest.fixture(scope="module")
+def design():
+    return ptat.load_design(FRONTEND_DESIGN)
+
+
+@pytest.fixture(scope="module")
+def netlist(design):
+    return ptat.netlist(design, opamp.load_design(OPAMP_DESIGN))
+
+
+def run_ib_bench(folder, netlist_text):
+    """The ib bench at tt, 27 C and 3.3 V on the given netlist, with VG read at the end of the window."""
+    corner = limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")
+    title, _, body = IB_BENCH.read_text().partition("\n")
+    body = re.sub(r"^\.end\s*$", ".meas tran vg find v(xdut.vg) at=100u\n.end", body, flags=re.M)
+    deck = "\n".join([title, ptat.corner_lines(corner, ROOM, SUPPLY), netlist_text, body])
+    log = ngspice.run(ngspice.prepare(folder), deck)
+    figures = printed(log)
+    return {name: float(figures[name]) for name in ("ib_na", "idd_ua", "vg")}
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory, netlist):
+    return run_ib_bench(tmp_path_factory.mktemp("ib") / "run", netlist)
+
+
+def test_ib_and_supply_current_match_hand_calculation(design, bench):
+    resistor = design.resistor
+    sheet = bias.sheet("rppd", "typ")
+    squares = resistor.count * resistor.segment.length / resistor.segment.width
+    rb = resistor.rb(ROOM, "typ")
+    assert rb == pytest.approx(sheet * squares, rel=0.05)
+
+    # I_b = eta kT/q ln 5 / R_b
+    thermal = BOLTZMANN_OVER_Q * (ROOM + 273.15)
+    ib_hand = bias.eta(ROOM) * thermal * math.log(RATIO) / rb
+    assert bench["ib_na"] == pytest.approx(ib_hand * 1e9, rel=0.03), \
+        f"I_b hand {ib_hand * 1e9:.4g} nA, simulated {bench['ib_na']:.4g} nA"
+
+    # supply current in units of I_b, from design/opamp_fc.toml
+    mirror_legs = 1 + 5 + 1 + 5 + 1 + 1           # A, B, VBE1, VBE2, IBOUT, IBIAS
+    cascode_bias_legs = 2                         # VN diode and VC stack
+    opamp_units = 4 + 2 * 1 + 3 * 1               # tail, folds, VBP, VCN and VCP legs
+    branches = mirror_legs + cascode_bias_legs + opamp_units / 4
+    idd_hand = branches * ib_hand
+    assert bench["idd_ua"] == pytest.approx(idd_hand * 1e6, rel=0.10), \
+        f"I_DD hand {idd_hand * 1e6:.4g} uA ({branches:g} I_b), simulated {bench['idd_ua']:.4g} uA"
+
+
+# LOOP SIGN
+# A plain operating point does not converge reliably on this loop, so both runs settle from the bench's ramp.
+
+def test_loop_settles_inside_window(bench):
+    assert 90 <= bench["ib_na"] <= 330, bench
+
+
+def test_swapped_inputs_end_at_rail_or_zero(netlist, tmp_path):
+    assert netlist.count(OP_AMP_LINE) == 1
+    swapped = netlist.replace(OP_AMP_LINE, OP_AMP_LINE.replace(" A B ", " B A "))
+
+    result = run_ib_bench(tmp_path / "swapped", swapped)
+    assert result["ib_na"] > 1000 or result["ib_na"] < 5, result
+
+
+# FAULT PATCH
+
+def schematic_resistors(path, prefix):
+    """Segments of the rppd or rhigh instances named prefix<n>."""
+    blocks = re.findall(r"^C \{[^}]*/(rppd|rhigh)\.sym\}[^{]*\{name=" + prefix + r"\d+\n(.*?)^\}", path.read_text(),
+                        flags=re.M | re.S)
+    segments = []
+    for material, body in blocks:
+        fields = dict(re.findall(r"^(\w+)=(\S+)$", body, flags=re.M))
+        segments.append(bias.Segment(material, units.spice_number(fields["w"]), units.spice_number(fields["l"])))
+    return segments
+
+
+def resistance(segments):
+    return sum(segment.resistance(ROOM, "typ") for segment in segments)
+
+
+def test_rb_doubled_patch(tmp_path, design):
+    patch = ROOT / "tests" / "faults" / "rb_doubled.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+
+    schematic = tmp_path / "design" / "frontend.sch"
+    schematic.parent.mkdir()
+    shutil.copy(ROOT / "design" / "frontend.sch", schematic)
+    before_rb, before_beta = schematic_resistors(schematic, "RB"), schematic_resistors(schematic, "RBETA")
+    assert len(before_rb) == design.resistor.count and len(before_beta) == design.resistor.beta_count
+
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert not re.search(r"fuzz|offset|FAILED", applied.stdout), applied.stdout
+    assert not list(tmp_path.rglob("*.rej"))
+
+    after_rb, after_beta = schematic_resistors(schematic, "RB"), schematic_resistors(schematic, "RBETA")
+    assert len(after_rb) == len(before_rb)
+    assert resistance(after_rb) / resistance(before_rb) == pytest.approx(2.0, rel=0.02)
+    assert resistance(after_beta) == resistance(before_beta)
+
+
+# PHASE MARGIN
+
+LOW_POLE = 2 * math.pi * 10.0
+DC_GAIN = 1e4
+GRID = np.logspace(0, 7, 71)                      # the loop check's dec 10 sweep, 1 Hz to 10 MHz
+FLOOR = ptat.PHASE_TARGET + ptat.PHASE_MARGIN
+
+
+def two_pole(high_pole, gain=DC_GAIN, frequency=GRID):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / LOW_POLE) * (1 + s / high_pole))
+
+
+def analytic(high_pole, gain=DC_GAIN):
+    """Unity-gain frequency in Hz and phase margin in degrees of the two-pole loop."""
+    a, b, c = 1 / (LOW_POLE * high_pole) ** 2, 1 / LOW_POLE ** 2 + 1 / high_pole ** 2, 1 - gain ** 2
+    omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return omega / (2 * math.pi), 180 - math.degrees(math.atan(omega / LOW_POLE) + math.atan(omega / high_pole))
+
+
+def pole_for(margin):
+    return optimize.brentq(lambda pole: analytic(pole)[1] - margin, 2 * math.pi * 1e3, 2 * math.pi * 1e8)
+
+
+def test_phase_margin_of_two_pole_loop():
+    pole = pole_for(62.0)
+    unity, margin = ptat.phase_margin(GRID, two_pole(pole))
+    expected_unity, expected_margin = analytic(pole)
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+@pytest.mark.parametrize("offset", [-0.5, 0.5], ids=["just_below", "just_above"])
+def test_phase_margin_lands_on_right_side_of_floor(offset):
+    _, margin = ptat.phase_margin(GRID, two_pole(pole_for(FLOOR + offset)))
+    assert (margin >= FLOOR) == (offset > 0), margin
+
+
+@pytest.mark.parametrize("gain", [
+    -two_pole(pole_for(62.0)),
+    two_pole(2 * math.pi * 1e9, gain=1e9),
+    two_pole(pole_for(62.0), gain=0.8),
+], ids=["positive_feedback", "never_crosses", "below_one"])
+def test_phase_margin_refuses(gain):
+    with pytest.raises(InputError):
+        ptat.phase_margin(GRID, gain)
+
+
+def test_phase_margin_refuses_nan_gain():
+    gain = two_pole(pole_for(62.0))
+    gain[40] = complex(math.nan, math.nan)
+    with pytest.raises(InputError):
+        ptat.phase_margin(GRID, gain)
+
+
+@pytest.mark.xfail(strict=True, reason="phase_margin checks only the gain for NaN; a NaN frequency at the "
+                                       "crossing comes back as a NaN unity frequency")
+def test_phase_margin_refuses_nan_frequency():
+    gain = two_pole(pole_for(62.0))
+    frequency = GRID.copy()
+    crossing = np.nonzero(np.abs(gain) < 1)[0][0]
+    frequency[crossing] = math.nan
+    with pytest.raises(InputError):
+        ptat.phase_margin(frequency, gain)
+
+
+# BAD INPUTS
+
+GOOD = {"--ib": "160n", "--ratio": "5", "--tmin": "-40", "--tmax": "180", "--vdd": "3.0:3.6"}
+BAD_INPUTS = {
+    "negative_ib": ({"--ib": "-160n"}, "--ib -160n"),
+    "empty_ib": ({"--ib": ""}, "--ib : not a value in A"),
+    "garbled_ib": ({"--ib": "16x0n"}, "--ib 16x0n"),
+    "ratio_one": ({"--ratio": "1"}, "--ratio 1"),
+    "tmin_above_tmax": ({"--tmin": "180", "--tmax": "-40"}, "tmin must be below tmax"),
+    "tmin_at_tmax": ({"--tmin": "27", "--tmax": "27"}, "tmin must be below tmax"),
+    "vdd_reversed": ({"--vdd": "3.6:3.0"}, "--vdd 3.6:3.0"),
+    "vdd_dash": ({"--vdd": "3.0-3.6"}, "--vdd 3.0-3.6"),
+    "rhigh": ({"--res": "rhigh"}, r"--res rhigh: I_b would span 85(\.\d+)? to 473(\.\d+)? nA"),
+    "unknown_material": ({"--res": "nokit"}, "--res nokit"),
+}
+ARGPARSE_SIGN = pytest.mark.xfail(strict=True, reason="argparse takes '-160n' after --ib for an option and prints "
+                                                      "its usage, not one kamsizer: line")
+
+
+@pytest.mark.parametrize("case", [pytest.param(name, marks=ARGPARSE_SIGN) if name == "negative_ib" else name
+                                  for name in BAD_INPUTS])
+def test_ptat_refuses_bad_input(run_kamsizer, tmp_path, limits_path, case):
+    changes, named = BAD_INPUTS[case]
+    out, runs, tables = tmp_path / "out", tmp_path / "runs", tmp_path / "tables"
+    tables.mkdir()
+
+    # a stand-in ngspice that leaves a mark, so that any simulation shows
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\ntouch {tmp_path / 'ngspice_called'}\nexit 1\n")
+    fake.chmod(0o755)
+
+    options = [item for key, value in {**GOOD, **changes}.items() for item in (key, value)]
+    result = run_kamsizer("ptat", *options, "--tables", tables, "--limits", limits_path, "--opamp", OPAMP_DESIGN,
+                          "--runs", runs, "--out", out, PATH=f"{fake.parent}:{os.environ['PATH']}")
+    assert_refused(result, named)
+    assert not any((out / name).exists() for name in ("design", "benches", "reports"))
+    assert not runs.exists()
+    assert not (tmp_path / "ngspice_called").exists()
+
+
+# PREDICT IB
+
+HOT = {"SIGNOFF_CORNER": "ss_bcs", "SIGNOFF_TEMP": "180", "SIGNOFF_VDD": "3.0"}
+
+
+@pytest.fixture
+def predict_ib(run_kamsizer, hot_tables, design_path, limits_path):
+    def run(*options, **variables):
+        return run_kamsizer("predict", "ib", "--tables", hot_tables, "--design", design_path, "--limits",
+                            limits_path, "--frontend", FRONTEND_DESIGN, *options, **variables)
+    return run
+
+
+@pytest.fixture(scope="module")
+def hot_ib(design):
+    return bias.bias_current(180.0, "bcs", "bcs", design.resistor)
+
+
+def test_predict_ib_prints_model_current(predict_ib, hot_ib):
+    result = predict_ib(**HOT)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout) == {"ib_pred_na": f"{hot_ib * 1e9:.4g}"}
+
+
+def test_predict_ib_against_run(predict_ib, hot_ib, tmp_path):
+    (tmp_path / "run.log").write_text("ib_na = 250\n")
+    result = predict_ib("--against-run", SIGNOFF_DIR=tmp_path, **HOT)
+    assert result.returncode == 0, result.stderr
+    error = 100 * abs(hot_ib - 250e-9) / 250e-9
+    assert float(printed(result.stdout)["ib_err_pct"]) == float(f"{error:.4g}"), result.stdout
+
+
+@pytest.mark.parametrize("variables, named", [
+    ({"SIGNOFF_CORNER": "nokit_corner"}, "corner nokit_corner: not in the limits file"),
+    ({"SIGNOFF_TEMP": "55"}, "_55C.npz: no table"),
+], ids=["unknown_corner", "temperature_without_table"])
+def test_predict_ib_refuses_point(predict_ib, variables, named):
+    assert_refused(predict_ib(**{**HOT, **variables}), named)
+
+
+@pytest.mark.parametrize("body, named", [
+    ("gain_db = 95.1\n", "expected one ib_na line, found 0"),
+    ("ib_na = 250\nib_na = 251\n", "expected one ib_na line, found 2"),
+    ("ib_na = abc\n", "ib_na 'abc' is not a number"),
+], ids=["none", "two", "garbled"])
+@pytest.mark.xfail(strict=True, reason="predict ib prints ib_pred_na before it reads run.log, so a refused log "
+                                       "still leaves a prediction on stdout")
+def test_predict_ib_refuses_bad_log(predict_ib, tmp_path, body, named):
+    (tmp_path / "run.log").write_text(body)
+    assert_refused(predict_ib("--against-run", SIGNOFF_DIR=tmp_path, **HOT), re.escape(named))

@@ -19,7 +19,7 @@ make install
 make frontend
 ```
 
-This builds the gm/ID tables at every temperature of the specification, sizes the op-amp, sizes it once more into `build/rebuilt/` for the comparison with the committed views, netlists the schematic with xschem, draws the layout and runs `signoff run signoff/frontend.toml`. The separate steps are `make tables`, `make design`, `make rebuilt`, `make netlist`, `make layout` and `make signoff`.
+This builds the gm/ID tables at every temperature of the specification, sizes the front end and the op-amp, sizes both once more into `build/rebuilt/` for the comparison with the committed views, netlists the schematics with xschem, draws the op-amp's layout and runs `signoff run signoff/frontend.toml`. The separate steps are `make tables`, `make design`, `make rebuilt`, `make netlist`, `make layout` and `make signoff`.
 
 `make study-output-level` repeats the output-level case of the design review (`doc/design_review.rst`) at ff_bcs, 180 C and 3.0 V.
 
@@ -42,7 +42,7 @@ make test
 | cell | sizer | schematic | layout | benches | report | signed-off figures |
 |---|---|---|---|---|---|---|
 | `opamp_fc` | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, sizes in `design/opamp_fc.toml` | `kamsizer layout opamp_fc`, cell data in `kamsizer/layout/opamp_fc.py` | `benches/opamp_fc_dc.sp` (bench `opamp_dc`), `benches/opamp_fc_level.sp` (bench `opamp_level`) | `reports/opamp_fc.md` | DRC, LVS, `opamp_gain`, `gain_prediction`, `opamp_output_level`, `opamp_load_headroom` |
-| `frontend` | not built yet (`signoff/pending`) | | | | | |
+| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`) | `reports/frontend.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction` on the schematic |
 
 Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and router that every cell's layout uses are in `kamsizer/layout/place.py`.
 
@@ -52,7 +52,9 @@ Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and ro
 |---|---|
 | `kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps -40,27,180` | `build/tables/`, one file per device, MOS corner and temperature |
 | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_fc_dc.sp`, `benches/opamp_fc_level.sp`, `reports/opamp_fc.md` |
+| `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, `.toml`, `benches/frontend_ib.sp`, `benches/frontend_psr.sp`, `reports/frontend.md` |
 | `kamsizer layout opamp_fc` | `build/gds/opamp_fc.gds` from `build/netlist/opamp_fc.spice` |
 | `kamsizer predict gain` | the predicted gain at `SIGNOFF_CORNER`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` |
+| `kamsizer predict ib` | the predicted I_b at the same point, from the front end's model |
 
 `python -m kamsizer` runs the same command line. A bad input stops a command with one line naming it and exit code 2.
