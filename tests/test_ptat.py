@@ -291,8 +291,6 @@ def test_predict_ib_refuses_point(predict_ib, variables, named):
     ("ib_na = 250\nib_na = 251\n", "expected one ib_na line, found 2"),
     ("ib_na = abc\n", "ib_na 'abc' is not a number"),
 ], ids=["none", "two", "garbled"])
-@pytest.mark.xfail(strict=True, reason="predict ib prints ib_pred_na before it reads run.log, so a refused log "
-                                       "still leaves a prediction on stdout")
 def test_predict_ib_refuses_bad_log(predict_ib, tmp_path, body, named):
     (tmp_path / "run.log").write_text(body)
     assert_refused(predict_ib("--against-run", SIGNOFF_DIR=tmp_path, **HOT), re.escape(named))
