@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install tables design rebuilt netlist layout signoff test frontend study-output-level study-thermal-notice study-gate-capacitance clean
+.PHONY: install tables design rebuilt netlist layout signoff test frontend crossings study-linearity study-output-level study-thermal-notice study-gate-capacitance clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -51,6 +51,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 frontend: install tables design rebuilt netlist layout signoff
+
+crossings: netlist
+	kamsizer crossings
+
+study-linearity:
+	kamsizer study linearity
 
 study-output-level: netlist
 	cd studies && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b output_level.sp | grep gain_db

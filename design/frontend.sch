@@ -165,39 +165,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 200 0 0 {name=MPD3
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 200 0 0 {name=MNX
 l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 200 0 0 {name=MPD4
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MPD5
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2640 200 0 0 {name=MNX
-l=10u
-w=1.2u
-ng=4
+w=4.8u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 200 0 0 {name=MNU
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 200 0 0 {name=MNU1
 l=10u
 w=0.3u
 ng=1
@@ -205,7 +181,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 200 0 0 {name=MNV
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MNU2
 l=10u
 w=0.3u
 ng=1
@@ -213,7 +189,39 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 200 0 0 {name=MPC
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 200 0 0 {name=MNU3
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 200 0 0 {name=MNV1
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 200 0 0 {name=MNV2
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 200 0 0 {name=MNV3
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 200 0 0 {name=MPC
 l=10u
 w=1.5u
 ng=1
@@ -221,7 +229,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {design/opamp_fc.sym} 3600 200 0 0 {name=XOP
+C {design/opamp_fc.sym} 3840 200 0 0 {name=XOP
 }
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RB1
 w=0.5e-6
@@ -690,199 +698,203 @@ C {lab_pin.sym} 1420 200 0 0 {name=l74 sig_type=std_logic lab=NX1}
 C {lab_pin.sym} 1460 230 2 0 {name=l75 sig_type=std_logic lab=NX1}
 C {lab_pin.sym} 1460 200 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 170 2 0 {name=l77 sig_type=std_logic lab=NX1}
-C {lab_pin.sym} 1660 200 0 0 {name=l78 sig_type=std_logic lab=NX2}
-C {lab_pin.sym} 1700 230 2 0 {name=l79 sig_type=std_logic lab=NX2}
+C {lab_pin.sym} 1660 200 0 0 {name=l78 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1700 230 2 0 {name=l79 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1700 200 2 0 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1940 170 2 0 {name=l81 sig_type=std_logic lab=NX2}
-C {lab_pin.sym} 1900 200 0 0 {name=l82 sig_type=std_logic lab=NX3}
-C {lab_pin.sym} 1940 230 2 0 {name=l83 sig_type=std_logic lab=NX3}
-C {lab_pin.sym} 1940 200 2 0 {name=l84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2180 170 2 0 {name=l85 sig_type=std_logic lab=NX3}
-C {lab_pin.sym} 2140 200 0 0 {name=l86 sig_type=std_logic lab=NX4}
-C {lab_pin.sym} 2180 230 2 0 {name=l87 sig_type=std_logic lab=NX4}
-C {lab_pin.sym} 2180 200 2 0 {name=l88 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 170 2 0 {name=l89 sig_type=std_logic lab=NX4}
+C {lab_pin.sym} 1940 170 2 0 {name=l81 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1900 200 0 0 {name=l82 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 1940 230 2 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 200 2 0 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 170 2 0 {name=l85 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2140 200 0 0 {name=l86 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2180 230 2 0 {name=l87 sig_type=std_logic lab=NU1}
+C {lab_pin.sym} 2180 200 2 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 170 2 0 {name=l89 sig_type=std_logic lab=NU1}
 C {lab_pin.sym} 2380 200 0 0 {name=l90 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2420 230 2 0 {name=l91 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2420 200 2 0 {name=l92 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2660 170 2 0 {name=l93 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2620 200 0 0 {name=l94 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 2420 230 2 0 {name=l91 sig_type=std_logic lab=NU2}
+C {lab_pin.sym} 2420 200 2 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 170 2 0 {name=l93 sig_type=std_logic lab=NU2}
+C {lab_pin.sym} 2620 200 0 0 {name=l94 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2660 230 2 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2660 200 2 0 {name=l96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 170 2 0 {name=l97 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2900 170 2 0 {name=l97 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2860 200 0 0 {name=l98 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2900 230 2 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 230 2 0 {name=l99 sig_type=std_logic lab=NV1}
 C {lab_pin.sym} 2900 200 2 0 {name=l100 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 170 2 0 {name=l101 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 3140 170 2 0 {name=l101 sig_type=std_logic lab=NV1}
 C {lab_pin.sym} 3100 200 0 0 {name=l102 sig_type=std_logic lab=X}
-C {lab_pin.sym} 3140 230 2 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 230 2 0 {name=l103 sig_type=std_logic lab=NV2}
 C {lab_pin.sym} 3140 200 2 0 {name=l104 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 170 2 0 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3340 200 0 0 {name=l106 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 3380 230 2 0 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3380 200 2 0 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3600 140 2 0 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3600 260 2 0 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3520 160 0 0 {name=l111 sig_type=std_logic lab=A}
-C {lab_pin.sym} 3520 200 0 0 {name=l112 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3700 200 2 0 {name=l113 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 3520 240 0 0 {name=l114 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 0 370 2 0 {name=l115 sig_type=std_logic lab=A}
-C {lab_pin.sym} 0 430 2 0 {name=l116 sig_type=std_logic lab=RB_1}
-C {lab_pin.sym} 240 370 2 0 {name=l117 sig_type=std_logic lab=RB_1}
-C {lab_pin.sym} 240 430 2 0 {name=l118 sig_type=std_logic lab=RB_2}
-C {lab_pin.sym} 480 370 2 0 {name=l119 sig_type=std_logic lab=RB_2}
-C {lab_pin.sym} 480 430 2 0 {name=l120 sig_type=std_logic lab=RB_3}
-C {lab_pin.sym} 720 370 2 0 {name=l121 sig_type=std_logic lab=RB_3}
-C {lab_pin.sym} 720 430 2 0 {name=l122 sig_type=std_logic lab=RB_4}
-C {lab_pin.sym} 960 370 2 0 {name=l123 sig_type=std_logic lab=RB_4}
-C {lab_pin.sym} 960 430 2 0 {name=l124 sig_type=std_logic lab=RB_5}
-C {lab_pin.sym} 1200 370 2 0 {name=l125 sig_type=std_logic lab=RB_5}
-C {lab_pin.sym} 1200 430 2 0 {name=l126 sig_type=std_logic lab=RB_6}
-C {lab_pin.sym} 1440 370 2 0 {name=l127 sig_type=std_logic lab=RB_6}
-C {lab_pin.sym} 1440 430 2 0 {name=l128 sig_type=std_logic lab=RB_7}
-C {lab_pin.sym} 1680 370 2 0 {name=l129 sig_type=std_logic lab=RB_7}
-C {lab_pin.sym} 1680 430 2 0 {name=l130 sig_type=std_logic lab=RB_8}
-C {lab_pin.sym} 1920 370 2 0 {name=l131 sig_type=std_logic lab=RB_8}
-C {lab_pin.sym} 1920 430 2 0 {name=l132 sig_type=std_logic lab=RB_9}
-C {lab_pin.sym} 2160 370 2 0 {name=l133 sig_type=std_logic lab=RB_9}
-C {lab_pin.sym} 2160 430 2 0 {name=l134 sig_type=std_logic lab=RB_10}
-C {lab_pin.sym} 2400 370 2 0 {name=l135 sig_type=std_logic lab=RB_10}
-C {lab_pin.sym} 2400 430 2 0 {name=l136 sig_type=std_logic lab=RB_11}
-C {lab_pin.sym} 2640 370 2 0 {name=l137 sig_type=std_logic lab=RB_11}
-C {lab_pin.sym} 2640 430 2 0 {name=l138 sig_type=std_logic lab=RB_12}
-C {lab_pin.sym} 2880 370 2 0 {name=l139 sig_type=std_logic lab=RB_12}
-C {lab_pin.sym} 2880 430 2 0 {name=l140 sig_type=std_logic lab=RB_13}
-C {lab_pin.sym} 3120 370 2 0 {name=l141 sig_type=std_logic lab=RB_13}
-C {lab_pin.sym} 3120 430 2 0 {name=l142 sig_type=std_logic lab=RB_14}
-C {lab_pin.sym} 3360 370 2 0 {name=l143 sig_type=std_logic lab=RB_14}
-C {lab_pin.sym} 3360 430 2 0 {name=l144 sig_type=std_logic lab=RB_15}
-C {lab_pin.sym} 3600 370 2 0 {name=l145 sig_type=std_logic lab=RB_15}
-C {lab_pin.sym} 3600 430 2 0 {name=l146 sig_type=std_logic lab=RB_16}
-C {lab_pin.sym} 3840 370 2 0 {name=l147 sig_type=std_logic lab=RB_16}
-C {lab_pin.sym} 3840 430 2 0 {name=l148 sig_type=std_logic lab=RB_17}
-C {lab_pin.sym} 4080 370 2 0 {name=l149 sig_type=std_logic lab=RB_17}
-C {lab_pin.sym} 4080 430 2 0 {name=l150 sig_type=std_logic lab=RB_18}
-C {lab_pin.sym} 4320 370 2 0 {name=l151 sig_type=std_logic lab=RB_18}
-C {lab_pin.sym} 4320 430 2 0 {name=l152 sig_type=std_logic lab=RB_19}
-C {lab_pin.sym} 4560 370 2 0 {name=l153 sig_type=std_logic lab=RB_19}
-C {lab_pin.sym} 4560 430 2 0 {name=l154 sig_type=std_logic lab=RB_20}
-C {lab_pin.sym} 4800 370 2 0 {name=l155 sig_type=std_logic lab=RB_20}
-C {lab_pin.sym} 4800 430 2 0 {name=l156 sig_type=std_logic lab=RB_21}
-C {lab_pin.sym} 5040 370 2 0 {name=l157 sig_type=std_logic lab=RB_21}
-C {lab_pin.sym} 5040 430 2 0 {name=l158 sig_type=std_logic lab=RB_22}
-C {lab_pin.sym} 5280 370 2 0 {name=l159 sig_type=std_logic lab=RB_22}
-C {lab_pin.sym} 5280 430 2 0 {name=l160 sig_type=std_logic lab=RB_23}
-C {lab_pin.sym} 5520 370 2 0 {name=l161 sig_type=std_logic lab=RB_23}
-C {lab_pin.sym} 5520 430 2 0 {name=l162 sig_type=std_logic lab=RB_24}
-C {lab_pin.sym} 5760 370 2 0 {name=l163 sig_type=std_logic lab=RB_24}
-C {lab_pin.sym} 5760 430 2 0 {name=l164 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 6000 370 2 0 {name=l165 sig_type=std_logic lab=B}
-C {lab_pin.sym} 6000 430 2 0 {name=l166 sig_type=std_logic lab=RBETA_1}
-C {lab_pin.sym} 6240 370 2 0 {name=l167 sig_type=std_logic lab=RBETA_1}
-C {lab_pin.sym} 6240 430 2 0 {name=l168 sig_type=std_logic lab=RBETA_2}
-C {lab_pin.sym} 6480 370 2 0 {name=l169 sig_type=std_logic lab=RBETA_2}
-C {lab_pin.sym} 6480 430 2 0 {name=l170 sig_type=std_logic lab=RBETA_3}
-C {lab_pin.sym} 6720 370 2 0 {name=l171 sig_type=std_logic lab=RBETA_3}
-C {lab_pin.sym} 6720 430 2 0 {name=l172 sig_type=std_logic lab=RBETA_4}
-C {lab_pin.sym} 6960 370 2 0 {name=l173 sig_type=std_logic lab=RBETA_4}
-C {lab_pin.sym} 6960 430 2 0 {name=l174 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 20 570 2 0 {name=l175 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} -20 600 0 0 {name=l176 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 20 630 2 0 {name=l177 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 2 0 {name=l178 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 570 2 0 {name=l179 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 600 0 0 {name=l180 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 260 630 2 0 {name=l181 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 600 2 0 {name=l182 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 570 2 0 {name=l183 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 460 600 0 0 {name=l184 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 500 630 2 0 {name=l185 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 600 2 0 {name=l186 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 570 2 0 {name=l187 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 700 600 0 0 {name=l188 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 740 630 2 0 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 600 2 0 {name=l190 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 570 2 0 {name=l191 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 940 600 0 0 {name=l192 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 980 630 2 0 {name=l193 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 600 2 0 {name=l194 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 570 2 0 {name=l195 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1180 600 0 0 {name=l196 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 1220 630 2 0 {name=l197 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 600 2 0 {name=l198 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 570 2 0 {name=l199 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 1420 600 0 0 {name=l200 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 1460 630 2 0 {name=l201 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 600 2 0 {name=l202 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 570 2 0 {name=l203 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 1660 600 0 0 {name=l204 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 1700 630 2 0 {name=l205 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 600 2 0 {name=l206 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 570 2 0 {name=l207 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1900 600 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 630 2 0 {name=l209 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 600 2 0 {name=l210 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 570 2 0 {name=l211 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2140 600 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 630 2 0 {name=l213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 600 2 0 {name=l214 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 570 2 0 {name=l215 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2380 600 0 0 {name=l216 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 630 2 0 {name=l217 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 600 2 0 {name=l218 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 570 2 0 {name=l219 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2620 600 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 630 2 0 {name=l221 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 600 2 0 {name=l222 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 570 2 0 {name=l223 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2860 600 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 630 2 0 {name=l225 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 600 2 0 {name=l226 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 570 2 0 {name=l227 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3100 600 0 0 {name=l228 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 630 2 0 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 600 2 0 {name=l230 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 570 2 0 {name=l231 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3340 600 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 630 2 0 {name=l233 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 600 2 0 {name=l234 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 570 2 0 {name=l235 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3580 600 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 630 2 0 {name=l237 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 600 2 0 {name=l238 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3860 570 2 0 {name=l239 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 3820 600 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3860 630 2 0 {name=l241 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3860 600 2 0 {name=l242 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4100 570 2 0 {name=l243 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4060 600 0 0 {name=l244 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4100 630 2 0 {name=l245 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4100 600 2 0 {name=l246 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 570 2 0 {name=l247 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4300 600 0 0 {name=l248 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 630 2 0 {name=l249 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 600 2 0 {name=l250 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4580 570 2 0 {name=l251 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4540 600 0 0 {name=l252 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4580 630 2 0 {name=l253 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4580 600 2 0 {name=l254 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 570 2 0 {name=l255 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4780 600 0 0 {name=l256 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 630 2 0 {name=l257 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 600 2 0 {name=l258 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5060 570 2 0 {name=l259 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 5020 600 0 0 {name=l260 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5060 630 2 0 {name=l261 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5060 600 2 0 {name=l262 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5300 570 2 0 {name=l263 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 5260 600 0 0 {name=l264 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5300 630 2 0 {name=l265 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5300 600 2 0 {name=l266 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5540 570 2 0 {name=l267 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 5500 600 0 0 {name=l268 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5540 630 2 0 {name=l269 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5540 600 2 0 {name=l270 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 170 2 0 {name=l105 sig_type=std_logic lab=NV2}
+C {lab_pin.sym} 3340 200 0 0 {name=l106 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3380 230 2 0 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 200 2 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 170 2 0 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 200 0 0 {name=l110 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 3620 230 2 0 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 200 2 0 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3840 140 2 0 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3840 260 2 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3760 160 0 0 {name=l115 sig_type=std_logic lab=A}
+C {lab_pin.sym} 3760 200 0 0 {name=l116 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3940 200 2 0 {name=l117 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 3760 240 0 0 {name=l118 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 0 370 2 0 {name=l119 sig_type=std_logic lab=A}
+C {lab_pin.sym} 0 430 2 0 {name=l120 sig_type=std_logic lab=RB_1}
+C {lab_pin.sym} 240 370 2 0 {name=l121 sig_type=std_logic lab=RB_1}
+C {lab_pin.sym} 240 430 2 0 {name=l122 sig_type=std_logic lab=RB_2}
+C {lab_pin.sym} 480 370 2 0 {name=l123 sig_type=std_logic lab=RB_2}
+C {lab_pin.sym} 480 430 2 0 {name=l124 sig_type=std_logic lab=RB_3}
+C {lab_pin.sym} 720 370 2 0 {name=l125 sig_type=std_logic lab=RB_3}
+C {lab_pin.sym} 720 430 2 0 {name=l126 sig_type=std_logic lab=RB_4}
+C {lab_pin.sym} 960 370 2 0 {name=l127 sig_type=std_logic lab=RB_4}
+C {lab_pin.sym} 960 430 2 0 {name=l128 sig_type=std_logic lab=RB_5}
+C {lab_pin.sym} 1200 370 2 0 {name=l129 sig_type=std_logic lab=RB_5}
+C {lab_pin.sym} 1200 430 2 0 {name=l130 sig_type=std_logic lab=RB_6}
+C {lab_pin.sym} 1440 370 2 0 {name=l131 sig_type=std_logic lab=RB_6}
+C {lab_pin.sym} 1440 430 2 0 {name=l132 sig_type=std_logic lab=RB_7}
+C {lab_pin.sym} 1680 370 2 0 {name=l133 sig_type=std_logic lab=RB_7}
+C {lab_pin.sym} 1680 430 2 0 {name=l134 sig_type=std_logic lab=RB_8}
+C {lab_pin.sym} 1920 370 2 0 {name=l135 sig_type=std_logic lab=RB_8}
+C {lab_pin.sym} 1920 430 2 0 {name=l136 sig_type=std_logic lab=RB_9}
+C {lab_pin.sym} 2160 370 2 0 {name=l137 sig_type=std_logic lab=RB_9}
+C {lab_pin.sym} 2160 430 2 0 {name=l138 sig_type=std_logic lab=RB_10}
+C {lab_pin.sym} 2400 370 2 0 {name=l139 sig_type=std_logic lab=RB_10}
+C {lab_pin.sym} 2400 430 2 0 {name=l140 sig_type=std_logic lab=RB_11}
+C {lab_pin.sym} 2640 370 2 0 {name=l141 sig_type=std_logic lab=RB_11}
+C {lab_pin.sym} 2640 430 2 0 {name=l142 sig_type=std_logic lab=RB_12}
+C {lab_pin.sym} 2880 370 2 0 {name=l143 sig_type=std_logic lab=RB_12}
+C {lab_pin.sym} 2880 430 2 0 {name=l144 sig_type=std_logic lab=RB_13}
+C {lab_pin.sym} 3120 370 2 0 {name=l145 sig_type=std_logic lab=RB_13}
+C {lab_pin.sym} 3120 430 2 0 {name=l146 sig_type=std_logic lab=RB_14}
+C {lab_pin.sym} 3360 370 2 0 {name=l147 sig_type=std_logic lab=RB_14}
+C {lab_pin.sym} 3360 430 2 0 {name=l148 sig_type=std_logic lab=RB_15}
+C {lab_pin.sym} 3600 370 2 0 {name=l149 sig_type=std_logic lab=RB_15}
+C {lab_pin.sym} 3600 430 2 0 {name=l150 sig_type=std_logic lab=RB_16}
+C {lab_pin.sym} 3840 370 2 0 {name=l151 sig_type=std_logic lab=RB_16}
+C {lab_pin.sym} 3840 430 2 0 {name=l152 sig_type=std_logic lab=RB_17}
+C {lab_pin.sym} 4080 370 2 0 {name=l153 sig_type=std_logic lab=RB_17}
+C {lab_pin.sym} 4080 430 2 0 {name=l154 sig_type=std_logic lab=RB_18}
+C {lab_pin.sym} 4320 370 2 0 {name=l155 sig_type=std_logic lab=RB_18}
+C {lab_pin.sym} 4320 430 2 0 {name=l156 sig_type=std_logic lab=RB_19}
+C {lab_pin.sym} 4560 370 2 0 {name=l157 sig_type=std_logic lab=RB_19}
+C {lab_pin.sym} 4560 430 2 0 {name=l158 sig_type=std_logic lab=RB_20}
+C {lab_pin.sym} 4800 370 2 0 {name=l159 sig_type=std_logic lab=RB_20}
+C {lab_pin.sym} 4800 430 2 0 {name=l160 sig_type=std_logic lab=RB_21}
+C {lab_pin.sym} 5040 370 2 0 {name=l161 sig_type=std_logic lab=RB_21}
+C {lab_pin.sym} 5040 430 2 0 {name=l162 sig_type=std_logic lab=RB_22}
+C {lab_pin.sym} 5280 370 2 0 {name=l163 sig_type=std_logic lab=RB_22}
+C {lab_pin.sym} 5280 430 2 0 {name=l164 sig_type=std_logic lab=RB_23}
+C {lab_pin.sym} 5520 370 2 0 {name=l165 sig_type=std_logic lab=RB_23}
+C {lab_pin.sym} 5520 430 2 0 {name=l166 sig_type=std_logic lab=RB_24}
+C {lab_pin.sym} 5760 370 2 0 {name=l167 sig_type=std_logic lab=RB_24}
+C {lab_pin.sym} 5760 430 2 0 {name=l168 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 6000 370 2 0 {name=l169 sig_type=std_logic lab=B}
+C {lab_pin.sym} 6000 430 2 0 {name=l170 sig_type=std_logic lab=RBETA_1}
+C {lab_pin.sym} 6240 370 2 0 {name=l171 sig_type=std_logic lab=RBETA_1}
+C {lab_pin.sym} 6240 430 2 0 {name=l172 sig_type=std_logic lab=RBETA_2}
+C {lab_pin.sym} 6480 370 2 0 {name=l173 sig_type=std_logic lab=RBETA_2}
+C {lab_pin.sym} 6480 430 2 0 {name=l174 sig_type=std_logic lab=RBETA_3}
+C {lab_pin.sym} 6720 370 2 0 {name=l175 sig_type=std_logic lab=RBETA_3}
+C {lab_pin.sym} 6720 430 2 0 {name=l176 sig_type=std_logic lab=RBETA_4}
+C {lab_pin.sym} 6960 370 2 0 {name=l177 sig_type=std_logic lab=RBETA_4}
+C {lab_pin.sym} 6960 430 2 0 {name=l178 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 20 570 2 0 {name=l179 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} -20 600 0 0 {name=l180 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 20 630 2 0 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 2 0 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 570 2 0 {name=l183 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 600 0 0 {name=l184 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 260 630 2 0 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 600 2 0 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 570 2 0 {name=l187 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 460 600 0 0 {name=l188 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 500 630 2 0 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 600 2 0 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 570 2 0 {name=l191 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 700 600 0 0 {name=l192 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 740 630 2 0 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 600 2 0 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 570 2 0 {name=l195 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 940 600 0 0 {name=l196 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 980 630 2 0 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 600 2 0 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 570 2 0 {name=l199 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1180 600 0 0 {name=l200 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1220 630 2 0 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 600 2 0 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 570 2 0 {name=l203 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 1420 600 0 0 {name=l204 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 1460 630 2 0 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 600 2 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 570 2 0 {name=l207 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 1660 600 0 0 {name=l208 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 1700 630 2 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 600 2 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 570 2 0 {name=l211 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1900 600 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 630 2 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 600 2 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 570 2 0 {name=l215 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2140 600 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 630 2 0 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 600 2 0 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 570 2 0 {name=l219 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2380 600 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 630 2 0 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 600 2 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 570 2 0 {name=l223 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2620 600 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 630 2 0 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 600 2 0 {name=l226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 570 2 0 {name=l227 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2860 600 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 630 2 0 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 600 2 0 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 570 2 0 {name=l231 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3100 600 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 630 2 0 {name=l233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 600 2 0 {name=l234 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 570 2 0 {name=l235 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3340 600 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 630 2 0 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 600 2 0 {name=l238 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 570 2 0 {name=l239 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3580 600 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 630 2 0 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 600 2 0 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 570 2 0 {name=l243 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 3820 600 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 630 2 0 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 600 2 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 570 2 0 {name=l247 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 4060 600 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 630 2 0 {name=l249 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 600 2 0 {name=l250 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4340 570 2 0 {name=l251 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 4300 600 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4340 630 2 0 {name=l253 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4340 600 2 0 {name=l254 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 570 2 0 {name=l255 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 4540 600 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 630 2 0 {name=l257 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 600 2 0 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 570 2 0 {name=l259 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 4780 600 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 630 2 0 {name=l261 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 600 2 0 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5060 570 2 0 {name=l263 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 5020 600 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5060 630 2 0 {name=l265 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5060 600 2 0 {name=l266 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5300 570 2 0 {name=l267 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 5260 600 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5300 630 2 0 {name=l269 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5300 600 2 0 {name=l270 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5540 570 2 0 {name=l271 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 5500 600 0 0 {name=l272 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5540 630 2 0 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5540 600 2 0 {name=l274 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -200 0 0 0 {name=lp1 sig_type=std_logic lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}

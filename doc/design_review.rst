@@ -27,7 +27,9 @@ First review
      - The + input goes to A, the R_b branch, and the - input to B. The opamp_fc ports INP and INN follow that
        naming.
      - ``test_swapped_inputs_end_at_rail_or_zero`` (INP and INN swapped in a copy of the front end drive I_b to a
-       rail or to zero). The loop bench's check in both chopper states comes with part 2 of the ptat step.
+       rail or to zero), and the ``loop_pm`` row, whose measurement refuses a loop gain that does not start as
+       a negative feedback. The loop bench runs both chopper states once the chopper exists
+       (``kamsizer:cell:chopper`` in pending).
    * - 2
      - Folding nodes at 0.1 V put the NMOS sinks in weak-inversion triode, with g_ds/I_D of 0.83 /V at 27 C
        and 2.1 /V at 180 C, which costs 15 to 23 dB.
@@ -55,7 +57,11 @@ First review
      - With the start-up device removed the loop stays at zero, the final value is zero and ``zero_t99_us`` passes.
      - high
      - The final value is the mean over whole chopper periods, and a mean below 90 nA gives the whole simulated time.
-     - Ptat step (``kamsizer:fault:startup_removed`` in pending).
+       The zero state is forced with ``.ic`` on VG, the cascode bias and every other net of the loop, but not on VN
+       or the start-up gate X, which find their own zero-current levels.
+     - ``tests/test_settling.py`` (a waveform stuck at zero gives the whole simulated time, with the 90 nA floor
+       just either side) and the ``startup_removed`` fault, which removes the pull-down on VG and fails
+       ``spec:startup_zero`` in ``signoff run``.
    * - 6
      - Tables only at -40, 27 and 180 C miss the 125 C points of the gain row, and sign-off passes only the
        corner's name, while ss_wcs and ss_bcs differ by 22 % in rppd sheet resistance.
@@ -81,7 +87,11 @@ First review
      - A deck cannot cut VG in the flat extracted netlist, so no series probe measures the loop phase margin.
      - medium
      - ``loop`` becomes a command bench that moves every gate on VG to a new node and places a Tian probe.
-     - Ptat step (``kamsizer:bench:loop`` in pending).
+     - ``kamsizer loop`` and the project row ``loop_pm`` at every point of ``ib_range``. ``tests/test_loop.py``
+       covers the netlist edit on schematic and extracted-like netlists with its refusals, Tian's formula against
+       a probe solved by hand, and a hand model of the loop (op-amp output resistance, mirror gm, R_b, node
+       capacitances and the op-amp's bias path through IBIAS) within 10 % in unity-gain frequency and 5 degrees
+       in margin at tt, 27 C and 3.3 V.
 
 Second review
 -------------
@@ -181,18 +191,22 @@ review's own. The rows after the third are cases found while the step was built.
      - At -40 C, 0.33 mV at the op-amp's input moves I_b by 1 %, and switch charge at each chopper edge is a
        spike of 15 to 30 % in I_b, so a t99 read point by point never settles on a sound chopped loop.
      - high
-     - t99 is taken on the trailing mean of I_b over one chopper period.
-     - Part 2 of the ptat step (``frontend:spec:startup_ramp`` and ``startup_zero`` in pending).
+     - t99 is taken on the trailing mean of I_b over one chopper period, defined where a whole period of data
+       exists.
+     - ``tests/test_settling.py``: a chopped waveform with 3 % ripple and a spike at each edge settles within
+       50 us, a waveform that leaves the 1 % band and comes back is timed from its return, and the bench deck at
+       tt, 27 C and 3.3 V agrees with a second reading on a uniform 5 ns grid.
    * - 2
      - With nothing at VG the loop, broken at VG, had 36.3 degrees of phase margin at ss_wcs, -40 C and 3.0 V.
      - medium
      - ``kamsizer ptat`` sizes a PMOS capacitor between VG and VDD with a loop check on the schematic at every
        point of ``ib_range`` and keeps the smallest that leaves 10 degrees above the 45 of ``loop_pm``. On this
-       design the check gives 48.1 degrees at -40 C without it. One finger of W = 1.5 um and L = 10 um gives
-       62.65 degrees at least (ff_wcs, -40 C, 3.6 V, unity gain at 213.2 kHz), as printed by ``make design``
+       design the check gives 48.2 degrees at -40 C without it. One finger of W = 1.5 um and L = 10 um gives
+       62.79 degrees at least (ff_wcs, -40 C, 3.6 V, unity gain at 213.1 kHz), as printed by ``make design``
        and listed in the report "PTAT front end frontend", section "Compensation".
-     - The loop check in ``kamsizer ptat`` and ``test_ptat.py``'s tests of ``phase_margin``. The ``loop`` bench
-       comes with part 2 (``kamsizer:bench:loop`` in pending).
+     - The ``loop_pm`` row in ``signoff run`` (the same figure, 62.79 degrees at ff_wcs, -40 C and 3.6 V), and
+       ``tests/test_loop.py``'s tests of ``phase_margin``. The sizer's check and the bench share one
+       measurement.
    * - 3
      - Each Nx = 1 half leaks about 6.65 nA at 180 C, so Q_L leaks 13.3 nA, 5.4 % of I_b, and both V_BE values
        fall by about 2.4 mV.
@@ -216,5 +230,112 @@ review's own. The rows after the third are cases found while the step was built.
        start-up, with a 1e15 Ohm shunt at every node and time steps of at most 50 ns, which the thermal node
        needs at the end of the ramp. The loop check seeds its operating point with the settled voltages and
        fails when the two differ by more than 1 % in I_b.
-     - The ``ib`` and ``psr`` benches at every point of their rows in ``signoff run``, and the loop check of
-       ``kamsizer ptat``.
+     - The ``ib``, ``psr``, ``startup`` and ``loop`` benches at every point of their rows in ``signoff run``, and
+       the loop check of ``kamsizer ptat``.
+   * - 6
+     - A cascode bias derived from I_b has a zero state of its own. With VG released and VC left at VDD, the
+       cascodes stay off and no current flows.
+     - high
+     - The start-up path pulls VC down with a second stack beside the one on VG, and the zero-state bench forces
+       VC together with VG.
+     - The ``startup_zero`` row at every point in ``signoff run``.
+   * - 7
+     - The zero-current state is not a state of zero volts. With VG at VDD, MPUN's off-current lifts VN to 0.1 to
+       0.35 V, the detector MNX of four fingers then sinks more than the chain of five diode-connected PMOS
+       devices supplies, and the start-up gate X stays at 0 to 0.59 V. The loop held at zero, 170 us in the
+       bench, at all 14 points at -40 C and 11 at 27 C, and at tt, 27 C and 3.3 V it crawled at about 3 nA for
+       430 us with the op-amp starved of bias. A bench that forces VN to 0 V switches the detector off and hides
+       this.
+     - high
+     - A chain of two devices, which conducts 131 to 491 nA at every point, against a detector of 16 fingers
+       that mirrors 8 I_b, so that the start-up lets go at 16 to 61 nA of I_b. Each pull-down is a stack of
+       three devices, which limits the kick. The chain's current is part of I_DD (at most 5.203 uA against
+       6 uA), and the zero-state bench leaves VN and X to the operating point.
+     - The ``startup_zero`` row at every point in ``signoff run`` (at most 23.19 us at sf_wcs, -40 C, 3.6 V),
+       ``test_bench_starts_from_zero_state`` and ``test_predicted_supply_current_matches_bench``.
+   * - 8
+     - The start-up kick drives I_b to about four times its final value for 1 to 2 us, and with trapezoidal
+       integration ngspice stops with "timestep too small" in an npn13G2 thermal node at some cold points
+       (``ib`` and ``psr`` at 2 of 56 points each, ``startup`` at 1 to 11 of 56 with other settings).
+     - medium
+     - Every front-end transient, and the loop bench's settling run, uses gear integration with reltol = 1e-4.
+     - Every front-end bench at every point of its rows in ``signoff run``.
+   * - 9
+     - A DC temperature sweep walked up from -40 C lands on false solutions of the loop, with I_b near zero or
+       jumping by 20 % at fs_bcs and 3.0 V and 0.05 % high at ss_bcs and 3.0 V.
+     - medium
+     - The ``lin`` deck walks down from 180 C, checks at every point that the op-amp's inputs agree, that the
+       core repeats the bias pair's dVBE and that the supply delivers current, and compares I_b with settled
+       transients at four anchors. It writes no data where a check fails.
+     - ``test_lin_bench_refuses_false_state`` with a slow loop (1 nF at VG). With the op-amp's inputs swapped,
+       the sweep lands on the balanced solution and the deck stops in ngspice's timestep control rather than at
+       its anchor check, a listed miss (``kamsizer:bench:lin_swapped_inputs`` in pending).
+
+Review of the linearity remedy
+------------------------------
+
+Attempt 2 of the linearity study puts one rhigh segment of w = 0.5 um and l = 1.495 um (5.161 kOhm) in series
+with each core device, so that dVBE gains 4 r_s I_b with a ratio r_s/R_b that falls with temperature. Before it
+was built, one more review read only the requirements, the plan and a description of the change, and worked the
+cases below with its own ngspice decks of the core and the bias pair (ideal op-amp and mirror, no R_beta). Its
+deck gave 2.263 % without r_s and 0.096 % with it at tt, as the study did. The figures are the review's own.
+Attempt 2 is not built, and ``dvbe_linearity`` stays open with both figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Random mismatch of the two r_s. The kit's process specification gives 4.8 %·um for rhigh pairs, which is
+       5.55 % for a pair of this size, and the kit's mismatch library gives 8.6 %. dVBE moves by 0.803 uV per
+       Ohm of the 5x resistor, so one sigma is 166 uV (specification) or 282 uV (library), 0.36 % or 0.62 % of
+       dVBE. The term is nearly flat over temperature, so 20 % (42 %) of samples miss 0.2 %.
+     - high
+     - Larger r_s, at least about 14 um² each, built from unit segments in one common-centroid array with
+       dummies, and a fixed-seed mismatch run of ``lin``.
+     - A third attempt of the linearity study, before any remedy is built (``frontend:spec:dvbe_linearity``
+       in pending).
+   * - 2
+     - The calibration residual of the calfit stretch row at tt rises from 0.524 to 0.655 C with a least-squares
+       fit and from 0.343 to 0.477 C with a minimax fit, and by 0.11 to 0.15 C at the other corners. A straight
+       dVBE no longer cancels part of V_BE's curvature in VREF.
+     - medium
+     - None within this remedy. The trade of the binding row against the stretch row is recorded with both
+       figures when a remedy is built.
+     - The calfit step.
+   * - 3
+     - The figure holds only while r_s/R_b stays within -9.7 % to +5 % of nominal. The kit draws the two sheets
+       independently, and at one sigma of each (rhigh +8.33 %, rppd -3.3 %) the figure is 0.342 %. With the
+       rhigh and rppd extremes crossed it is 0.874 % and 0.578 %, a pairing that the corner table never makes.
+     - medium
+     - A wider r_s against the width offset, a crossing of the two sheet extremes in ``make crossings`` and a
+       statistical figure beside the typical one.
+     - A third attempt of the linearity study.
+   * - 4
+     - The kit's resistor mismatch library centres rhigh one sigma high (5425 Ohm mean against 5161 Ohm at
+       res_typ), so a mismatch run reads 0.206 % with no mismatch at all.
+     - low
+     - Compare each mismatch run's mean with res_typ before reading a spread from it.
+     - A third attempt of the linearity study.
+   * - 5
+     - The plan's layout has no rhigh primitive, and one segment per device cannot be common-centroid with the
+       split device halves, has no dummies and is outside the layout check.
+     - medium
+     - An rhigh primitive with dummies and r_s units inside the array's symmetry, with the layout check extended
+       to them.
+     - The layout step, if a remedy with r_s is built.
+   * - 6
+     - Flicker noise of r_s raises the dVBE noise from 0.1 to 10 Hz at 27 C from 184 to 407 nV rms, about 1.6 mK.
+     - low
+     - None needed. The larger r_s of finding 1 lowers it about fourfold.
+     - None.
+
+The review found no fault in headroom (VBE2 rises by 3.2 to 4.9 mV), the loop and start-up (r_s is outside the
+loop), leakage (each r_s carries its whole node's current, so the 1:5 balance holds) or the r3_cmc model's range
+at 180 C. It did not check the real op-amp, mirror and R_beta, the MOS corners, extracted netlists, gradients or
+BJT mismatch.

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 
 from . import kit
@@ -43,8 +44,54 @@ def command_layout(args):
     launch.command(args)
 
 
+def command_crossings(args):
+    from . import crossings
+    crossings.command(args)
+
+
+def command_loop(args):
+    from . import loop
+    loop.command(args)
+
+
+def command_measure(args):
+    if args.figure == "lin":
+        from . import linearity
+        linearity.command(args)
+    elif args.figure == "startup":
+        from . import settling
+        settling.command(args)
+
+
+def command_study(args):
+    from . import study
+    study.command(args)
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with its refusals on one kamsizer: line, as every other bad input."""
+
+    def error(self, message):
+        print(f"kamsizer: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+# argparse reads a value such as -160n as an option, so a negative quantity with a unit is joined to its option.
+QUANTITY = re.compile(r"-[0-9]*\.?[0-9]+[a-zA-Z%]*")
+
+
+def joined(argv):
+    result = []
+    for item in argv:
+        if result and result[-1].startswith("--") and "=" not in result[-1] and QUANTITY.fullmatch(item):
+            result[-1] = f"{result[-1]}={item}"
+        else:
+            result.append(item)
+    return result
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="kamsizer")
+    top = Parser(prog="kamsizer")
     commands = top.add_subparsers(dest="command", required=True)
 
     sub = commands.add_parser("tables", help="gm/ID tables from ngspice sweeps")
@@ -100,11 +147,43 @@ def parser():
     sub.add_argument("--gds", help="default build/gds/CELL.gds")
     sub.add_argument("--units", help="units of one NMOS and one PMOS row each; by default the squarest cell")
     sub.set_defaults(handler=command_layout)
+
+    sub = commands.add_parser("crossings", help="each block's shortest bench at the crossings of the ranges")
+    sub.add_argument("--config", default="signoff/frontend.toml")
+    sub.add_argument("--tables", default="build/tables")
+    sub.add_argument("--netlists", default="build/netlist")
+    sub.add_argument("--opamp", default="design/opamp_fc.toml")
+    sub.add_argument("--frontend", default="design/frontend.toml")
+    sub.add_argument("--runs", default="build/runs/crossings")
+    sub.add_argument("--out", default=".", help="folder that receives reports/crossings.md")
+    sub.set_defaults(handler=command_crossings)
+
+    sub = commands.add_parser("loop", help="phase margin of the front end's loop, broken at VG, as a signoff "
+                                           "command bench")
+    sub.add_argument("--cell", default="frontend", help="subcircuit of $SIGNOFF_NETLIST that holds VG")
+    sub.set_defaults(handler=command_loop)
+
+    sub = commands.add_parser("measure", help="figures of a bench's run, from what its deck wrote in $SIGNOFF_DIR")
+    sub.add_argument("figure", choices=["lin", "startup"])
+    sub.add_argument("--data", help="the lin deck's sweep, default $SIGNOFF_DIR/dvbe.txt")
+    sub.add_argument("--limits", default="signoff/frontend.limits.toml",
+                     help="limits file whose ib_range minimum marks a loop held at zero (startup)")
+    sub.set_defaults(handler=command_measure)
+
+    sub = commands.add_parser("study", help="a design study, written to reports/")
+    sub.add_argument("topic", choices=["linearity"])
+    sub.add_argument("--frontend", default="design/frontend.toml")
+    sub.add_argument("--opamp", default="design/opamp_fc.toml")
+    sub.add_argument("--limits", default="signoff/frontend.limits.toml")
+    sub.add_argument("--deck", default="benches/frontend_lin.sp")
+    sub.add_argument("--runs", default="build/runs/linearity")
+    sub.add_argument("--out", default=".", help="folder that receives reports/linearity.md")
+    sub.set_defaults(handler=command_study)
     return top
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    args = parser().parse_args(joined(sys.argv[1:] if argv is None else argv))
     try:
         args.handler(args)
     except InputError as error:

@@ -16,10 +16,10 @@ class Corner:
     temp: float
 
 
-def read(path):
+def read(path, kind="limits file"):
     path = Path(path)
     if not path.is_file():
-        raise InputError(f"{path}: limits file missing")
+        raise InputError(f"{path}: {kind} missing")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

@@ -1,13 +1,10 @@
-import math
 import re
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
-from . import bias, kit, limits, ngspice, opamp, units, views
+from . import bias, kit, limits, linearity, loop, ngspice, opamp, settling, units, views
 from .devices import Device, mos
 from .errors import InputError
 
@@ -21,7 +18,6 @@ PHASE_TARGET = 45.0
 PHASE_MARGIN = 10.0                # kept above the row for the wiring after layout
 CAP_FINGERS = (0, 1, 2, 3, 4, 6, 8)
 LEAK_TEMP = 180.0
-STARTUP_CHAIN = 5
 
 
 @dataclass
@@ -38,7 +34,9 @@ class Choice:
     sink_fingers: int = 2
     startup_width: float = 0.3
     startup_length: float = 10.0
-    detector_fingers: int = 4      # NMOS that holds the start-up gate low while I_b flows
+    chain: int = 2                 # diode-connected PMOS devices that pull the start-up gate X up
+    detector_fingers: int = 16     # NMOS on VN that holds X low while I_b flows, 8 I_b against the chain
+    switch_stack: int = 3          # series NMOS devices in each pull-down, which limit the start-up kick
     cap_width: float = 1.5
     cap_length: float = 10.0
     cap_fingers: int = 0
@@ -96,12 +94,14 @@ def build(design):
                mos("MNN", NMOS, "VN", "VN", "VSS", "VSS", c.sink_width, c.sink_length, c.sink_fingers),
                mos("MNS", NMOS, "VC", "VN", "VSS", "VSS", c.sink_width, c.sink_length, c.sink_fingers)]
     support += opamp.stack_devices("MPS", PMOS, "VC", "VDD", "NS", c.stack_width, c.stack_length, c.stack)
-    chain = ["VDD"] + [f"NX{index}" for index in range(1, STARTUP_CHAIN)] + ["X"]
+    chain = ["VDD"] + [f"NX{index}" for index in range(1, c.chain)] + ["X"]
     support += [mos(f"MPD{index + 1}", PMOS, chain[index + 1], chain[index + 1], chain[index], "VDD",
-                    c.startup_width, c.startup_length) for index in range(STARTUP_CHAIN)]
-    support += [mos("MNX", NMOS, "X", "VN", "VSS", "VSS", c.startup_width, c.startup_length, c.detector_fingers),
-                mos("MNU", NMOS, "VG", "X", "VSS", "VSS", c.startup_width, c.startup_length),
-                mos("MNV", NMOS, "VC", "X", "VSS", "VSS", c.startup_width, c.startup_length)]
+                    c.startup_width, c.startup_length) for index in range(c.chain)]
+    support.append(mos("MNX", NMOS, "X", "VN", "VSS", "VSS", c.startup_width, c.startup_length, c.detector_fingers))
+    for name, top in (("MNU", "VG"), ("MNV", "VC")):
+        nodes = [top] + [f"N{name[2:]}{index}" for index in range(1, c.switch_stack)] + ["VSS"]
+        support += [mos(f"{name}{index + 1}", NMOS, nodes[index], "X", nodes[index + 1], "VSS", c.startup_width,
+                        c.startup_length) for index in range(c.switch_stack)]
     if c.cap_fingers:
         support.append(mos("MPC", PMOS, "VDD", "VG", "VDD", "VDD", c.cap_width, c.cap_length, c.cap_fingers))
     support.append(Device("XOP", opamp.CELL, {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VG",
@@ -146,15 +146,11 @@ def subcircuit(name, ports, devices):
     return "\n".join([f".subckt {name} {' '.join(ports)}"] + [spice_line(device) for device in devices] + [".ends"])
 
 
-def netlist(design, opamp_design, renames=None):
-    """The front end and the op-amp as subcircuits, with optional net renames for the op-amp's pins."""
-    devices = flat(design)
-    if renames:
-        devices = [replace(device, nets={key: renames.get((device.name, key), value)
-                                         for key, value in device.nets.items()}) for device in devices]
+def netlist(design, opamp_design):
+    """The front end and the op-amp as subcircuits."""
     ports = [name for name, *_ in PORTS]
     return "\n".join([subcircuit(opamp.CELL, [name for name, *_ in opamp.PORTS], opamp_design.devices),
-                      subcircuit(CELL, ports, devices)]) + "\n"
+                      subcircuit(CELL, ports, flat(design))]) + "\n"
 
 
 def corner_lines(corner, temp, vdd):
@@ -167,124 +163,21 @@ def corner_lines(corner, temp, vdd):
 
 
 # STARTING POINT
-# ngspice's operating-point search does not find this loop at the cold, low-supply corners: it runs into the
-# npn13G2 thermal node's NaN and can stop on a false solution with the supply absorbing current. Every run
-# therefore starts from a supply ramp, and the loop check seeds its operating point with the settled voltages.
-RAMP = 10e-6
-SETTLED = 100e-6
-STEP = "0.05u"                     # largest time step; longer steps meet the npn13G2 thermal node's NaN at the ramp's end
-SHUNT = "1e15"                     # Ohm at every node, for the r3_cmc joints that carry only base current
-
-
-def probe_nodes(design, opamp_design, instance):
-    """Every net of the front end and the op-amp as the loop check's deck names it, ground left out."""
-    ports = [name for name, *_ in PORTS]
-    names = []
-    for device in flat(design):
-        for net in device.nets.values():
-            name = net if net in ports else f"{instance}.{net}"
-            if net != "VSS" and name not in names:
-                names.append(name)
-    inner = {net for device in opamp_design.devices for net in device.nets.values()} - {name for name, *_ in opamp.PORTS}
-    return names + [f"{instance}.XOP.{net}" for net in sorted(inner)]
+# The benches start from the same supply ramp as the loop measurement.
+RAMP, STEP, SHUNT, INTEGRATION = loop.RAMP, loop.STEP, loop.SHUNT, loop.INTEGRATION
 
 
 # LOOP CHECK
-# The loop is broken between the op-amp's output and the gate line VG with Middlebrook's double injection,
-# which keeps the loading on both sides. T = (Tv Ti - 1) / (Tv + Ti + 2).
-LOOP_HEAD = """* loop gain of the front end, broken at VG
-{corner}
-{netlist}
-XFE VDD 0 VBE1 VBE2 IBOUT frontend
-Vout IBOUT 0 1.0
-Iinject 0 XFE.VG dc 0 ac 0
-.option rshunt={shunt}
-"""
-SETTLE_DECK = LOOP_HEAD + """Vdd VDD 0 pwl(0 0 {ramp} {{vdd}})
-Vinject XFE.VG XFE.VGO dc 0
-.tran 0.2u {finish} 0 {step} uic
-{measures}
-.end
-"""
-LOOP_DECK = LOOP_HEAD + """Vdd VDD 0 {{vdd}}
-Vinject XFE.VG XFE.VGO dc 0 ac 1
-.nodeset {nodeset}
-.control
-op
-print i(vout)
-ac dec 10 1 10meg
-let forward = -v(xfe.vgo) / v(xfe.vg)
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 10 1 10meg
-let through = ac2.vinject#branch
-let returned = through / (1 - through)
-let loop = (ac1.forward * returned - 1) / (ac1.forward + returned + 2)
-wrdata loop.txt loop
-.endc
-.end
-"""
-SETTLE_TOLERANCE = 0.01           # operating point against the settled ramp, in I_b
-
-
-def phase_margin(frequency, gain):
-    """Unity-gain frequency and phase margin of a loop gain that is positive at low frequency."""
-    magnitude = np.abs(gain)
-    if not np.all(np.isfinite(magnitude)) or magnitude[0] <= 1:
-        raise InputError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz: no gain to cross unity with")
-    start = math.degrees(np.angle(gain[0]))
-    if not -120.0 < start < 60.0:
-        raise InputError(f"loop gain phase {start:.0f} deg at {frequency[0]:g} Hz: the loop is not a negative feedback")
-    below = np.nonzero(magnitude < 1)[0]
-    if not below.size:
-        raise InputError(f"loop gain stays above unity up to {frequency[-1]:g} Hz")
-    high = below[0]
-    low = high - 1
-    share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    unity = math.exp(math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low])))
-    return unity, 180.0 + phase[low] + share * (phase[high] - phase[low])
-
-
+# The same Tian probe and operating point as the loop bench, on the netlist that the schematic holds.
 def loop_run(job):
-    """One loop check in its own run folder: (unity-gain frequency, phase margin, I_b)."""
-    folder, head, nodes = job
-    folder = ngspice.prepare(folder)
-    measures = "\n".join(f".meas tran settled{index} find v({node}) at={SETTLED:g}" for index, node in enumerate(nodes))
-    measures += f"\n.meas tran settled_ib find i(vout) at={SETTLED:g}"
-    log = ngspice.run(folder, SETTLE_DECK.format(**head, measures=measures), name="settle.sp")
-    found = dict(re.findall(r"^(settled\w*)\s*=\s*([-+0-9.eE]+)", log, re.M))
-    missing = [node for index, node in enumerate(nodes) if f"settled{index}" not in found]
-    if missing or "settled_ib" not in found:
-        raise ngspice.SimulationError(f"{folder}: the settled ramp gave no voltage at {', '.join(missing[:3])}")
-    settled = float(found["settled_ib"])
-    seeds = " ".join(f"v({node})={float(found[f'settled{index}']):.6g}" for index, node in enumerate(nodes))
-
-    log = ngspice.run(folder, LOOP_DECK.format(**head, nodeset=seeds))
-    currents = re.findall(r"^i\(vout\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if len(currents) != 1:
-        raise ngspice.SimulationError(f"{folder}: no operating-point current at IBOUT")
-    current = float(currents[0])
-    if abs(current - settled) > SETTLE_TOLERANCE * abs(settled):
-        raise ngspice.SimulationError(f"{folder}: operating point at {current * 1e9:.4g} nA, the settled ramp at "
-                                      f"{settled * 1e9:.4g} nA")
-    path = folder / "loop.txt"
-    if not path.is_file():
-        raise ngspice.SimulationError(f"{folder}: no loop gain written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 3:
-        raise ngspice.SimulationError(f"{path}: expected frequency, real and imaginary columns")
-    unity, margin = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    return unity, margin, current
+    folder, header, text = job
+    return loop.measure(ngspice.prepare(folder), header, text, f"{CELL} netlist of kamsizer ptat")
 
 
 def loop_checks(design, opamp_design, points, runs, workers=None):
-    text = netlist(design, opamp_design, renames={("XOP", "OUT"): "VGO"})
-    nodes = probe_nodes(design, opamp_design, "XFE")
-    nodes = [node for node in nodes if node != "XFE.VG"] + ["XFE.VG", "XFE.VGO"]
-    jobs = [(Path(runs) / f"{corner.name}_{temp:g}C_{vdd:g}V",
-             {"corner": corner_lines(corner, temp, vdd), "netlist": text, "shunt": SHUNT,
-              "ramp": f"{RAMP * 1e6:g}u", "finish": f"{SETTLED * 1e6 + 1:g}u", "step": STEP}, nodes)
+    """(unity-gain frequency, phase margin, I_b) of the loop broken at VG, at each point."""
+    text = netlist(design, opamp_design)
+    jobs = [(Path(runs) / f"{corner.name}_{temp:g}C_{vdd:g}V", corner_lines(corner, temp, vdd), text)
             for corner, temp, vdd in points]
     with ProcessPoolExecutor(max_workers=workers or kit.cores()) as pool:
         return list(pool.map(loop_run, jobs))
@@ -346,6 +239,41 @@ def predict(design, opamp_design, folder, point):
     return Prediction(corner.name, temp, vdd, ib, vbe1, vbe2, vg, ib * branch_count(design, opamp_design))
 
 
+# START-UP CHAIN
+# The chain conducts whenever I_b flows, because the detector then holds X near VSS. Its current is not a
+# multiple of I_b, so an operating point of the chain alone, with X at VSS, gives it at each point.
+CHAIN_DECK = """* start-up chain of the front end with X at VSS
+{corner}
+Vdd VDD 0 {{vdd}}
+Vx X 0 0
+{devices}
+.control
+op
+print i(vx)
+.endc
+.end
+"""
+
+
+def chain_run(job):
+    folder, text = job
+    log = ngspice.run(ngspice.prepare(folder), text)
+    found = re.findall(r"^i\(vx\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if len(found) != 1:
+        raise ngspice.SimulationError(f"{folder}: no chain current printed")
+    if float(found[0]) <= 0:
+        raise ngspice.SimulationError(f"{folder}: the chain carries {float(found[0]):.4g} A into X")
+    return float(found[0])
+
+
+def chain_currents(design, points, runs):
+    devices = "\n".join(spice_line(device) for device in flat(design) if device.name.startswith("MPD"))
+    jobs = [(Path(runs) / f"chain_{corner.name}_{temp:g}C_{vdd:g}V",
+             CHAIN_DECK.format(corner=corner_lines(corner, temp, vdd), devices=devices)) for corner, temp, vdd in points]
+    with ProcessPoolExecutor(max_workers=kit.cores()) as pool:
+        return list(pool.map(chain_run, jobs))
+
+
 # COMMAND
 
 def parse(args):
@@ -395,8 +323,10 @@ def command(args):
     points = [point for point in limits.points(data, "ib_range") if supply[0] <= point[2] <= supply[1]]
     design, loops = compensate(design, opamp_design, points, Path(args.runs))
     predictions = [predict(design, opamp_design, folder, point) for point in points]
+    chains = chain_currents(design, points, Path(args.runs))
+    predictions = [replace(prediction, idd=prediction.idd + chain) for prediction, chain in zip(predictions, chains)]
     report = {"windows": windows, "points": points, "loops": loops, "predictions": predictions,
-              "leaks": leakage_table(design), "supply": supply}
+              "leaks": leakage_table(design), "supply": supply, "chains": chains}
     for path in views.write(args.out, files(design, opamp_design, generator_line(args), report)):
         print(f"wrote {path}")
 
@@ -427,7 +357,7 @@ def leakage_table(design):
 def files(design, opamp_design, generator, report):
     block = views.Block(OPAMP_SYMBOL, opamp.PORTS)
     ports = [(name, direction) for name, direction, *_ in PORTS]
-    bench = {"generator": generator, "shunt": SHUNT, "step": STEP, "ramp": f"{RAMP * 1e6:g}u", "start": f"{BENCH_WINDOW[0] * 1e6:g}u", "stop": f"{BENCH_WINDOW[1] * 1e6:g}u",
+    bench = {"generator": generator, "shunt": SHUNT, "integration": INTEGRATION, "step": STEP, "ramp": f"{RAMP * 1e6:g}u", "start": f"{BENCH_WINDOW[0] * 1e6:g}u", "stop": f"{BENCH_WINDOW[1] * 1e6:g}u",
              "finish": f"{BENCH_WINDOW[1] * 1e6 + 1:g}u",
              "low": f"{report['supply'][0]:g}", "high": f"{report['supply'][1]:g}"}
     return {
@@ -436,11 +366,13 @@ def files(design, opamp_design, generator, report):
         f"design/{CELL}.toml": dump(design, generator),
         f"benches/{CELL}_ib.sp": views.render(f"{CELL}/{CELL}_ib.sp.j2", **bench),
         f"benches/{CELL}_psr.sp": views.render(f"{CELL}/{CELL}_psr.sp.j2", **bench),
+        f"benches/{CELL}_lin.sp": views.render(f"{CELL}/{CELL}_lin.sp.j2", **bench, **linearity.bench_values()),
+        f"benches/{CELL}_startup.sp": views.render(f"{CELL}/{CELL}_startup.sp.j2", **bench, **settling.bench_values(design)),
         f"reports/{CELL}.md": report_text(design, opamp_design, generator, **report),
     }
 
 
-def report_text(design, opamp_design, generator, windows, points, loops, predictions, leaks, supply):
+def report_text(design, opamp_design, generator, windows, points, loops, predictions, leaks, supply, chains):
     number = views.number
     resistor = design.resistor
     segment = resistor.segment
@@ -479,7 +411,12 @@ def report_text(design, opamp_design, generator, windows, points, loops, predict
         shift1=number(-shift[0] * 1e3), shift2=number(-shift[1] * 1e3), branches=number(branch_count(design, opamp_design)),
         cap_fingers=c.cap_fingers, cap_width=number(c.cap_width), cap_length=number(c.cap_length),
         target=number(PHASE_TARGET), margin=number(PHASE_MARGIN), lowest_ib=number(min(p.ib for p in predictions) * 1e9),
-        highest_ib=number(max(p.ib for p in predictions) * 1e9), highest_idd=number(max(p.idd for p in predictions) * 1e6))
+        highest_ib=number(max(p.ib for p in predictions) * 1e9), highest_idd=number(max(p.idd for p in predictions) * 1e6),
+        chain=c.chain, detector_fingers=c.detector_fingers, switch_stack=c.switch_stack,
+        chain_low=number(min(chains) * 1e9), chain_high=number(max(chains) * 1e9),
+        detector_ratio=number(c.detector_fingers / c.sink_fingers),
+        release_low=number(min(chains) * c.sink_fingers / c.detector_fingers * 1e9),
+        release_high=number(max(chains) * c.sink_fingers / c.detector_fingers * 1e9))
 
 
 def size_text(device):

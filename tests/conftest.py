@@ -34,6 +34,15 @@ def build_tables(folder, corners, temps):
     return folder
 
 
+def assert_refused(result, named):
+    """One kamsizer: line naming the input, exit code 2 and nothing on standard output."""
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2, result.stderr
+    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
+    assert named in lines[0], lines[0]
+    assert result.stdout == ""
+
+
 @pytest.fixture(scope="session")
 def limits_path():
     return ROOT / "signoff" / "frontend.limits.toml"

@@ -221,3 +221,23 @@ def test_layout_refuses_a_failed_klayout(run_kamsizer, tmp_path, script):
                           PATH=f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
     assert_refused(result, "klayout failed with exit code")
     assert os.listdir(gds.parent) == ["opamp_fc.gds"] and gds.read_bytes() == b"kept"
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("arguments, named", [
+    (["nocommand"], "invalid choice: 'nocommand'"),
+    (["ptat", "--ib"], "argument --ib: expected one argument"),
+    (["predict", "noise"], "invalid choice: 'noise'"),
+    (["layout"], "the following arguments are required: cell"),
+])
+def test_parser_refuses_on_one_line(run_kamsizer, arguments, named):
+    assert_refused(run_kamsizer(*arguments), named)
+
+
+def test_negative_quantity_stays_a_value():
+    from kamsizer import cli
+    assert cli.joined(["ptat", "--ib", "-160n", "--tmin", "-40", "--vdd", "3.0:3.6"]) == \
+        ["ptat", "--ib=-160n", "--tmin=-40", "--vdd", "3.0:3.6"]
+    assert cli.joined(["predict", "ib", "--against-run"]) == ["predict", "ib", "--against-run"]
+    assert cli.joined(["ptat", "--ib=-160n", "-5"]) == ["ptat", "--ib=-160n", "-5"]

@@ -4,12 +4,9 @@ import re
 import shutil
 import subprocess
 
-import numpy as np
 import pytest
-from scipy import optimize
 
 from kamsizer import bias, limits, ngspice, opamp, ptat, units
-from kamsizer.errors import InputError
 
 from conftest import ROOT
 
@@ -86,6 +83,17 @@ def test_ib_and_supply_current_match_hand_calculation(design, bench):
         f"I_DD hand {idd_hand * 1e6:.4g} uA ({branches:g} I_b), simulated {bench['idd_ua']:.4g} uA"
 
 
+def test_predicted_supply_current_matches_bench(design, bench, room_tables, tmp_path):
+    # The branch count alone leaves out the start-up chain, about 0.2 uA here, and a chain current taken with
+    # the wrong sign would miss by twice that.
+    corner = limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")
+    point = (corner, ROOM, SUPPLY)
+    prediction = ptat.predict(design, opamp.load_design(OPAMP_DESIGN), room_tables, point)
+    chain = ptat.chain_currents(design, [point], tmp_path)[0]
+    assert 0.1e-6 < chain < 0.4e-6
+    assert (prediction.idd + chain) * 1e6 == pytest.approx(bench["idd_ua"], rel=0.03)
+
+
 # LOOP SIGN
 # A plain operating point does not converge reliably on this loop, so both runs settle from the bench's ramp.
 
@@ -139,72 +147,6 @@ def test_rb_doubled_patch(tmp_path, design):
     assert resistance(after_beta) == resistance(before_beta)
 
 
-# PHASE MARGIN
-
-LOW_POLE = 2 * math.pi * 10.0
-DC_GAIN = 1e4
-GRID = np.logspace(0, 7, 71)                      # the loop check's dec 10 sweep, 1 Hz to 10 MHz
-FLOOR = ptat.PHASE_TARGET + ptat.PHASE_MARGIN
-
-
-def two_pole(high_pole, gain=DC_GAIN, frequency=GRID):
-    s = 2j * math.pi * frequency
-    return gain / ((1 + s / LOW_POLE) * (1 + s / high_pole))
-
-
-def analytic(high_pole, gain=DC_GAIN):
-    """Unity-gain frequency in Hz and phase margin in degrees of the two-pole loop."""
-    a, b, c = 1 / (LOW_POLE * high_pole) ** 2, 1 / LOW_POLE ** 2 + 1 / high_pole ** 2, 1 - gain ** 2
-    omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    return omega / (2 * math.pi), 180 - math.degrees(math.atan(omega / LOW_POLE) + math.atan(omega / high_pole))
-
-
-def pole_for(margin):
-    return optimize.brentq(lambda pole: analytic(pole)[1] - margin, 2 * math.pi * 1e3, 2 * math.pi * 1e8)
-
-
-def test_phase_margin_of_two_pole_loop():
-    pole = pole_for(62.0)
-    unity, margin = ptat.phase_margin(GRID, two_pole(pole))
-    expected_unity, expected_margin = analytic(pole)
-    assert unity == pytest.approx(expected_unity, rel=0.01)
-    assert margin == pytest.approx(expected_margin, abs=0.5)
-
-
-@pytest.mark.parametrize("offset", [-0.5, 0.5], ids=["just_below", "just_above"])
-def test_phase_margin_lands_on_right_side_of_floor(offset):
-    _, margin = ptat.phase_margin(GRID, two_pole(pole_for(FLOOR + offset)))
-    assert (margin >= FLOOR) == (offset > 0), margin
-
-
-@pytest.mark.parametrize("gain", [
-    -two_pole(pole_for(62.0)),
-    two_pole(2 * math.pi * 1e9, gain=1e9),
-    two_pole(pole_for(62.0), gain=0.8),
-], ids=["positive_feedback", "never_crosses", "below_one"])
-def test_phase_margin_refuses(gain):
-    with pytest.raises(InputError):
-        ptat.phase_margin(GRID, gain)
-
-
-def test_phase_margin_refuses_nan_gain():
-    gain = two_pole(pole_for(62.0))
-    gain[40] = complex(math.nan, math.nan)
-    with pytest.raises(InputError):
-        ptat.phase_margin(GRID, gain)
-
-
-@pytest.mark.xfail(strict=True, reason="phase_margin checks only the gain for NaN; a NaN frequency at the "
-                                       "crossing comes back as a NaN unity frequency")
-def test_phase_margin_refuses_nan_frequency():
-    gain = two_pole(pole_for(62.0))
-    frequency = GRID.copy()
-    crossing = np.nonzero(np.abs(gain) < 1)[0][0]
-    frequency[crossing] = math.nan
-    with pytest.raises(InputError):
-        ptat.phase_margin(frequency, gain)
-
-
 # BAD INPUTS
 
 GOOD = {"--ib": "160n", "--ratio": "5", "--tmin": "-40", "--tmax": "180", "--vdd": "3.0:3.6"}
@@ -220,12 +162,9 @@ BAD_INPUTS = {
     "rhigh": ({"--res": "rhigh"}, r"--res rhigh: I_b would span 85(\.\d+)? to 473(\.\d+)? nA"),
     "unknown_material": ({"--res": "nokit"}, "--res nokit"),
 }
-ARGPARSE_SIGN = pytest.mark.xfail(strict=True, reason="argparse takes '-160n' after --ib for an option and prints "
-                                                      "its usage, not one kamsizer: line")
 
 
-@pytest.mark.parametrize("case", [pytest.param(name, marks=ARGPARSE_SIGN) if name == "negative_ib" else name
-                                  for name in BAD_INPUTS])
+@pytest.mark.parametrize("case", list(BAD_INPUTS))
 def test_ptat_refuses_bad_input(run_kamsizer, tmp_path, limits_path, case):
     changes, named = BAD_INPUTS[case]
     out, runs, tables = tmp_path / "out", tmp_path / "runs", tmp_path / "tables"

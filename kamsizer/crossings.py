@@ -1,0 +1,163 @@
+import re
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bias, kit, limits, ngspice, opamp, ptat, views
+from .errors import InputError
+
+GENERATOR = "kamsizer crossings"
+BENCHES = {"opamp_fc": "opamp_dc", "frontend": "ib"}    # the shortest bench of each block
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
+
+
+@dataclass(frozen=True)
+class Crossing:
+    label: str
+    corner: limits.Corner      # its temp and vdd are the crossing's own
+    reason: str
+
+
+# POINTS
+# Crossings of the ranges that the corner table does not pair: the slow and fast MOS extremes at the opposite
+# temperature ends, and the skewed MOS corners against the resistor extreme that the table leaves out.
+POINTS = (
+    Crossing("slow and cold", limits.Corner("ss_res_bcs", "ss", "bcs", "bcs", "bcs", 3.0, -40.0),
+             "highest thresholds with the least headroom"),
+    Crossing("fast and hot at low supply", limits.Corner("ff_res_wcs", "ff", "wcs", "wcs", "wcs", 3.0, 180.0),
+             "most leakage with the least headroom"),
+    Crossing("sf against res_bcs", limits.Corner("sf_res_bcs", "sf", "bcs", "bcs", "bcs", 3.6, 180.0),
+             "largest I_b and supply current"),
+    Crossing("fs against res_wcs", limits.Corner("fs_res_wcs", "fs", "wcs", "wcs", "wcs", 3.0, -40.0),
+             "smallest I_b"),
+)
+
+
+@dataclass
+class Result:
+    crossing: Crossing
+    cell: str
+    bench: str
+    figures: dict
+
+
+# CONFIGURATION
+
+def configuration(path):
+    """Benches by name and every row, the locked ones and the project's own, from a signoff configuration."""
+    data = limits.read(path, "signoff configuration")
+    if "include" not in data:
+        raise InputError(f"{path}: includes no limits file")
+    included = limits.read(data["include"])
+    benches = {entry["name"]: entry for entry in data.get("bench", [])}
+    rows = included.get("spec", []) + data.get("spec", [])
+    return benches, rows, included
+
+
+def rows_of(rows, bench):
+    return [row for row in rows if row.get("figure", "").split(".")[0] == bench]
+
+
+# RUNS
+
+def deck(bench_text, corner, netlist):
+    title, _, body = bench_text.partition("\n")
+    return "\n".join([title, ptat.corner_lines(corner, corner.temp, corner.vdd),
+                      f".include {Path(netlist).resolve()}", body])
+
+
+def run(job):
+    folder, text = job
+    folder = ngspice.prepare(folder)
+    log = ngspice.run(folder, text)
+    return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+def predicted(cell, corner, tables, opamp_design, frontend_design, loop):
+    """The figures that the bench's post step adds, from the same models as `kamsizer predict`."""
+    if cell == "opamp_fc":
+        return {"gain_pred_db": opamp.predict_point(opamp_design, tables, corner, corner.temp, corner.vdd,
+                                                    loop).gain_db}
+    point = ptat.predict(frontend_design, opamp_design, tables, (corner, corner.temp, corner.vdd))
+    return {"ib_pred_na": point.ib * 1e9}
+
+
+def errors(figures):
+    if "gain_pred_db" in figures and "gain_db" in figures:
+        figures["gain_err_db"] = abs(figures["gain_pred_db"] - figures["gain_db"])
+    if "ib_pred_na" in figures and "ib_na" in figures:
+        if figures["ib_na"] <= 0:
+            raise InputError(f"ib_na = {figures['ib_na']:g}: no current to compare with")
+        figures["ib_err_pct"] = 100 * abs(figures["ib_pred_na"] - figures["ib_na"]) / figures["ib_na"]
+    return figures
+
+
+# VERDICTS
+
+def verdict(row, value):
+    low, high = row.get("min"), row.get("max")
+    if value is None:
+        return "not measured"
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "misses"
+    return "holds"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def table_rows(results, rows):
+    lines = []
+    for result in results:
+        for row in rows_of(rows, result.bench):
+            figure = row["figure"].split(".", 1)[1]
+            value = result.figures.get(figure)
+            lines.append({"label": result.crossing.label, "corner": result.crossing.corner, "bench": result.bench,
+                          "row": row["name"] + (" (stretch)" if row.get("stretch") else ""),
+                          "value": "none" if value is None else views.number(value), "limit": limit_text(row),
+                          "verdict": verdict(row, value), "binding": not row.get("stretch")})
+    return lines
+
+
+# COMMAND
+
+def command(args):
+    benches, rows, _ = configuration(args.config)
+    tables = Path(args.tables)
+    if not tables.is_dir():
+        raise InputError(f"--tables {tables}: no tables (run 'kamsizer tables' first)")
+    opamp_design = opamp.load_design(args.opamp)
+    frontend_design = ptat.load_design(args.frontend)
+    loop = bias.load_loop(args.frontend)
+
+    jobs, keys = [], []
+    for cell, bench in BENCHES.items():
+        if bench not in benches or "deck" not in benches[bench]:
+            raise InputError(f"{args.config}: no deck for bench {bench}")
+        netlist = Path(args.netlists) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise InputError(f"{netlist}: no netlist (run 'make netlist' first)")
+        text = Path(benches[bench]["deck"]).read_text()
+        for crossing in POINTS:
+            jobs.append((Path(args.runs) / f"{bench}_{crossing.corner.name}", deck(text, crossing.corner, netlist)))
+            keys.append((crossing, cell, bench))
+    with ProcessPoolExecutor(max_workers=kit.cores()) as pool:
+        outputs = list(pool.map(run, jobs))
+
+    results = []
+    for (crossing, cell, bench), figures in zip(keys, outputs):
+        figures.update(predicted(cell, crossing.corner, tables, opamp_design, frontend_design, loop))
+        results.append(Result(crossing, cell, bench, errors(figures)))
+    lines = table_rows(results, rows)
+    for line in lines:
+        print(f"{line['label']}: {line['row']} {line['value']} ({line['verdict']})")
+    text = views.render("studies/crossings.md.j2", generator=GENERATOR, points=POINTS, lines=lines, benches=BENCHES,
+                        misses=[line for line in lines if line["verdict"] != "holds" and line["binding"]])
+    for path in views.write(args.out, {"reports/crossings.md": text}):
+        print(f"wrote {path}")

@@ -1,0 +1,10 @@
+** a mirror gate inside a subcircuit whose pin is on VG, written for the loop bench's netlist tests
+.subckt frontend VDD VSS VBE1 VBE2 IBOUT
+XMPUA SA VG VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMN6 VG VCN FB VSS sg13_hv_nmos w=1.5u l=3u ng=1 m=1
+XLEG VDD VG IBOUT leg
+.ends
+
+.subckt leg VDD GATE OUT
+XMPU OUT GATE VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+.ends

@@ -21,6 +21,10 @@ make frontend
 
 This builds the gm/ID tables at every temperature of the specification, sizes the front end and the op-amp, sizes both once more into `build/rebuilt/` for the comparison with the committed views, netlists the schematics with xschem, draws the op-amp's layout and runs `signoff run signoff/frontend.toml`. The separate steps are `make tables`, `make design`, `make rebuilt`, `make netlist`, `make layout` and `make signoff`.
 
+`make crossings` runs the shortest bench of each block once, outside CI, at the crossings of the ranges that the corner table does not pair (slow and cold, fast and hot at low supply, and the skewed MOS corners against the other resistor extreme), and writes `reports/crossings.md`.
+
+`make study-linearity` runs the dVBE linearity study (`kamsizer study linearity`) and writes `reports/linearity.md`.
+
 `make study-output-level` repeats the output-level case of the design review (`doc/design_review.rst`) at ff_bcs, 180 C and 3.0 V.
 
 `make study-thermal-notice` runs the op-amp's level bench at tt, 125 C and 3.0 V with and without self-heating in the input-level npn13G2, the case of the thermal-node NaN notice in the table review of `doc/design_review.rst`.
@@ -42,7 +46,7 @@ make test
 | cell | sizer | schematic | layout | benches | report | signed-off figures |
 |---|---|---|---|---|---|---|
 | `opamp_fc` | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, sizes in `design/opamp_fc.toml` | `kamsizer layout opamp_fc`, cell data in `kamsizer/layout/opamp_fc.py` | `benches/opamp_fc_dc.sp` (bench `opamp_dc`), `benches/opamp_fc_level.sp` (bench `opamp_level`) | `reports/opamp_fc.md` | DRC, LVS, `opamp_gain`, `gain_prediction`, `opamp_output_level`, `opamp_load_headroom` |
-| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`) | `reports/frontend.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction` on the schematic |
+| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`), `benches/frontend_startup.sp` (bench `startup`), `benches/frontend_lin.sp` (bench `lin`), `kamsizer loop` (command bench `loop`) | `reports/frontend.md`, `reports/linearity.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction`, `startup_ramp`, `startup_zero`, `loop_pm` on the schematic; `dvbe_linearity` is missed (`signoff/pending`) |
 
 Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and router that every cell's layout uses are in `kamsizer/layout/place.py`.
 
@@ -52,9 +56,14 @@ Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and ro
 |---|---|
 | `kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps -40,27,180` | `build/tables/`, one file per device, MOS corner and temperature |
 | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_fc_dc.sp`, `benches/opamp_fc_level.sp`, `reports/opamp_fc.md` |
-| `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, `.toml`, `benches/frontend_ib.sp`, `benches/frontend_psr.sp`, `reports/frontend.md` |
+| `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, `.toml`, `benches/frontend_ib.sp`, `benches/frontend_psr.sp`, `benches/frontend_startup.sp`, `benches/frontend_lin.sp`, `reports/frontend.md` |
 | `kamsizer layout opamp_fc` | `build/gds/opamp_fc.gds` from `build/netlist/opamp_fc.spice` |
 | `kamsizer predict gain` | the predicted gain at `SIGNOFF_CORNER`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` |
 | `kamsizer predict ib` | the predicted I_b at the same point, from the front end's model |
+| `kamsizer crossings` | `reports/crossings.md`, each block's shortest bench at the crossings |
+| `kamsizer loop` | the loop bench: breaks `$SIGNOFF_NETLIST` at VG with a Tian probe and prints `loop_pm_deg` and `loop_unity_khz` |
+| `kamsizer measure startup` | the startup bench's post step: `t99_us` and `zero_t99_us` from the waveforms in `$SIGNOFF_DIR` |
+| `kamsizer measure lin` | the lin bench's post step: `dvbe_dev_pct` from the sweep in `$SIGNOFF_DIR` |
+| `kamsizer study linearity` | `reports/linearity.md`, the prediction and the recorded attempts of the dVBE linearity study |
 
 `python -m kamsizer` runs the same command line. A bad input stops a command with one line naming it and exit code 2.

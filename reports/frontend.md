@@ -72,133 +72,135 @@ The MOS devices on these nodes are the cascodes of the mirror legs and the op-am
 
 ## Start-up and cascode bias
 
-VC, the cascode gate line, is set by a stack of PMOS devices from VDD that an NMOS sink pulls I_b through. The sink's gate VN comes from an uncascoded mirror leg into an NMOS diode. A chain of diode-connected PMOS devices pulls the start-up gate X towards VDD, and an NMOS on VN pulls it to VSS while I_b flows. While no current flows, X turns on one NMOS that pulls VG down and one that pulls VC down. All start-up devices have L = 10 um, so their leakage at 180 C stays far below the budget.
+VC, the cascode gate line, is set by a stack of PMOS devices from VDD that an NMOS sink pulls I_b through. The sink's gate VN comes from an uncascoded mirror leg into an NMOS diode. A chain of 2 diode-connected PMOS devices pulls the start-up gate X towards VDD. The detector, an NMOS of 16 fingers on VN, mirrors 8 I_b and holds X near VSS while I_b flows. While X is high, a stack of 3 NMOS devices pulls VG down and a second stack pulls VC down. All start-up devices have L = 10 um, so their leakage at 180 C stays far below the budget.
+
+The chain must beat the detector in the zero-current state, which is not a state of zero volts. With VG at VDD, the off-current of MPUN still lifts VN to 0.1 to 0.35 V, and the loop can crawl at a few nA with the op-amp starved of bias. A longer chain conducts only picoamperes at -40 C, so X stayed low there and the loop held at zero. Two devices conduct 130.7 to 490.5 nA from VDD at every point below, which the detector overcomes once I_b passes 16.34 to 61.32 nA, well below its lowest final value. The chain conducts while the loop runs, so its current is part of I_DD.
 
 ## Compensation
 
-A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD. It is the smallest that keeps the phase margin of the loop, broken at VG, at least 10 degrees above the 45 degrees of the row at every point below. The lowest margin is 62.65 degrees at ff_wcs, -40 C and 3.6 V, with unity gain at 213.2 kHz.
+A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD. It is the smallest that keeps the phase margin of the loop, broken at VG, at least 10 degrees above the 45 degrees of the row at every point below. The lowest margin is 62.79 degrees at ff_wcs, -40 C and 3.6 V, with unity gain at 213.1 kHz.
 
 | corner | temp (C) | VDD (V) | unity gain (kHz) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | -40 | 3 | 214.7 | 63.95 |
-| tt | -40 | 3.6 | 218.6 | 63.52 |
-| tt | 27 | 3 | 209.3 | 64.94 |
-| tt | 27 | 3.6 | 213.1 | 64.55 |
-| tt | 125 | 3 | 196.6 | 65.94 |
-| tt | 125 | 3.6 | 200.1 | 65.66 |
-| tt | 180 | 3 | 191.3 | 64.93 |
-| tt | 180 | 3.6 | 195.4 | 64.42 |
-| ss_wcs | -40 | 3 | 206.4 | 63.65 |
-| ss_wcs | -40 | 3.6 | 210.2 | 63.18 |
-| ss_wcs | 27 | 3 | 201.4 | 64.67 |
-| ss_wcs | 27 | 3.6 | 205.2 | 64.24 |
-| ss_wcs | 125 | 3 | 189.3 | 65.44 |
-| ss_wcs | 125 | 3.6 | 192.9 | 65.15 |
-| ss_wcs | 180 | 3 | 184.4 | 64.41 |
-| ss_wcs | 180 | 3.6 | 188.4 | 63.85 |
-| ss_bcs | -40 | 3 | 220 | 64.86 |
-| ss_bcs | -40 | 3.6 | 223.7 | 64.5 |
-| ss_bcs | 27 | 3 | 214.5 | 65.81 |
-| ss_bcs | 27 | 3.6 | 218.1 | 65.47 |
-| ss_bcs | 125 | 3 | 201.3 | 66.87 |
-| ss_bcs | 125 | 3.6 | 204.8 | 66.52 |
-| ss_bcs | 180 | 3 | 195.5 | 66.18 |
-| ss_bcs | 180 | 3.6 | 199.3 | 65.76 |
-| ff_bcs | -40 | 3 | 223.2 | 64.39 |
-| ff_bcs | -40 | 3.6 | 227.1 | 64 |
-| ff_bcs | 27 | 3 | 217.4 | 65.35 |
-| ff_bcs | 27 | 3.6 | 221.2 | 65 |
-| ff_bcs | 125 | 3 | 204 | 66.39 |
-| ff_bcs | 125 | 3.6 | 207.5 | 66.03 |
-| ff_bcs | 180 | 3 | 198.5 | 65.59 |
-| ff_bcs | 180 | 3.6 | 202.6 | 65 |
-| ff_wcs | -40 | 3 | 209.2 | 63.16 |
-| ff_wcs | -40 | 3.6 | 213.2 | 62.65 |
-| ff_wcs | 27 | 3 | 204 | 64.2 |
-| ff_wcs | 27 | 3.6 | 207.9 | 63.74 |
-| ff_wcs | 125 | 3 | 191.6 | 65.05 |
-| ff_wcs | 125 | 3.6 | 195.4 | 64.74 |
-| ff_wcs | 180 | 3 | 187.1 | 63.75 |
-| ff_wcs | 180 | 3.6 | 191.4 | 63.11 |
-| sf_wcs | -40 | 3 | 208.2 | 63.32 |
-| sf_wcs | -40 | 3.6 | 212.2 | 62.82 |
-| sf_wcs | 27 | 3 | 203.1 | 64.34 |
-| sf_wcs | 27 | 3.6 | 206.9 | 63.9 |
-| sf_wcs | 125 | 3 | 190.8 | 65.14 |
-| sf_wcs | 125 | 3.6 | 194.5 | 64.85 |
-| sf_wcs | 180 | 3 | 186.2 | 63.91 |
-| sf_wcs | 180 | 3.6 | 190.4 | 63.29 |
-| fs_bcs | -40 | 3 | 221.5 | 64.71 |
-| fs_bcs | -40 | 3.6 | 225.2 | 64.34 |
-| fs_bcs | 27 | 3 | 215.8 | 65.66 |
-| fs_bcs | 27 | 3.6 | 219.6 | 65.32 |
-| fs_bcs | 125 | 3 | 202.5 | 66.73 |
-| fs_bcs | 125 | 3.6 | 206 | 66.37 |
-| fs_bcs | 180 | 3 | 196.7 | 66.04 |
-| fs_bcs | 180 | 3.6 | 200.6 | 65.57 |
+| tt | -40 | 3 | 214.6 | 64.1 |
+| tt | -40 | 3.6 | 218.5 | 63.68 |
+| tt | 27 | 3 | 209.2 | 65.04 |
+| tt | 27 | 3.6 | 213 | 64.69 |
+| tt | 125 | 3 | 196.4 | 65.93 |
+| tt | 125 | 3.6 | 200 | 65.62 |
+| tt | 180 | 3 | 191.2 | 65.01 |
+| tt | 180 | 3.6 | 195.3 | 64.43 |
+| ss_wcs | -40 | 3 | 206.2 | 63.7 |
+| ss_wcs | -40 | 3.6 | 210.1 | 63.29 |
+| ss_wcs | 27 | 3 | 201.3 | 64.65 |
+| ss_wcs | 27 | 3.6 | 205.1 | 64.27 |
+| ss_wcs | 125 | 3 | 189.2 | 65.54 |
+| ss_wcs | 125 | 3.6 | 192.8 | 65.2 |
+| ss_wcs | 180 | 3 | 184.3 | 64.56 |
+| ss_wcs | 180 | 3.6 | 188.3 | 63.98 |
+| ss_bcs | -40 | 3 | 219.9 | 65.03 |
+| ss_bcs | -40 | 3.6 | 223.6 | 64.69 |
+| ss_bcs | 27 | 3 | 214.4 | 65.95 |
+| ss_bcs | 27 | 3.6 | 218 | 65.63 |
+| ss_bcs | 125 | 3 | 201.2 | 66.84 |
+| ss_bcs | 125 | 3.6 | 204.7 | 66.55 |
+| ss_bcs | 180 | 3 | 195.4 | 66.18 |
+| ss_bcs | 180 | 3.6 | 199.2 | 65.71 |
+| ff_bcs | -40 | 3 | 223.1 | 64.58 |
+| ff_bcs | -40 | 3.6 | 226.9 | 64.17 |
+| ff_bcs | 27 | 3 | 217.3 | 65.51 |
+| ff_bcs | 27 | 3.6 | 221.1 | 65.18 |
+| ff_bcs | 125 | 3 | 203.9 | 66.41 |
+| ff_bcs | 125 | 3.6 | 207.4 | 66.1 |
+| ff_bcs | 180 | 3 | 198.4 | 65.55 |
+| ff_bcs | 180 | 3.6 | 202.4 | 65 |
+| ff_wcs | -40 | 3 | 209.1 | 63.26 |
+| ff_wcs | -40 | 3.6 | 213.1 | 62.79 |
+| ff_wcs | 27 | 3 | 203.9 | 64.22 |
+| ff_wcs | 27 | 3.6 | 207.8 | 63.82 |
+| ff_wcs | 125 | 3 | 191.5 | 65.11 |
+| ff_wcs | 125 | 3.6 | 195.2 | 64.75 |
+| ff_wcs | 180 | 3 | 187 | 63.88 |
+| ff_wcs | 180 | 3.6 | 191.3 | 63.18 |
+| sf_wcs | -40 | 3 | 208.1 | 63.4 |
+| sf_wcs | -40 | 3.6 | 212.1 | 62.95 |
+| sf_wcs | 27 | 3 | 203 | 64.34 |
+| sf_wcs | 27 | 3.6 | 206.8 | 63.96 |
+| sf_wcs | 125 | 3 | 190.7 | 65.22 |
+| sf_wcs | 125 | 3.6 | 194.3 | 64.87 |
+| sf_wcs | 180 | 3 | 186.1 | 64.04 |
+| sf_wcs | 180 | 3.6 | 190.3 | 63.38 |
+| fs_bcs | -40 | 3 | 221.3 | 64.88 |
+| fs_bcs | -40 | 3.6 | 225.1 | 64.52 |
+| fs_bcs | 27 | 3 | 215.7 | 65.81 |
+| fs_bcs | 27 | 3.6 | 219.4 | 65.49 |
+| fs_bcs | 125 | 3 | 202.4 | 66.72 |
+| fs_bcs | 125 | 3.6 | 205.9 | 66.42 |
+| fs_bcs | 180 | 3 | 196.6 | 66.03 |
+| fs_bcs | 180 | 3.6 | 200.5 | 65.53 |
 
 ## Predictions
 
-I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet and temperature, with beta and leakage. VBE1 and VBE2 follow at that I_b. VG is the mirror gate level from the gm/ID tables with the cascode at VC. I_DD counts 18.25 times I_b: the mirror legs, the two legs of the cascode bias and the op-amp's own legs. Predicted I_b spans 113.5 to 268.8 nA and I_DD reaches 4.906 uA.
+I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet and temperature, with beta and leakage. VBE1 and VBE2 follow at that I_b. VG is the mirror gate level from the gm/ID tables with the cascode at VC. I_DD counts 18.25 times I_b (the mirror legs, the two legs of the cascode bias and the op-amp's own legs) and the start-up chain's current from an operating point of the chain alone with X at VSS. Predicted I_b spans 113.5 to 268.8 nA and I_DD reaches 5.205 uA.
 
 | corner | temp (C) | VDD (V) | I_b (nA) | I_DD (uA) | VBE1 (V) | VBE2 (V) | VG (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 3 | 124.7 | 2.276 | 0.7005 | 0.7332 | 1.868 |
-| tt | -40 | 3.6 | 124.7 | 2.276 | 0.7005 | 0.7332 | 2.468 |
-| tt | 27 | 3 | 161.1 | 2.94 | 0.5987 | 0.6413 | 1.783 |
-| tt | 27 | 3.6 | 161.1 | 2.94 | 0.5987 | 0.6413 | 2.383 |
-| tt | 125 | 3 | 213.4 | 3.894 | 0.4422 | 0.4996 | 1.653 |
-| tt | 125 | 3.6 | 213.4 | 3.894 | 0.4422 | 0.4996 | 2.253 |
-| tt | 180 | 3 | 241.7 | 4.411 | 0.3483 | 0.4143 | 1.579 |
-| tt | 180 | 3.6 | 241.7 | 4.411 | 0.3483 | 0.4143 | 2.179 |
-| ss_wcs | -40 | 3 | 113.6 | 2.074 | 0.7047 | 0.7374 | 1.827 |
-| ss_wcs | -40 | 3.6 | 113.6 | 2.074 | 0.7047 | 0.7374 | 2.427 |
-| ss_wcs | 27 | 3 | 146.8 | 2.679 | 0.6041 | 0.6467 | 1.747 |
-| ss_wcs | 27 | 3.6 | 146.8 | 2.679 | 0.6041 | 0.6467 | 2.347 |
-| ss_wcs | 125 | 3 | 194.5 | 3.55 | 0.4495 | 0.507 | 1.625 |
-| ss_wcs | 125 | 3.6 | 194.5 | 3.55 | 0.4495 | 0.507 | 2.225 |
-| ss_wcs | 180 | 3 | 220.4 | 4.022 | 0.3565 | 0.4225 | 1.555 |
-| ss_wcs | 180 | 3.6 | 220.4 | 4.022 | 0.3565 | 0.4225 | 2.155 |
-| ss_bcs | -40 | 3 | 138.3 | 2.524 | 0.6979 | 0.7306 | 1.783 |
-| ss_bcs | -40 | 3.6 | 138.3 | 2.524 | 0.6979 | 0.7306 | 2.383 |
-| ss_bcs | 27 | 3 | 178.6 | 3.26 | 0.5953 | 0.6379 | 1.688 |
-| ss_bcs | 27 | 3.6 | 178.6 | 3.26 | 0.5953 | 0.6379 | 2.288 |
-| ss_bcs | 125 | 3 | 236.5 | 4.316 | 0.4376 | 0.4951 | 1.541 |
-| ss_bcs | 125 | 3.6 | 236.5 | 4.316 | 0.4376 | 0.4951 | 2.141 |
-| ss_bcs | 180 | 3 | 267.9 | 4.89 | 0.3433 | 0.4093 | 1.456 |
-| ss_bcs | 180 | 3.6 | 267.9 | 4.89 | 0.3433 | 0.4093 | 2.056 |
-| ff_bcs | -40 | 3 | 138.3 | 2.524 | 0.6979 | 0.7306 | 1.904 |
-| ff_bcs | -40 | 3.6 | 138.3 | 2.524 | 0.6979 | 0.7306 | 2.504 |
-| ff_bcs | 27 | 3 | 178.6 | 3.26 | 0.5953 | 0.6379 | 1.814 |
-| ff_bcs | 27 | 3.6 | 178.6 | 3.26 | 0.5953 | 0.6379 | 2.414 |
-| ff_bcs | 125 | 3 | 236.5 | 4.316 | 0.4376 | 0.4951 | 1.675 |
-| ff_bcs | 125 | 3.6 | 236.5 | 4.316 | 0.4376 | 0.4951 | 2.275 |
-| ff_bcs | 180 | 3 | 267.9 | 4.89 | 0.3433 | 0.4093 | 1.595 |
-| ff_bcs | 180 | 3.6 | 267.9 | 4.89 | 0.3433 | 0.4093 | 2.195 |
-| ff_wcs | -40 | 3 | 113.6 | 2.074 | 0.7047 | 0.7374 | 1.947 |
-| ff_wcs | -40 | 3.6 | 113.6 | 2.074 | 0.7047 | 0.7374 | 2.547 |
-| ff_wcs | 27 | 3 | 146.8 | 2.679 | 0.6041 | 0.6467 | 1.871 |
-| ff_wcs | 27 | 3.6 | 146.8 | 2.679 | 0.6041 | 0.6467 | 2.471 |
-| ff_wcs | 125 | 3 | 194.5 | 3.55 | 0.4495 | 0.507 | 1.755 |
-| ff_wcs | 125 | 3.6 | 194.5 | 3.55 | 0.4495 | 0.507 | 2.355 |
-| ff_wcs | 180 | 3 | 220.4 | 4.022 | 0.3565 | 0.4225 | 1.689 |
-| ff_wcs | 180 | 3.6 | 220.4 | 4.022 | 0.3565 | 0.4225 | 2.289 |
-| sf_wcs | -40 | 3 | 113.5 | 2.071 | 0.6939 | 0.7266 | 1.918 |
-| sf_wcs | -40 | 3.6 | 113.5 | 2.071 | 0.6939 | 0.7266 | 2.518 |
-| sf_wcs | 27 | 3 | 146.5 | 2.674 | 0.59 | 0.6326 | 1.841 |
-| sf_wcs | 27 | 3.6 | 146.5 | 2.674 | 0.59 | 0.6326 | 2.441 |
-| sf_wcs | 125 | 3 | 193.9 | 3.54 | 0.4306 | 0.488 | 1.724 |
-| sf_wcs | 125 | 3.6 | 193.9 | 3.54 | 0.4306 | 0.488 | 2.324 |
-| sf_wcs | 180 | 3 | 219.7 | 4.009 | 0.3347 | 0.4007 | 1.658 |
-| sf_wcs | 180 | 3.6 | 219.7 | 4.009 | 0.3347 | 0.4007 | 2.258 |
-| fs_bcs | -40 | 3 | 138.5 | 2.527 | 0.7087 | 0.7414 | 1.814 |
-| fs_bcs | -40 | 3.6 | 138.5 | 2.527 | 0.7087 | 0.7414 | 2.414 |
-| fs_bcs | 27 | 3 | 179 | 3.266 | 0.6094 | 0.652 | 1.719 |
-| fs_bcs | 27 | 3.6 | 179 | 3.266 | 0.6094 | 0.652 | 2.319 |
-| fs_bcs | 125 | 3 | 237.2 | 4.329 | 0.4566 | 0.5141 | 1.574 |
-| fs_bcs | 125 | 3.6 | 237.2 | 4.329 | 0.4566 | 0.5141 | 2.174 |
-| fs_bcs | 180 | 3 | 268.8 | 4.906 | 0.3652 | 0.4311 | 1.49 |
-| fs_bcs | 180 | 3.6 | 268.8 | 4.906 | 0.3652 | 0.4311 | 2.09 |
+| tt | -40 | 3 | 124.7 | 2.472 | 0.7005 | 0.7332 | 1.868 |
+| tt | -40 | 3.6 | 124.7 | 2.687 | 0.7005 | 0.7332 | 2.468 |
+| tt | 27 | 3 | 161.1 | 3.114 | 0.5987 | 0.6413 | 1.783 |
+| tt | 27 | 3.6 | 161.1 | 3.286 | 0.5987 | 0.6413 | 2.383 |
+| tt | 125 | 3 | 213.4 | 4.053 | 0.4422 | 0.4996 | 1.653 |
+| tt | 125 | 3.6 | 213.4 | 4.184 | 0.4422 | 0.4996 | 2.253 |
+| tt | 180 | 3 | 241.7 | 4.568 | 0.3483 | 0.4143 | 1.579 |
+| tt | 180 | 3.6 | 241.7 | 4.684 | 0.3483 | 0.4143 | 2.179 |
+| ss_wcs | -40 | 3 | 113.6 | 2.224 | 0.7047 | 0.7374 | 1.827 |
+| ss_wcs | -40 | 3.6 | 113.6 | 2.412 | 0.7047 | 0.7374 | 2.427 |
+| ss_wcs | 27 | 3 | 146.8 | 2.817 | 0.6041 | 0.6467 | 1.747 |
+| ss_wcs | 27 | 3.6 | 146.8 | 2.968 | 0.6041 | 0.6467 | 2.347 |
+| ss_wcs | 125 | 3 | 194.5 | 3.681 | 0.4495 | 0.507 | 1.625 |
+| ss_wcs | 125 | 3.6 | 194.5 | 3.797 | 0.4495 | 0.507 | 2.225 |
+| ss_wcs | 180 | 3 | 220.4 | 4.153 | 0.3565 | 0.4225 | 1.555 |
+| ss_wcs | 180 | 3.6 | 220.4 | 4.257 | 0.3565 | 0.4225 | 2.155 |
+| ss_bcs | -40 | 3 | 138.3 | 2.675 | 0.6979 | 0.7306 | 1.783 |
+| ss_bcs | -40 | 3.6 | 138.3 | 2.863 | 0.6979 | 0.7306 | 2.383 |
+| ss_bcs | 27 | 3 | 178.6 | 3.397 | 0.5953 | 0.6379 | 1.688 |
+| ss_bcs | 27 | 3.6 | 178.6 | 3.548 | 0.5953 | 0.6379 | 2.288 |
+| ss_bcs | 125 | 3 | 236.5 | 4.447 | 0.4376 | 0.4951 | 1.541 |
+| ss_bcs | 125 | 3.6 | 236.5 | 4.563 | 0.4376 | 0.4951 | 2.141 |
+| ss_bcs | 180 | 3 | 267.9 | 5.021 | 0.3433 | 0.4093 | 1.456 |
+| ss_bcs | 180 | 3.6 | 267.9 | 5.124 | 0.3433 | 0.4093 | 2.056 |
+| ff_bcs | -40 | 3 | 138.3 | 2.771 | 0.6979 | 0.7306 | 1.904 |
+| ff_bcs | -40 | 3.6 | 138.3 | 3.015 | 0.6979 | 0.7306 | 2.504 |
+| ff_bcs | 27 | 3 | 178.6 | 3.475 | 0.5953 | 0.6379 | 1.814 |
+| ff_bcs | 27 | 3.6 | 178.6 | 3.669 | 0.5953 | 0.6379 | 2.414 |
+| ff_bcs | 125 | 3 | 236.5 | 4.508 | 0.4376 | 0.4951 | 1.675 |
+| ff_bcs | 125 | 3.6 | 236.5 | 4.654 | 0.4376 | 0.4951 | 2.275 |
+| ff_bcs | 180 | 3 | 267.9 | 5.076 | 0.3433 | 0.4093 | 1.595 |
+| ff_bcs | 180 | 3.6 | 267.9 | 5.205 | 0.3433 | 0.4093 | 2.195 |
+| ff_wcs | -40 | 3 | 113.6 | 2.321 | 0.7047 | 0.7374 | 1.947 |
+| ff_wcs | -40 | 3.6 | 113.6 | 2.564 | 0.7047 | 0.7374 | 2.547 |
+| ff_wcs | 27 | 3 | 146.8 | 2.895 | 0.6041 | 0.6467 | 1.871 |
+| ff_wcs | 27 | 3.6 | 146.8 | 3.088 | 0.6041 | 0.6467 | 2.471 |
+| ff_wcs | 125 | 3 | 194.5 | 3.742 | 0.4495 | 0.507 | 1.755 |
+| ff_wcs | 125 | 3.6 | 194.5 | 3.889 | 0.4495 | 0.507 | 2.355 |
+| ff_wcs | 180 | 3 | 220.4 | 4.209 | 0.3565 | 0.4225 | 1.689 |
+| ff_wcs | 180 | 3.6 | 220.4 | 4.337 | 0.3565 | 0.4225 | 2.289 |
+| sf_wcs | -40 | 3 | 113.5 | 2.291 | 0.6939 | 0.7266 | 1.918 |
+| sf_wcs | -40 | 3.6 | 113.5 | 2.521 | 0.6939 | 0.7266 | 2.518 |
+| sf_wcs | 27 | 3 | 146.5 | 2.868 | 0.59 | 0.6326 | 1.841 |
+| sf_wcs | 27 | 3.6 | 146.5 | 3.05 | 0.59 | 0.6326 | 2.441 |
+| sf_wcs | 125 | 3 | 193.9 | 3.715 | 0.4306 | 0.488 | 1.724 |
+| sf_wcs | 125 | 3.6 | 193.9 | 3.854 | 0.4306 | 0.488 | 2.324 |
+| sf_wcs | 180 | 3 | 219.7 | 4.18 | 0.3347 | 0.4007 | 1.658 |
+| sf_wcs | 180 | 3.6 | 219.7 | 4.302 | 0.3347 | 0.4007 | 2.258 |
+| fs_bcs | -40 | 3 | 138.5 | 2.699 | 0.7087 | 0.7414 | 1.814 |
+| fs_bcs | -40 | 3.6 | 138.5 | 2.9 | 0.7087 | 0.7414 | 2.414 |
+| fs_bcs | 27 | 3 | 179 | 3.421 | 0.6094 | 0.652 | 1.719 |
+| fs_bcs | 27 | 3.6 | 179 | 3.582 | 0.6094 | 0.652 | 2.319 |
+| fs_bcs | 125 | 3 | 237.2 | 4.473 | 0.4566 | 0.5141 | 1.574 |
+| fs_bcs | 125 | 3.6 | 237.2 | 4.597 | 0.4566 | 0.5141 | 2.174 |
+| fs_bcs | 180 | 3 | 268.8 | 5.049 | 0.3652 | 0.4311 | 1.49 |
+| fs_bcs | 180 | 3.6 | 268.8 | 5.159 | 0.3652 | 0.4311 | 2.09 |
 
 ## Devices
 
@@ -223,13 +225,14 @@ I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet a
 | MPS2 | sg13_hv_pmos | drain=NS1 gate=VC source=NS2 bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPS3 | sg13_hv_pmos | drain=NS2 gate=VC source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPD1 | sg13_hv_pmos | drain=NX1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD2 | sg13_hv_pmos | drain=NX2 gate=NX2 source=NX1 bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD3 | sg13_hv_pmos | drain=NX3 gate=NX3 source=NX2 bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD4 | sg13_hv_pmos | drain=NX4 gate=NX4 source=NX3 bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD5 | sg13_hv_pmos | drain=X gate=X source=NX4 bulk=VDD | W 0.3 um x 1, L 10 um |
-| MNX | sg13_hv_nmos | drain=X gate=VN source=VSS bulk=VSS | W 0.3 um x 4, L 10 um |
-| MNU | sg13_hv_nmos | drain=VG gate=X source=VSS bulk=VSS | W 0.3 um x 1, L 10 um |
-| MNV | sg13_hv_nmos | drain=VC gate=X source=VSS bulk=VSS | W 0.3 um x 1, L 10 um |
+| MPD2 | sg13_hv_pmos | drain=X gate=X source=NX1 bulk=VDD | W 0.3 um x 1, L 10 um |
+| MNX | sg13_hv_nmos | drain=X gate=VN source=VSS bulk=VSS | W 0.3 um x 16, L 10 um |
+| MNU1 | sg13_hv_nmos | drain=VG gate=X source=NU1 bulk=VSS | W 0.3 um x 1, L 10 um |
+| MNU2 | sg13_hv_nmos | drain=NU1 gate=X source=NU2 bulk=VSS | W 0.3 um x 1, L 10 um |
+| MNU3 | sg13_hv_nmos | drain=NU2 gate=X source=VSS bulk=VSS | W 0.3 um x 1, L 10 um |
+| MNV1 | sg13_hv_nmos | drain=VC gate=X source=NV1 bulk=VSS | W 0.3 um x 1, L 10 um |
+| MNV2 | sg13_hv_nmos | drain=NV1 gate=X source=NV2 bulk=VSS | W 0.3 um x 1, L 10 um |
+| MNV3 | sg13_hv_nmos | drain=NV2 gate=X source=VSS bulk=VSS | W 0.3 um x 1, L 10 um |
 | MPC | sg13_hv_pmos | drain=VDD gate=VG source=VDD bulk=VDD | W 1.5 um x 1, L 10 um |
 | XOP | opamp_fc | VDD=VDD VSS=VSS INP=A INN=B OUT=VG IBIAS=IBIAS | instance of opamp_fc |
 | RB1 | rppd | plus=A minus=RB_1 bulk=VSS | w 0.5 um, l 20.59 um |
