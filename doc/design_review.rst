@@ -89,7 +89,7 @@ First review
      - ``loop`` becomes a command bench that moves every gate on VG to a new node and places a Tian probe.
      - ``kamsizer loop`` and the project row ``loop_pm`` at every point of ``ib_range``. ``tests/test_loop.py``
        covers the netlist edit on schematic and extracted-like netlists with its refusals, Tian's formula against
-       a probe solved by hand, and a hand model of the loop (op-amp output resistance, mirror gm, R_b, node
+       a probe solved in closed form, and a hand model of the loop (op-amp output resistance, mirror gm, R_b, node
        capacitances and the op-amp's bias path through IBIAS) within 10 % in unity-gain frequency and 5 degrees
        in margin at tt, 27 C and 3.3 V.
 

@@ -11,7 +11,7 @@ from kamsizer.errors import InputError
 from conftest import ROOT, assert_refused
 
 KELVIN = 273.15
-TEMPS = np.arange(-40.0, 181.0, 5.0)                  # C, the row's grid written out by hand
+TEMPS = np.arange(-40.0, 181.0, 5.0)                  # C, the row's grid written out in full
 SLOPE = 143.5e-6                                       # V/K, about the front end's
 LIN_BENCH = ROOT / "benches" / "frontend_lin.sp"
 FAULTS = ROOT / "tests" / "faults"

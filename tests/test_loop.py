@@ -102,7 +102,7 @@ def test_bench_refuses_unknown_port():
 
 # TIAN'S FORMULA
 # A driver with transconductance G from the gate side and admittance Ya, into gates of admittance Yb. Broken at
-# the gates, its loop gain is G / (Ya + Yb). The four probe values below solve the probe's two runs by hand.
+# the gates, its loop gain is G / (Ya + Yb). The four probe values below solve the probe's two runs in closed form.
 
 def probe_runs(transconductance, driver, load):
     total = transconductance + driver + load
