@@ -203,8 +203,9 @@ review's own. The rows after the third are cases found while the step was built.
        point of ``ib_range`` and keeps the smallest that leaves 10 degrees above the 45 of ``loop_pm``. On this
        design the check gives 48.2 degrees at -40 C without it. One finger of W = 1.5 um and L = 10 um gives
        62.79 degrees at least (ff_wcs, -40 C, 3.6 V, unity gain at 213.1 kHz), as printed by ``make design``
-       and listed in the report "PTAT front end frontend", section "Compensation".
-     - The ``loop_pm`` row in ``signoff run`` (the same figure, 62.79 degrees at ff_wcs, -40 C and 3.6 V), and
+       at commit f16d21a and listed in the report "PTAT front end frontend", section "Compensation".
+     - The ``loop_pm`` row in ``signoff run`` (the same figure, 62.79 degrees at ff_wcs, -40 C and 3.6 V, in
+       ``.ci/run`` on a clean clone at caa1bb8), and
        ``tests/test_loop.py``'s tests of ``phase_margin``. The sizer's check and the bench share one
        measurement.
    * - 3
@@ -243,26 +244,31 @@ review's own. The rows after the third are cases found while the step was built.
      - The zero-current state is not a state of zero volts. With VG at VDD, MPUN's off-current lifts VN to 0.1 to
        0.35 V, the detector MNX of four fingers then sinks more than the chain of five diode-connected PMOS
        devices supplies, and the start-up gate X stays at 0 to 0.59 V. The loop held at zero, 170 us in the
-       bench, at all 14 points at -40 C and 11 at 27 C, and at tt, 27 C and 3.3 V it crawled at about 3 nA for
-       430 us with the op-amp starved of bias. A bench that forces VN to 0 V switches the detector off and hides
-       this.
+       bench, at all 14 points at -40 C and 11 at 27 C (``signoff sim signoff/frontend.toml startup
+       --schematic`` at all 56 points, the design of commit b919113 with the new bench), and at tt, 27 C and
+       3.3 V a 1 ms run from that state crawled at about 3 nA for 430 us with the op-amp starved of bias. A bench
+       that forces VN to 0 V switches the detector off and hides this.
      - high
-     - A chain of two devices, which conducts 131 to 491 nA at every point, against a detector of 16 fingers
-       that mirrors 8 I_b, so that the start-up lets go at 16 to 61 nA of I_b. Each pull-down is a stack of
-       three devices, which limits the kick. The chain's current is part of I_DD (at most 5.203 uA against
+     - A chain of two devices, which conducts 131 to 491 nA at every point (report "PTAT front end frontend",
+       section "Start-up and cascode bias", from ``make design`` at commit f16d21a), against a detector of 16
+       fingers that mirrors 8 I_b, so that the start-up lets go at 16 to 61 nA of I_b. Each pull-down is a stack
+       of three devices, which limits the kick. The chain's current is part of I_DD (at most 5.203 uA against
        6 uA), and the zero-state bench leaves VN and X to the operating point.
-     - The ``startup_zero`` row at every point in ``signoff run`` (at most 23.19 us at sf_wcs, -40 C, 3.6 V),
+     - The ``startup_zero`` row at every point in ``signoff run`` (at most 23.19 us at sf_wcs, -40 C, 3.6 V,
+       and I_DD at most 5.203 uA, both in ``.ci/run`` on a clean clone at caa1bb8),
        ``test_bench_starts_from_zero_state`` and ``test_predicted_supply_current_matches_bench``.
    * - 8
      - The start-up kick drives I_b to about four times its final value for 1 to 2 us, and with trapezoidal
        integration ngspice stops with "timestep too small" in an npn13G2 thermal node at some cold points
-       (``ib`` and ``psr`` at 2 of 56 points each, ``startup`` at 1 to 11 of 56 with other settings).
+       (``ib`` and ``psr`` at 2 of 56 points each, ``startup`` at 1 to 11 of 56 with other settings, in
+       ``signoff sim`` runs of a scratch copy of the tree with the new start-up path, before commit f16d21a).
      - medium
      - Every front-end transient, and the loop bench's settling run, uses gear integration with reltol = 1e-4.
      - Every front-end bench at every point of its rows in ``signoff run``.
    * - 9
      - A DC temperature sweep walked up from -40 C lands on false solutions of the loop, with I_b near zero or
-       jumping by 20 % at fs_bcs and 3.0 V and 0.05 % high at ss_bcs and 3.0 V.
+       jumping by 20 % at fs_bcs and 3.0 V and 0.05 % high at ss_bcs and 3.0 V (scratch sweeps of the design of
+       commit b919113 at all seven corners and both supplies, not committed).
      - medium
      - The ``lin`` deck walks down from 180 C, checks at every point that the op-amp's inputs agree, that the
        core repeats the bias pair's dVBE and that the supply delivers current, and compares I_b with settled

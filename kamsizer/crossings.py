@@ -60,12 +60,6 @@ def rows_of(rows, bench):
 
 # RUNS
 
-def deck(bench_text, corner, netlist):
-    title, _, body = bench_text.partition("\n")
-    return "\n".join([title, ptat.corner_lines(corner, corner.temp, corner.vdd),
-                      f".include {Path(netlist).resolve()}", body])
-
-
 def run(job):
     folder, text = job
     folder = ngspice.prepare(folder)
@@ -143,9 +137,10 @@ def command(args):
         netlist = Path(args.netlists) / f"{cell}.spice"
         if not netlist.is_file():
             raise InputError(f"{netlist}: no netlist (run 'make netlist' first)")
-        text = Path(benches[bench]["deck"]).read_text()
+        text, cells = Path(benches[bench]["deck"]).read_text(), f".include {netlist.resolve()}"
         for crossing in POINTS:
-            jobs.append((Path(args.runs) / f"{bench}_{crossing.corner.name}", deck(text, crossing.corner, netlist)))
+            jobs.append((Path(args.runs) / f"{bench}_{crossing.corner.name}",
+                         ptat.bench_deck(text, crossing.corner, cells)))
             keys.append((crossing, cell, bench))
     with ProcessPoolExecutor(max_workers=kit.cores()) as pool:
         outputs = list(pool.map(run, jobs))

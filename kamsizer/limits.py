@@ -1,3 +1,4 @@
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -71,3 +72,21 @@ def points(data, row_name):
         vdds = vdds if isinstance(vdds, list) else [vdds]
         result += [(here, float(temp), float(vdd)) for temp in temps for vdd in vdds]
     return result
+
+
+# SIGNOFF VARIABLES
+# signoff names the point of each run in SIGNOFF_CORNER, _TEMP, _VDD and the run's files in SIGNOFF_DIR and the rest.
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise InputError(f"{name}: not set")
+    return value
+
+
+def environment_number(name):
+    text = environment(name)
+    try:
+        return float(text)
+    except ValueError:
+        raise InputError(f"{name}={text}: not a number")

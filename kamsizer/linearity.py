@@ -1,12 +1,11 @@
 import math
-import os
 from dataclasses import dataclass
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
 import numpy as np
 
-from . import bias, kit
+from . import bias, kit, limits
 from .errors import InputError
 
 ROW = "dvbe_linearity"
@@ -148,10 +147,7 @@ def command(args):
     if args.data:
         path = Path(args.data)
     else:
-        folder = os.environ.get("SIGNOFF_DIR", "").strip()
-        if not folder:
-            raise InputError("SIGNOFF_DIR: not set, and no --data given")
-        path = Path(folder) / DATA
+        path = Path(limits.environment("SIGNOFF_DIR")) / DATA
     sweep = read(path)
     result = fit(sweep.temps, sweep.dvbe)
     print(f"dvbe_dev_pct = {figure_text(result.worst_pct)}")

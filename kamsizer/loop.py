@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import kit, ngspice
+from . import kit, limits, ngspice
 from .devices import TERMINALS
 from .errors import InputError
 
@@ -392,15 +391,8 @@ def measure(folder, header, netlist_text, source, cell=CELL):
 
 # COMMAND
 
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise InputError(f"{name}: not set")
-    return value
-
-
 def command(args):
-    header, netlist, folder = (Path(environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+    header, netlist, folder = (Path(limits.environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                                                     "SIGNOFF_DIR"))
     for path in (header, netlist):
         if not path.is_file():

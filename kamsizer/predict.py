@@ -1,25 +1,9 @@
-import os
 import re
 from pathlib import Path
 
 from . import bias, limits, opamp, ptat
 from .errors import InputError
-
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise InputError(f"{name}: not set")
-    return value.strip()
-
-
-def number(name):
-    text = environment(name)
-    try:
-        return float(text)
-    except ValueError:
-        raise InputError(f"{name}={text}: not a number")
+from .limits import environment, environment_number
 
 
 def predicted_gain(design_path, tables, limits_path, frontend_path, corner_name, temp, vdd):
@@ -61,7 +45,7 @@ def command(args):
         command_bias(args)
         return
     gain = predicted_gain(args.design, args.tables, args.limits, args.frontend, environment("SIGNOFF_CORNER"),
-                          number("SIGNOFF_TEMP"), number("SIGNOFF_VDD"))
+                          environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD"))
     if args.against_run:
         simulated = measured_gain(Path(environment("SIGNOFF_DIR")) / "run.log")
         print(f"gain_pred_db = {gain:.4g}")
@@ -72,7 +56,7 @@ def command(args):
 
 def command_bias(args):
     ib = predicted_bias(args.frontend, args.design, args.tables, args.limits, environment("SIGNOFF_CORNER"),
-                        number("SIGNOFF_TEMP"), number("SIGNOFF_VDD"))
+                        environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD"))
     if not args.against_run:
         print(f"ib_pred_na = {ib * 1e9:.4g}")
         return

@@ -153,6 +153,13 @@ def netlist(design, opamp_design):
                       subcircuit(CELL, ports, flat(design))]) + "\n"
 
 
+def bench_deck(bench_text, corner, netlist):
+    """A committed bench at the corner's own temperature and supply, for runs outside signoff: its title line,
+    the corner's libraries, the cells (as text or an .include line) and the rest of the bench."""
+    title, _, body = bench_text.partition("\n")
+    return "\n".join([title, corner_lines(corner, corner.temp, corner.vdd), netlist, body])
+
+
 def corner_lines(corner, temp, vdd):
     folder = kit.models_folder()
     return "\n".join([f".lib {folder}/cornerMOShv.lib mos_{corner.process}",

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -179,13 +178,6 @@ def settling_time(time, values, reference, times, floor):
 
 # COMMAND
 
-def environment_folder():
-    value = os.environ.get("SIGNOFF_DIR", "").strip()
-    if not value:
-        raise InputError("SIGNOFF_DIR: not set")
-    return Path(value)
-
-
 def measure_startup(folder, floor):
     """Settling times of the ramp and zero-state instances, as (figure name, seconds)."""
     times = read_times(Path(folder) / TIMES)
@@ -203,5 +195,5 @@ def measure_startup(folder, floor):
 
 def command(args):
     floor, _ = bias.ib_window(limits.read(args.limits))
-    for figure, seconds in measure_startup(environment_folder(), floor):
+    for figure, seconds in measure_startup(Path(limits.environment("SIGNOFF_DIR")), floor):
         print(f"{figure} = {views.number(seconds * 1e6)}")

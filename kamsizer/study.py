@@ -130,11 +130,6 @@ def run(job):
     return linearity.read(folder / linearity.DATA)
 
 
-def deck_text(deck, corner, netlist):
-    title, _, body = deck.partition("\n")
-    return "\n".join([title, ptat.corner_lines(corner, corner.temp, corner.vdd), netlist, body])
-
-
 @dataclass(frozen=True)
 class Result:
     corner: limits.Corner
@@ -148,7 +143,7 @@ def runs(decks, corners, runs_folder, predictions, workers=None):
     jobs, keys = [], []
     for attempt, (deck, netlist) in decks.items():
         for corner in corners:
-            jobs.append((Path(runs_folder) / f"attempt{attempt}_{corner.name}", deck_text(deck, corner, netlist)))
+            jobs.append((Path(runs_folder) / f"attempt{attempt}_{corner.name}", ptat.bench_deck(deck, corner, netlist)))
             keys.append((attempt, corner))
     with ProcessPoolExecutor(max_workers=workers or kit.cores()) as pool:
         sweeps = list(pool.map(run, jobs))

@@ -109,7 +109,7 @@ def test_ib_bench_at_crossing_matches_model(tmp_path):
     netlist = tmp_path / "frontend.spice"
     netlist.write_text(ptat.netlist(design, opamp_design))
     corner = limits.Corner("tt_res_bcs", "tt", "bcs", "bcs", "bcs", 3.3, 27.0)
-    text = crossings.deck((ROOT / "benches" / "frontend_ib.sp").read_text(), corner, netlist)
+    text = ptat.bench_deck((ROOT / "benches" / "frontend_ib.sp").read_text(), corner, f".include {netlist}")
     assert ".lib" in text.splitlines()[1] and "res_bcs" in text and ".temp 27" in text
     figures = crossings.run((tmp_path / "run", text))
     ib = bias.bias_current(27.0, "bcs", "bcs", design.resistor)

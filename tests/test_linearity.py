@@ -232,7 +232,7 @@ def typical():
 
 
 def run_lin(folder, netlist_text, corner, deck=None):
-    text = study.deck_text(deck or LIN_BENCH.read_text(), corner, netlist_text)
+    text = ptat.bench_deck(deck or LIN_BENCH.read_text(), corner, netlist_text)
     folder = ngspice.prepare(folder)
     ngspice.run(folder, text)
     return linearity.read(folder / linearity.DATA)

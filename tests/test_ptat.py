@@ -47,9 +47,9 @@ def netlist(design):
 def run_ib_bench(folder, netlist_text):
     """The ib bench at tt, 27 C and 3.3 V on the given netlist, with VG read at the end of the window."""
     corner = limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")
-    title, _, body = IB_BENCH.read_text().partition("\n")
-    body = re.sub(r"^\.end\s*$", ".meas tran vg find v(xdut.vg) at=100u\n.end", body, flags=re.M)
-    deck = "\n".join([title, ptat.corner_lines(corner, ROOM, SUPPLY), netlist_text, body])
+    assert (corner.temp, corner.vdd) == (ROOM, SUPPLY)
+    bench = re.sub(r"^\.end\s*$", ".meas tran vg find v(xdut.vg) at=100u\n.end", IB_BENCH.read_text(), flags=re.M)
+    deck = ptat.bench_deck(bench, corner, netlist_text)
     log = ngspice.run(ngspice.prepare(folder), deck)
     figures = printed(log)
     return {name: float(figures[name]) for name in ("ib_na", "idd_ua", "vg")}
