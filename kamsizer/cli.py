@@ -1,8 +1,9 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
-from . import kit
+from . import __version__, kit
 from .errors import InputError
 from .ngspice import SimulationError
 
@@ -92,6 +93,8 @@ def joined(argv):
 
 def parser():
     top = Parser(prog="kamsizer")
+    top.add_argument("--version", action="version",
+                     version=f"kamsizer {__version__} from {Path(__file__).resolve().parent}")
     commands = top.add_subparsers(dest="command", required=True)
 
     sub = commands.add_parser("tables", help="gm/ID tables from ngspice sweeps")

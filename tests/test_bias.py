@@ -6,7 +6,8 @@ import pytest
 from kamsizer import bias, kit, limits, ngspice
 from kamsizer.errors import InputError
 
-BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
+from conftest import HALVES, bias_pair_deck, ib_by_hand, printed_values as printed, segment_by_hand, thermal_voltage
+
 DESIGN_IB = 160e-9
 RATIO = 5
 
@@ -21,39 +22,8 @@ def limits_data(limits_path):
     return limits.read(limits_path)
 
 
-def thermal_voltage(temp):
-    return BOLTZMANN_OVER_Q * (temp + 273.15)
-
-
-def segment_by_hand(material, width, length, temp, res):
-    """rppd or rhigh segment: sheet times squares of the widened body, plus two heads, each with its TC."""
-    geometry = {"w": width, "l": length}
-    sheet = kit.parameter("cornerRES.lib", f"res_{res}", f"rsh_{material}")
-    card = {name: kit.model_parameter("resistors_mod.lib", material, name, **geometry)
-            for name in ("xw", "tc1", "tc2", "rc", "tc1rc")}
-    width_total = kit.expression("resistors_mod.lib", material, "weff", **geometry) + card["xw"] * 1e-6
-    rise = temp - 27.0
-    head_tc2 = kit.model_parameter("resistors_mod.lib", material, "tc2rc", default=0.0)
-    body = sheet * length / width_total * (1 + card["tc1"] * rise + card["tc2"] * rise ** 2)
-    return body + 2 * card["rc"] * (1 + card["tc1rc"] * rise + head_tc2 * rise ** 2)
-
-
-def ib_by_hand(resistor, temp, res):
-    nf = kit.model_parameter("sg13g2_hbt_mod.lib", "npn13G2", "nf")
-    tnf = kit.model_parameter("sg13g2_hbt_mod.lib", "npn13G2", "tnf")
-    segment = resistor.segment
-    rb = resistor.count * segment_by_hand(segment.material, segment.width, segment.length, temp, res)
-    return nf * (1 + tnf * (temp - 27.0)) * thermal_voltage(temp) * math.log(RATIO) / rb
-
-
 def run_deck(folder, text):
     return ngspice.run(ngspice.prepare(folder), text)
-
-
-def printed(log, name):
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.M | re.I)
-    assert values, f"no {name} in the ngspice log"
-    return [float(value) for value in values]
 
 
 # R_B SIZING AND HAND CALCULATION
@@ -62,9 +32,14 @@ def test_rb_unit_is_whole_segments_with_rbeta_a_fifth(resistor):
     assert resistor.count == 25 and resistor.beta_count == 5
     assert resistor.segment.width == 0.5e-6
     assert round(resistor.segment.length / 5e-9) * 5e-9 == pytest.approx(resistor.segment.length, abs=1e-15)
-    target = bias.target_rb(DESIGN_IB, RATIO)
-    assert resistor.rb(27.0, "typ") == pytest.approx(target, rel=1e-3)
-    assert resistor.rbeta(27.0, "typ") == pytest.approx(resistor.rb(27.0, "typ") / RATIO, rel=1e-12)
+
+    # nf kT/q ln 5 / 160 nA at 27 C, against the segments in closed form
+    nf = kit.model_parameter("sg13g2_hbt_mod.lib", "npn13G2", "nf")
+    target = nf * thermal_voltage(27.0) * math.log(RATIO) / DESIGN_IB
+    segment = segment_by_hand("rppd", 0.5e-6, resistor.segment.length, 27.0, "typ")
+    assert 25 * segment == pytest.approx(target, rel=1e-3)
+    assert resistor.rb(27.0, "typ") == pytest.approx(25 * segment, rel=1e-6)
+    assert resistor.rbeta(27.0, "typ") == pytest.approx(5 * segment, rel=1e-6)
 
 
 def test_bias_current_matches_hand_calculation_at_tt_27c(resistor):
@@ -92,54 +67,20 @@ def test_segment_resistance_matches_ngspice(tmp_path, material):
             ".endc",
             ".end", ""])
         simulated = printed(run_deck(tmp_path / res, deck), "0.1/i(vsense)")
+        assert len(simulated) == len(temps)
         for temp, value in zip(temps, simulated):
             assert segment.resistance(temp, res) == pytest.approx(value, rel=2e-4), (temp, res)
 
 
 # BIAS PAIR AGAINST NGSPICE
 
-def bias_pair_deck(resistor, temp, hbt, guess, expression):
-    """The bias pair fed by ideal mirrors, I_b swept into A and 5 I_b into B. The loop settles where A = B.
-
-    We sweep the open loop rather than close it with an ideal op-amp, because ngspice's operating point then
-    finds the loop's zero state, or no solution at 180 C."""
-    segment = resistor.segment
-    unit = f"{segment.material} w={segment.width:.6g} l={segment.length:.6g}"
-    chain = ["A"] + [f"RB{index}" for index in range(1, resistor.count)] + ["C"]
-    beta_chain = ["B"] + [f"RBETA{index}" for index in range(1, resistor.beta_count)] + ["BASE"]
-    lines = [f"* bias pair at {temp:g} C, hbt_{hbt}",
-             f".lib cornerHBT.lib hbt_{hbt}",
-             ".lib cornerRES.lib res_typ",
-             f".temp {temp:g}",
-             f"Ileft 0 FEED dc {guess:.6g}",
-             "Vsense FEED A 0",
-             f"Bmirror 0 B I = {RATIO} * i(Vsense)",
-             "Edifference D 0 A B 1"]
-    lines += [f"XRB{index} {chain[index]} {chain[index + 1]} 0 {unit}" for index in range(resistor.count)]
-    lines += [f"XRBETA{index} {beta_chain[index]} {beta_chain[index + 1]} 0 {unit}"
-              for index in range(resistor.beta_count)]
-    lines += [f"XQLB{index} C C 0 0 npn13G2 Nx=1" for index in range(bias.HALVES)]
-    lines += [f"XQRB{index} B BASE 0 0 npn13G2 Nx=1" for index in range(bias.HALVES)]
-    lines += [f"XQDB{index} B 0 0 0 npn13G2 Nx=1" for index in range(bias.balance_devices(RATIO))]
-    lines += [f"Bexpression 0 X I = {expression}",
-              "Rexpression X 0 1",
-              ".control",
-              f"dc Ileft {0.95 * guess:.6g} {1.05 * guess:.6g} {0.001 * guess:.6g}",
-              "meas dc crossing when v(d)=0",
-              "meas dc level find v(b) when v(d)=0",
-              "meas dc expression find v(x) when v(d)=0",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-@pytest.mark.parametrize("temp, tolerance", [(27.0, 0.01), (180.0, 0.02)])
+@pytest.mark.parametrize("temp", [27.0, 180.0])
 @pytest.mark.parametrize("hbt", ["bcs", "wcs"])
-def test_bias_current_matches_ngspice_bias_pair(tmp_path, resistor, temp, tolerance, hbt):
+def test_bias_current_matches_ngspice_bias_pair(tmp_path, resistor, temp, hbt):
     point = bias.bias_point(temp, "typ", hbt, resistor)
     expression = bias.bias_expression(resistor, -40.0, 180.0)
-    log = run_deck(tmp_path / "pair", bias_pair_deck(resistor, temp, hbt, point.ib, expression))
+    log = run_deck(tmp_path / "pair", bias_pair_deck(resistor, temp, "typ", hbt, point.ib, expression=expression))
     simulated = printed(log, "crossing")[0]
-    assert point.ib == pytest.approx(simulated, rel=tolerance)
     # the model came within 0.02 % at both corners and temperatures
     assert point.ib == pytest.approx(simulated, rel=2e-4)
     assert point.top == pytest.approx(printed(log, "level")[0], abs=0.2e-3)
@@ -192,9 +133,9 @@ def core_pair_deck(temp, hbt, ib, device):
              f".temp {temp:g}",
              f"Ileft 0 VBE1 {ib:.9g}",
              f"Iright 0 VBE2 {RATIO * ib:.9g}"]
-    lines += [f"XQL{index} VBE1 VBE1 0 0 {device} Nx=1" for index in range(bias.HALVES)]
-    lines += [f"XQR{index} VBE2 VBE2 0 0 {device} Nx=1" for index in range(bias.HALVES)]
-    lines += [f"XQD{index} VBE2 0 0 0 {device} Nx=1" for index in range(bias.balance_devices(RATIO))]
+    lines += [f"XQL{index} VBE1 VBE1 0 0 {device} Nx=1" for index in range(HALVES)]
+    lines += [f"XQR{index} VBE2 VBE2 0 0 {device} Nx=1" for index in range(HALVES)]
+    lines += [f"XQD{index} VBE2 0 0 0 {device} Nx=1" for index in range(HALVES * (RATIO - 1))]
     lines += [".control", "op", "print v(vbe1) v(vbe2)", ".endc", ".end", ""]
     return "\n".join(lines)
 

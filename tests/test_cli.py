@@ -7,14 +7,9 @@ import pytest
 
 from kamsizer import kit
 
+from conftest import ROOT, assert_refused
+
 TYPICAL = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
-
-
-def assert_refused(result, named):
-    lines = result.stderr.splitlines()
-    assert result.returncode == 2, result.stderr
-    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
-    assert named in lines[0]
 
 
 def staging_left(folder):
@@ -26,7 +21,8 @@ def staging_left(folder):
 TABLE_CASES = {
     "unknown_kit": (["--pdk", "nokit", "--dev", "sg13_hv_nmos", "--temps", "27"], "--pdk nokit"),
     "unknown_device": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos,sg13_lv_nmos", "--temps", "27"], "--dev sg13_lv_nmos"),
-    "garbled_temps": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps", "27,hot"], "--temps 27,hot"),
+    "garbled_temps": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps", "27,hot"],
+                      "--temps 27,hot: not a comma-separated list of numbers"),
     "above_range": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps", "27,200.1"], "200.1 C lies outside"),
     "below_range": (["--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps=-55.1"], "-55.1 C lies outside"),
 }
@@ -85,9 +81,9 @@ def test_predict_refuses_missing_table(run_kamsizer, snapshot, tmp_path, design_
 # OPAMP
 
 OPAMP_CASES = {
-    "garbled_gain": (["--gain", "80xB", "--load", "1p", "--ibudget", "1u"], "--gain 80xB"),
-    "garbled_load": (["--gain", "80dB", "--load", "1q", "--ibudget", "1u"], "--load 1q"),
-    "garbled_budget": (["--gain", "80dB", "--load", "1p", "--ibudget", "1x"], "--ibudget 1x"),
+    "garbled_gain": (["--gain", "80xB", "--load", "1p", "--ibudget", "1u"], "--gain 80xB: not a gain in dB"),
+    "garbled_load": (["--gain", "80dB", "--load", "1q", "--ibudget", "1u"], "--load 1q: not a value in F"),
+    "garbled_budget": (["--gain", "80dB", "--load", "1p", "--ibudget", "1x"], "--ibudget 1x: not a value in A"),
 }
 
 
@@ -114,7 +110,7 @@ def test_opamp_refuses_row_with_unknown_corner(run_kamsizer, tmp_path, frontend_
     result = run_kamsizer("opamp", "folded-cascode", "--gain", "80dB", "--load", "1p", "--ibudget", "1u",
                           "--tables", tmp_path / "tables", "--limits", limits, "--frontend", frontend_path,
                           "--out", tmp_path / "out")
-    assert_refused(result, "ss")
+    assert_refused(result, "row opamp_gain: corner ss is not in the corner table")
     assert not (tmp_path / "out").exists()
 
 
@@ -125,7 +121,7 @@ def test_tables_refuses_limits_with_garbled_temperature(run_kamsizer, tmp_path):
     out = tmp_path / "build" / "tables"
     result = run_kamsizer("tables", "--pdk", kit.KIT, "--dev", "sg13_hv_nmos", "--temps-from", limits,
                           "--out", out, "--runs", tmp_path / "build" / "runs")
-    assert_refused(result, "hot")
+    assert_refused(result, "limits.toml: temperature list [-40, 'hot', 27] holds a value that is not a number")
     assert not out.exists()
 
 
@@ -133,6 +129,7 @@ def test_tables_refuses_limits_with_garbled_temperature(run_kamsizer, tmp_path):
 
 def test_module_runs_as_the_command(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
     command = [sys.executable, "-m", "kamsizer", "tables", "--pdk", "nokit", "--dev", "sg13_hv_nmos",
                "--temps", "27", "--out", tmp_path / "tables", "--runs", tmp_path / "runs"]
     result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True)
@@ -141,6 +138,13 @@ def test_module_runs_as_the_command(tmp_path):
     result = subprocess.run([sys.executable, "-m", "kamsizer", "--help"], cwd=tmp_path, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0 and "tables" in result.stdout
+
+
+def test_command_runs_this_tree(run_kamsizer):
+    # an editable install of another clone must not stand in for the tree under test
+    result = run_kamsizer("--version")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == f"kamsizer 0.1.0 from {ROOT / 'kamsizer'}"
 
 
 # LAYOUT

@@ -25,5 +25,5 @@ def test_polarity_from_model():
 def test_missing_terminal_fails():
     device = Device("XQ1", "npn13G2", {"collector": "C", "base": "B", "emitter": "E", "substrate": "VSS"}, {})
     assert device.net("base") == "B"
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match=r"^'drain'$"):
         device.drain

@@ -84,7 +84,7 @@ def test_expression_resolves_given_values_then_the_section(expressions, name, va
     ("scaled", {"Nx": 1, "vbic_is": 0.74}, 4.81e-17 * 0.25 * 0.74),
 ])
 def test_model_parameter_reads_the_card(expressions, name, values, value):
-    assert kit.model_parameter(expressions, "segment", name, **values) == pytest.approx(value, rel=1e-12)
+    assert kit.model_parameter(expressions, "segment", name, **values) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_model_parameter_default_only_where_the_card_is_silent(expressions):
@@ -113,4 +113,10 @@ def test_hbt_card_reads_from_the_kit():
     bcs = kit.parameter("cornerHBT.lib", "hbt_bcs", "vbic_is")
     typical = kit.model_parameter("sg13g2_hbt_mod.lib", "npn13G2", "is", Nx=1, vbic_is=1.0)
     assert kit.model_parameter("sg13g2_hbt_mod.lib", "npn13G2", "is", Nx=1, vbic_is=bcs) == pytest.approx(
-        typical * bcs, rel=1e-12)
+        typical * bcs, rel=1e-12, abs=0)
+
+    # the card's is = 4.81E-17*(Nx*0.25)*vbic_is, with vbic_is = 1.26 at hbt_bcs
+    assert bcs == 1.26
+    assert typical == pytest.approx(4.81e-17 * 0.25, rel=1e-12, abs=0)
+    assert kit.model_parameter("sg13g2_hbt_mod.lib", "npn13G2", "is", Nx=4, vbic_is=bcs) == pytest.approx(
+        4.81e-17 * 1.26, rel=1e-12, abs=0)

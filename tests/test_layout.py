@@ -13,6 +13,16 @@ EXAMPLE = ROOT / "tests" / "cases" / "opamp_fc_example.spice"
 FRONTEND = ROOT / "tests" / "cases" / "frontend_like.spice"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")   # the example's .subckt line
 
+# (ng, W per finger, L) in nm of each device of the example, from its w, l and ng
+EXAMPLE_SIZES = sorted([
+    (4, 1000, 5000), (2, 1000, 5000), (2, 1000, 5000), (1, 4000, 2000), (1, 4000, 2000),      # XMNB to XMN6
+    (1, 1000, 5000), (1, 1000, 5000), (1, 500, 10000), (1, 500, 10000),                        # XMNBP to XMNC2
+    (1, 2000, 5000), (2, 2000, 5000), (1, 2000, 5000), (2, 5000, 2000), (2, 5000, 2000),      # XMPB to XMP2
+    (1, 4000, 2000), (1, 4000, 2000), (1, 2000, 5000), (1, 2000, 5000),                        # XMP7 to XMP10
+    (1, 500, 10000), (1, 500, 10000),                                                          # XMPC1, XMPC2
+])
+EXAMPLE_GATES = 28
+
 
 # (ng, W per finger, L) in nm as the netlist gives them
 def netlist_sizes(devices):
@@ -75,8 +85,8 @@ def test_devices_and_fingers_match_netlist(example):
     _, layout, _ = example
     ckt = read_subcircuit(EXAMPLE, "opamp_fc")
     gates, drawn = drawn_devices(layout)
-    assert gates == sum(d.fingers for d in ckt.devices)
-    assert drawn == netlist_sizes(ckt.devices)
+    assert gates == sum(d.fingers for d in ckt.devices) == EXAMPLE_GATES
+    assert drawn == netlist_sizes(ckt.devices) == EXAMPLE_SIZES
 
 
 @pytest.mark.parametrize("units", [1, 3])
@@ -87,7 +97,7 @@ def test_any_number_of_units_draws_every_device(tmp_path, units):
     layout = kdb.Layout()
     layout.read(str(gds))
     ckt = read_subcircuit(EXAMPLE, "opamp_fc")
-    assert drawn_devices(layout)[1] == netlist_sizes(ckt.devices)
+    assert drawn_devices(layout)[1] == netlist_sizes(ckt.devices) == EXAMPLE_SIZES
     texts = [s.text.string for s in layout.top_cell().shapes(layer(layout, "Metal3.text")).each()]
     assert sorted(texts) == sorted(PORTS)
 
@@ -272,6 +282,8 @@ def test_committed_design_stays_compact(tmp_path):
 def test_pairs_skip_diodes_and_stacks():
     devices = read_subcircuit(EXAMPLE, "opamp_fc").devices
     pairs = {(a.name, b.name) for a, b in matched_pairs(devices)}
+    assert pairs == {("XMN3", "XMN4"), ("XMN5", "XMN6"), ("XMNBP", "XMNBC"), ("XMP1", "XMP2"), ("XMP7", "XMP8"),
+                     ("XMP9", "XMP10")}
     assert ("XMNC1", "XMNC2") not in pairs and ("XMPC1", "XMPC2") not in pairs
     assert not any("XMNB" in pair or "XMPB" in pair for pair in pairs)
 
@@ -350,10 +362,16 @@ def test_missing_subckt_is_refused(tmp_path):
     fails(str(path), tmp_path, "no subcircuit named opamp_fc")
 
 
-@pytest.mark.parametrize("w", ["4uu", "abc", "4u*2", "", "-1u"])
-def test_garbled_w_is_refused(tmp_path, w):
+@pytest.mark.parametrize("w, reason", [
+    ("4uu", "XN1: parameter 'w=4uu' is not a number"),
+    ("abc", "XN1: parameter 'w=abc' is not a number"),
+    ("4u*2", "XN1: parameter 'w=4u*2' is not a number"),
+    ("", "XN1: a parameter without a value"),
+    ("-1u", "XN1: w=-1u is not a positive whole number of nm"),
+], ids=["4uu", "abc", "4u*2", "empty", "-1u"])
+def test_garbled_w_is_refused(tmp_path, w, reason):
     fails(one(tmp_path, f"XN1 OUT INP VSS VSS sg13_hv_nmos w={w} l=1u ng=1 m=1"), tmp_path,
-          "XN1")
+          reason)
 
 
 def test_wrong_bulk_is_refused(tmp_path):
@@ -361,21 +379,26 @@ def test_wrong_bulk_is_refused(tmp_path):
           "XN1", "bulk")
 
 
-@pytest.mark.parametrize("params, ok", [
-    ("w=0.29u l=1u ng=1", False), ("w=0.3u l=1u ng=1", True),       # W per finger
-    ("w=2.32u l=1u ng=8", False), ("w=2.4u l=1u ng=8", True),
-    ("w=10u l=1u ng=1", True), ("w=10.005u l=1u ng=1", False),
-    ("w=80u l=1u ng=8", True), ("w=9u l=1u ng=9", False),            # fingers
-    ("w=1u l=0.445u ng=1", False), ("w=1u l=0.45u ng=1", True),      # L, the model's minimum
-    ("w=1u l=10u ng=1", True), ("w=1u l=10.005u ng=1", False),
-    ("w=1u l=0.4501u ng=1", False), ("w=1u l=1u ng=3", False),       # off the 5 nm grid
-])
-def test_nmos_limits(tmp_path, params, ok):
+# W per finger, fingers, L at the model's limits, then sizes off the grid; None where the device is drawn
+NMOS_LIMITS = [
+    ("w=0.29u l=1u ng=1", "XN1: W per finger 0.29u outside 0.3u..10u"), ("w=0.3u l=1u ng=1", None),
+    ("w=2.32u l=1u ng=8", "XN1: W per finger 0.29u outside 0.3u..10u"), ("w=2.4u l=1u ng=8", None),
+    ("w=10u l=1u ng=1", None), ("w=10.005u l=1u ng=1", "XN1: W per finger 10.005u outside 0.3u..10u"),
+    ("w=80u l=1u ng=8", None), ("w=9u l=1u ng=9", "XN1: ng=9 outside 1..8"),
+    ("w=1u l=0.445u ng=1", "XN1: l=0.445u outside 0.45u..10u for sg13_hv_nmos"), ("w=1u l=0.45u ng=1", None),
+    ("w=1u l=10u ng=1", None), ("w=1u l=10.005u ng=1", "XN1: l=10.005u outside 0.45u..10u for sg13_hv_nmos"),
+    ("w=1u l=0.4501u ng=1", "XN1: l=0.4501u is not a positive whole number of nm"),
+    ("w=1u l=1u ng=3", "XN1: w=1u over ng=3 fingers is not a whole multiple of 5 nm per finger"),
+]
+
+
+@pytest.mark.parametrize("params, reason", NMOS_LIMITS, ids=[params for params, _ in NMOS_LIMITS])
+def test_nmos_limits(tmp_path, params, reason):
     path = one(tmp_path, f"XN1 OUT INP VSS VSS sg13_hv_nmos {params} m=1")
-    if ok:
+    if reason is None:
         works(path, tmp_path)
     else:
-        fails(path, tmp_path, "XN1")
+        fails(path, tmp_path, reason)
 
 
 @pytest.mark.parametrize("l, ok", [("0.395u", False), ("0.4u", True)])
@@ -384,7 +407,7 @@ def test_pmos_minimum_length(tmp_path, l, ok):
     if ok:
         works(path, tmp_path)
     else:
-        fails(path, tmp_path, "XP2", "l=0.395u")
+        fails(path, tmp_path, "XP2: l=0.395u outside 0.4u..10u for sg13_hv_pmos")
 
 
 def test_xschem_forms(tmp_path):

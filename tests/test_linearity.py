@@ -3,7 +3,6 @@ import subprocess
 
 import numpy as np
 import pytest
-from scipy import optimize
 
 from kamsizer import bias, limits, linearity, ngspice, opamp, ptat, study
 from kamsizer.errors import InputError
@@ -108,20 +107,23 @@ def test_figure_rounds_up_to_four_digits(value, text):
 
 @pytest.mark.parametrize("value", [-0.1, float("nan"), float("inf")])
 def test_figure_refuses_non_deviation(value):
-    with pytest.raises(InputError):
+    with pytest.raises(InputError, match=re.escape(f"deviation {value}: not a number above zero")):
         linearity.figure_text(value)
 
 
 # LIMIT
 
 def parabola_with(percent):
-    """A parabola whose fitted deviation is the given percent, found on the fit itself."""
+    """A parabola whose deviation from the line through 0 K is the given percent at -40 C, in closed form.
+
+    dVBE = k0 T (1 + b T) fits to k0 (1 + b S) with S = sum(T^3) / sum(T^2), so the cold end lies off by
+    b (S - T1) / (1 + b T1), which we solve for b. The hot end lies off by less."""
     kelvin = TEMPS + KELVIN
-
-    def excess(b):
-        return linearity.fit(TEMPS, SLOPE * kelvin * (1 + b * kelvin)).worst_pct - percent
-
-    b = optimize.brentq(excess, 0.0, 1e-3, xtol=1e-18)
+    centre = np.sum(kelvin ** 3) / np.sum(kelvin ** 2)
+    cold, hot = kelvin[0], kelvin[-1]
+    fraction = percent / 100
+    b = fraction / (centre - cold - fraction * cold)
+    assert b * (hot - centre) / (1 + b * hot) < fraction
     return SLOPE * kelvin * (1 + b * kelvin)
 
 
@@ -278,10 +280,15 @@ def patched(tmp_path, netlist_text, patch_name):
     return (tmp_path / "frontend.spice").read_text()
 
 
-SWAPPED_MISS = pytest.mark.xfail(strict=True, reason="with the two-device start-up chain the DC sweep of the swapped "
-                                                     "loop lands on the balanced solution and passes the working-state "
-                                                     "check, and the anchor transient then stops in ngspice's timestep "
-                                                     "control instead of failing the anchor check")
+class TimestepStop(Exception):
+    """The lin deck stopped in ngspice's timestep control rather than at one of its own checks."""
+
+
+SWAPPED_MISS = pytest.mark.xfail(strict=True, raises=TimestepStop,
+                                 reason="with the two-device start-up chain the DC sweep of the swapped loop lands on "
+                                        "the balanced solution and passes the working-state check, and the anchor "
+                                        "transient then stops in ngspice's timestep control instead of failing the "
+                                        "anchor check")
 
 
 @pytest.mark.parametrize("patch_name, named", [
@@ -291,8 +298,11 @@ SWAPPED_MISS = pytest.mark.xfail(strict=True, reason="with the two-device start-
 def test_lin_bench_refuses_false_state(tmp_path, netlist, typical, patch_name, named):
     faulty = patched(tmp_path, netlist, patch_name)
     folder = tmp_path / "run"
-    with pytest.raises(ngspice.SimulationError, match="exit code 1"):
+    with pytest.raises(ngspice.SimulationError) as error:
         run_lin(folder, faulty, typical)
+    if "Transient op failed, timestep too small" in str(error.value):
+        raise TimestepStop(str(error.value))
+    assert str(error.value).endswith("exit code 1"), str(error.value)
     assert named in (folder / "deck.log").read_text()
     assert not (folder / linearity.DATA).exists()
 
@@ -396,7 +406,9 @@ def test_report_gives_both_attempts(design, derivation, typical, bench, remedied
             rows[cells[0]] = cells
     for attempt, item in results.items():
         cells = rows[str(attempt)]
-        assert cells[2] == linearity.figure_text(item[0].predicted.worst_pct)
-        assert cells[4] == linearity.figure_text(item[0].fit.worst_pct)
+        # four digits rounded up
+        predicted, fitted = item[0].predicted.worst_pct, item[0].fit.worst_pct
+        assert predicted <= float(cells[2]) < predicted * (1 + 1e-3)
+        assert fitted <= float(cells[4]) < fitted * (1 + 1e-3)
         assert cells[6] == ("yes" if item[0].fit.worst_pct <= 0.2 else "no")
     assert f"The best figure at tt is {linearity.figure_text(results[2][0].fit.worst_pct)} %, from attempt 2." in text

@@ -1,17 +1,14 @@
 import math
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 from scipy import optimize
 
-from kamsizer import bias, kit, limits, loop, ngspice, opamp, ptat
+from kamsizer import bias, limits, loop, ngspice, opamp, ptat
 from kamsizer.errors import InputError
 
-from conftest import ROOT
+from conftest import ROOT, kamsizer
 
 CASES = ROOT / "tests" / "cases" / "loop"
 ROOM, SUPPLY = 27.0, 3.3
@@ -180,13 +177,13 @@ def test_phase_margin_low_frequency_gain_limit(gain, taken):
             loop.phase_margin(GRID, loop_gain)
 
 
-@pytest.mark.parametrize("gain", [
-    -two_pole(pole_for(62.0)),
-    two_pole(2 * math.pi * 1e9, gain=1e9),
-    two_pole(pole_for(62.0), gain=0.8),
+@pytest.mark.parametrize("gain, named", [
+    (-two_pole(pole_for(62.0)), "the loop is not a negative feedback"),
+    (two_pole(2 * math.pi * 1e9, gain=1e9), f"loop gain stays above unity up to {GRID[-1]:g} Hz"),
+    (two_pole(pole_for(62.0), gain=0.8), "no gain to cross unity with"),
 ], ids=["positive_feedback", "never_crosses", "below_one"])
-def test_phase_margin_refuses(gain):
-    with pytest.raises(InputError):
+def test_phase_margin_refuses(gain, named):
+    with pytest.raises(InputError, match=re.escape(named)):
         loop.phase_margin(GRID, gain)
 
 
@@ -232,9 +229,10 @@ def test_operating_point_against_settled_ramp(current, taken):
 
 
 def probe_rows(columns=12, scale=None):
+    """wrdata rows of four complex vectors, each column pair its own value: 1+2j, 3+4j, 5+6j and 7+8j."""
     rows = []
     for index, frequency in enumerate(np.logspace(0, 1, 5)):
-        row = [frequency if column % 3 == 0 else 0.5 for column in range(columns)]
+        row = [frequency if column % 3 == 0 else column - column // 3 for column in range(columns)]
         if scale is not None and index == 2:
             row[scale] = 2 * frequency
         rows.append(" ".join(f"{value:.8e}" for value in row))
@@ -245,7 +243,9 @@ def test_probe_data_reads_four_vectors(tmp_path):
     (tmp_path / "probe.txt").write_text(probe_rows())
     frequency, vectors = loop.probe_data(tmp_path / "probe.txt")
     assert frequency == pytest.approx(np.logspace(0, 1, 5))
-    assert len(vectors) == 4 and all(vector == pytest.approx(0.5 + 0.5j) for vector in vectors)
+    assert len(vectors) == 4
+    assert [complex(vector[0]) for vector in vectors] == [1 + 2j, 3 + 4j, 5 + 6j, 7 + 8j]
+    assert all(vector == pytest.approx(vector[0]) for vector in vectors)
 
 
 @pytest.mark.parametrize("text, named", [
@@ -262,14 +262,6 @@ def test_probe_data_refuses(tmp_path, text, named):
 
 
 # COMMAND
-
-def kamsizer(*arguments, cwd, **variables):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(PDK=kit.KIT, OMP_NUM_THREADS="1")
-    environment.update({key: str(value) for key, value in variables.items()})
-    return subprocess.run([sys.executable, "-m", "kamsizer.cli", *map(str, arguments)], cwd=cwd, env=environment,
-                          capture_output=True, text=True)
-
 
 def signoff_point(folder, netlist_text, header_text):
     """SIGNOFF_* variables of one command-bench run, with its header and netlist written into folder."""
@@ -301,7 +293,9 @@ def test_loop_command_refuses_netlist_without_vg(tmp_path):
 def test_loop_command_fails_on_failed_simulation(tmp_path, design, opamp_design):
     header = room_header().replace("cornerMOShv.lib", "cornerMOShv_nokit.lib")
     variables = signoff_point(tmp_path / "run", ptat.netlist(design, opamp_design), header)
-    assert_refused(kamsizer("loop", cwd=tmp_path, **variables), "ngspice failed", code=1)
+    result = kamsizer("loop", cwd=tmp_path, **variables)
+    assert_refused(result, "Could not find library file", code=1)
+    assert "cornerMOShv_nokit.lib" in result.stderr
 
 
 # HAND CHECK
@@ -403,10 +397,11 @@ def hand_loop(folder, design, opamp_design, ib):
 
 
 def test_loop_command_prints_figures(room_loop):
+    # kamsizer loop on the committed design of a6aea54 at tt, 27 C and 3.3 V gave 64.88 degrees and 211 kHz
     _, figures = room_loop
     assert set(figures) == {"loop_pm_deg", "loop_unity_khz"}
-    assert 45 < figures["loop_pm_deg"] < 90
-    assert 50 < figures["loop_unity_khz"] < 1000
+    assert figures["loop_pm_deg"] == pytest.approx(64.88, abs=2.0)
+    assert figures["loop_unity_khz"] == pytest.approx(211.0, rel=0.05)
 
 
 def test_loop_matches_hand_model(room_loop, design, opamp_design):
@@ -443,6 +438,9 @@ def test_tian_agrees_with_middlebrook(room_loop):
     voltage_ratio = -driven_v / (driven_v - 1)
     current_ratio = (1 - injected_i) / injected_i
     middlebrook = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    # point by point first, so that the comparison does not rest on phase_margin alone
+    assert np.all(np.abs(loop.tian(driven_v, driven_i, injected_v, injected_i) - middlebrook)
+                  <= 1e-3 * np.abs(middlebrook))
     unity, margin = loop.phase_margin(frequency, middlebrook)
     assert margin == pytest.approx(figures["loop_pm_deg"], abs=0.01)
     assert unity / 1e3 == pytest.approx(figures["loop_unity_khz"], rel=1e-3)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -109,7 +110,7 @@ def test_spice_numbers(text, value):
 
 @pytest.mark.parametrize("text", ["4uu", "abc", "4u*2", "", "{1u}", "1uF", "u"])
 def test_spice_numbers_refused(text):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=rf"^not a number: {re.escape(repr(text))}$"):
         spice_number(text)
 
 

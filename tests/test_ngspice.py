@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -91,7 +93,8 @@ def test_read_raw_refuses_missing_file(tmp_path):
 
 def test_run_fails_on_deck_error(tmp_path):
     folder = ngspice.prepare(tmp_path / "run")
-    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+    said = f"ngspice failed in {folder}: Error: unknown subckt: xu1 a nosuchsubcircuit"
+    with pytest.raises(ngspice.SimulationError, match=rf"^{re.escape(said)}$"):
         ngspice.run(folder, "* broken\nR1 a 0 1k\nXU1 a nosuchsubcircuit\n.op\n.end\n")
 
 

@@ -9,6 +9,8 @@ from kamsizer import bias, limits, ngspice, opamp
 from kamsizer.devices import mos
 from kamsizer.errors import InputError
 
+from conftest import simulated_bias
+
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
 FOLD_WINDOW = (0.25, 0.30)             # V, fold node at tt, 27 C and 3.3 V
 SUPPLY_BUDGET = 1e-6                   # A
@@ -205,18 +207,25 @@ def write_limits(path, temps):
     return path
 
 
+@pytest.fixture(scope="module")
+def hottest_bias(tmp_path_factory, loop):
+    """I_b of the bias pair in ngspice at 180 C and typical resistors and HBT."""
+    ib, _ = simulated_bias(tmp_path_factory.mktemp("pair") / "run", loop.resistor, 180.0, "typ", "typ")
+    return ib
+
+
 @pytest.mark.parametrize("temps", [[-40, 180], [180, -40]], ids=["forward", "reverse"])
 @pytest.mark.parametrize("margin, refused", [(0.999, True), (1.001, False)])
-def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, design_path, frontend_path, loop, temps, margin,
-                                       refused):
+def test_budget_check_uses_largest_bias(monkeypatch, tmp_path, design_path, frontend_path, loop, hottest_bias, temps,
+                                       margin, refused):
     stub = opamp.load_design(design_path)
     stub.predictions = [opamp.Operating("tt", 180.0, 3.0, 0.0, 0.45, 1.5, {}, {}, 90.0)]
     monkeypatch.setattr(opamp, "walk", lambda folder, data, gain_db, loop: (stub, 1))
     monkeypatch.setattr(opamp, "files", lambda *arguments: {})
     (tmp_path / "tables").mkdir()
 
-    hottest = bias.bias_current(180.0, "typ", "typ", loop.resistor)
-    largest = opamp.core_units(stub) * hottest / opamp.UNITS_PER_BIAS
+    # tail of 4 units and one in each folding branch, each unit I_b / 4
+    largest = 6 * hottest_bias / 4
     out = tmp_path / "out"
     args = argparse.Namespace(gain="80dB", load="1p", ibudget=f"{largest * margin * 1e9:.6g}n",
                               tables=str(tmp_path / "tables"), limits=str(write_limits(tmp_path / "limits.toml", temps)),
@@ -277,17 +286,19 @@ def test_fold_node_above_six_thermal_voltages_at_180c(design, hot_tables, limits
 
 # FINDING 6: TABLES AT EVERY TEMPERATURE
 
-def test_prediction_takes_bias_from_front_end_model_at_ss_wcs_and_ss_bcs(design, hot_tables, limits_data, loop):
+def test_prediction_takes_bias_from_front_end_at_ss_wcs_and_ss_bcs(tmp_path, design, hot_tables, limits_data, loop):
+    # Against ngspice: the bias pair on ideal mirrors for I_b and the input level, then the cascoded leg at
+    # that I_b for VG. The prediction came within 0.01 % of I_b, 9 uV of the level and 0.3 mV of VG.
     worst, best = limits.corner(limits_data, "ss_wcs"), limits.corner(limits_data, "ss_bcs")
     assert worst.process == best.process == "ss"
     biases = {}
     for corner in (worst, best):
         predicted = opamp.predict_point(design, hot_tables, corner, 180.0, 3.0, loop)
-        model = bias.bias_current(180.0, corner.res, corner.hbt, loop.resistor)
-        assert predicted.bias == model
-        assert predicted.vcm == bias.input_level(180.0, corner.res, corner.hbt, loop.resistor)
-        point = opamp.point_at(hot_tables, corner.process, 180.0)
-        assert predicted.vg == bias.mirror_gate(point, loop.mirror, 3.0, model)[0]
+        ib, level = simulated_bias(tmp_path / f"{corner.name}_pair", loop.resistor, 180.0, corner.res, corner.hbt)
+        leg = simulated_leg(tmp_path / f"{corner.name}_leg", loop.mirror, corner.process, 180.0, 3.0, ib)
+        assert predicted.bias == pytest.approx(ib, rel=1e-3), corner.name
+        assert predicted.vcm == pytest.approx(level, abs=0.2e-3), corner.name
+        assert predicted.vg == pytest.approx(leg["vg"], abs=2e-3), corner.name
         biases[corner.res] = predicted.bias
     # the rppd sheet is 234 Ohm/sq at res_bcs and 286 Ohm/sq at res_wcs
     assert biases["bcs"] > 1.1 * biases["wcs"]
@@ -397,9 +408,18 @@ def test_cascoded_leg_holds_vg_of_bare_diode_at_ss_bcs_180c(tmp_path, hot_tables
 
 
 def test_load_loop_reads_bias_and_mirror(loop):
-    assert loop.resistor == bias.size_rb(160e-9, 5, "rppd")
+    assert loop.resistor == bias.BiasResistor(bias.Segment("rppd", 0.5e-6, 20.585e-6), 25, 5)
     assert (loop.ratio, loop.tmin, loop.tmax, loop.ib) == (5, -40.0, 180.0, 160e-9)
     assert loop.mirror == bias.Mirror(0.3, 10.0, 0.3, 2.0, 3, 0.3, 10.0)
+
+
+def test_load_loop_takes_the_segment_as_written(tmp_path, frontend_path):
+    # a segment that the sizer would not choose, so that only the file can give it
+    path = tmp_path / "frontend.toml"
+    text = frontend_path.read_text()
+    assert text.count("segment_length_um = 20.585\n") == 1
+    path.write_text(text.replace("segment_length_um = 20.585\n", "segment_length_um = 18.0\n"))
+    assert bias.load_loop(path).resistor.segment.length == pytest.approx(18.0e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize("edit, named", [

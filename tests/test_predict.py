@@ -2,15 +2,23 @@ import re
 
 import pytest
 
-from kamsizer import predict
+from kamsizer import limits, ngspice, opamp, ptat
+
+from conftest import ROOT, assert_refused
 
 TYPICAL = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
 LOG_HEAD = "Circuit: * opamp_dc testbench\n\nNo. of Data Rows : 1\ngain                =  5.595293e+04\n"
 
 
 @pytest.fixture(scope="module")
-def predicted(room_tables, design_path, limits_path, frontend_path):
-    return predict.predicted_gain(design_path, room_tables, limits_path, frontend_path, "tt", 27.0, 3.3)
+def simulated(tmp_path_factory, design_path, limits_path):
+    """Gain of the committed opamp_dc bench on the op-amp's netlist at tt, 27 C and 3.3 V."""
+    corner = limits.corner(limits.read(limits_path), "tt")
+    assert (corner.temp, corner.vdd) == (27.0, 3.3)
+    netlist = ptat.netlist(ptat.load_design(ROOT / "design" / "frontend.toml"), opamp.load_design(design_path))
+    deck = ptat.bench_deck((ROOT / "benches" / "opamp_fc_dc.sp").read_text(), corner, netlist)
+    log = ngspice.run(ngspice.prepare(tmp_path_factory.mktemp("opamp_dc") / "run"), deck)
+    return float(re.search(r"^gain_db\s*=\s*(\S+)", log, flags=re.M).group(1))
 
 
 @pytest.fixture
@@ -25,20 +33,13 @@ def printed(stdout):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, flags=re.M)}
 
 
-def assert_refused(result, named):
-    lines = result.stderr.splitlines()
-    assert result.returncode == 2, result.stderr
-    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
-    assert named in lines[0]
-    assert result.stdout == ""
-
-
 # PREDICTION ALONE
 
-def test_predict_prints_table_gain(predict_gain, predicted):
+def test_predict_prints_table_gain(predict_gain, simulated):
+    # the tables' prediction came within 0.18 dB of the bench, so a gain ratio off by 2 (6 dB) fails
     result = predict_gain(**TYPICAL)
     assert result.returncode == 0, result.stderr
-    assert printed(result.stdout) == {"gain_pred_db": pytest.approx(predicted, rel=5e-4)}
+    assert printed(result.stdout) == {"gain_pred_db": pytest.approx(simulated, abs=1.0)}
 
 
 def test_predict_refuses_missing_front_end(predict_gain, tmp_path):
@@ -55,15 +56,15 @@ def test_predict_refuses_temperature_without_table(predict_gain, temp):
 # AGAINST A SIMULATION LOG
 
 @pytest.mark.parametrize("offset", [2.5, -2.5], ids=["simulated_above", "simulated_below"])
-def test_against_run_prints_absolute_error(predict_gain, predicted, tmp_path, offset):
-    simulated = round(predicted + offset, 3)
-    (tmp_path / "run.log").write_text(LOG_HEAD + f"gain_db             =  {simulated:.6e}\n")
+def test_against_run_prints_absolute_error(predict_gain, simulated, tmp_path, offset):
+    logged = round(simulated + offset, 3)
+    (tmp_path / "run.log").write_text(LOG_HEAD + f"gain_db             =  {logged:.6e}\n")
 
     result = predict_gain("--against-run", SIGNOFF_DIR=tmp_path, **TYPICAL)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert figures["gain_err_db"] == pytest.approx(abs(predicted - simulated), abs=1e-3)
-    assert figures["gain_err_db"] == pytest.approx(abs(figures["gain_pred_db"] - simulated), abs=0.01)
+    assert figures["gain_err_db"] == pytest.approx(abs(offset), abs=1.0)
+    assert figures["gain_err_db"] == pytest.approx(abs(figures["gain_pred_db"] - logged), abs=0.01)
 
 
 @pytest.mark.parametrize("body, named", [

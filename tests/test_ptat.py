@@ -8,7 +8,7 @@ import pytest
 
 from kamsizer import bias, limits, ngspice, opamp, ptat, units
 
-from conftest import ROOT
+from conftest import ROOT, ib_by_hand, simulated_bias
 
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
 ROOM = 27.0
@@ -97,8 +97,10 @@ def test_predicted_supply_current_matches_bench(design, bench, room_tables, tmp_
 # LOOP SIGN
 # A plain operating point does not converge reliably on this loop, so both runs settle from the bench's ramp.
 
-def test_loop_settles_inside_window(bench):
-    assert 90 <= bench["ib_na"] <= 330, bench
+def test_loop_settles_at_the_bias_pair_current(design, bench):
+    # eta kT/q ln 5 / R_b, so a loop held at zero, at the rail or at twice or half the current fails
+    ib_hand = ib_by_hand(design.resistor, ROOM, "typ")
+    assert bench["ib_na"] == pytest.approx(ib_hand * 1e9, rel=0.03), bench
 
 
 def test_swapped_inputs_end_at_rail_or_zero(netlist, tmp_path):
@@ -199,22 +201,27 @@ def predict_ib(run_kamsizer, hot_tables, design_path, limits_path):
 
 
 @pytest.fixture(scope="module")
-def hot_ib(design):
-    return bias.bias_current(180.0, "bcs", "bcs", design.resistor)
+def hot_ib(tmp_path_factory, design):
+    """I_b of the bias pair in ngspice at ss_bcs and 180 C, where the model came within 0.02 %."""
+    ib, _ = simulated_bias(tmp_path_factory.mktemp("pair") / "run", design.resistor, 180.0, "bcs", "bcs")
+    return ib
 
 
 def test_predict_ib_prints_model_current(predict_ib, hot_ib):
     result = predict_ib(**HOT)
     assert result.returncode == 0, result.stderr
-    assert printed(result.stdout) == {"ib_pred_na": f"{hot_ib * 1e9:.4g}"}
+    figures = printed(result.stdout)
+    assert list(figures) == ["ib_pred_na"]
+    assert float(figures["ib_pred_na"]) == pytest.approx(hot_ib * 1e9, rel=1e-3)
 
 
-def test_predict_ib_against_run(predict_ib, hot_ib, tmp_path):
-    (tmp_path / "run.log").write_text("ib_na = 250\n")
+@pytest.mark.parametrize("simulated", [250.0, 290.0], ids=["simulated_below", "simulated_above"])
+def test_predict_ib_against_run(predict_ib, hot_ib, tmp_path, simulated):
+    (tmp_path / "run.log").write_text(f"ib_na = {simulated:g}\n")
     result = predict_ib("--against-run", SIGNOFF_DIR=tmp_path, **HOT)
     assert result.returncode == 0, result.stderr
-    error = 100 * abs(hot_ib - 250e-9) / 250e-9
-    assert float(printed(result.stdout)["ib_err_pct"]) == float(f"{error:.4g}"), result.stdout
+    error = 100 * abs(hot_ib * 1e9 - simulated) / simulated
+    assert float(printed(result.stdout)["ib_err_pct"]) == pytest.approx(error, abs=0.05), result.stdout
 
 
 @pytest.mark.parametrize("variables, named", [

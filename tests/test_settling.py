@@ -8,11 +8,12 @@ import pytest
 from kamsizer import limits, ngspice, opamp, ptat, settling
 from kamsizer.errors import InputError
 
-from conftest import ROOT, assert_refused
+from conftest import ROOT, assert_refused, ib_by_hand
 
 TIMES = settling.Times(ramp_end=10e-6, release=0.0, period=20e-6, final=40e-6, stop=170e-6)
 FLOOR = 90e-9
 LEVEL = 160e-9
+BAND = 0.01                                         # I_b within 1 % of its final value, as the rows define it
 GRID = np.linspace(0.0, TIMES.stop, 6801)          # 25 ns, the bench's largest step
 EDGE = 1e-9                                         # rise and fall of every edge in the test waveforms
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
@@ -33,7 +34,7 @@ def step(at):
 
 def step_settles(at):
     """The trailing mean of a step reaches 99 % half an edge and 0.99 of a period after the step."""
-    return at + EDGE / 2 + (1 - settling.BAND) * TIMES.period
+    return at + EDGE / 2 + (1 - BAND) * TIMES.period
 
 
 def settle(time, values, reference=TIMES.ramp_end, times=TIMES):
@@ -91,10 +92,10 @@ def test_late_rise_either_side_of_the_band(rise):
     # period of the new level.
     time, values = waveform([(0.0, LEVEL), (100e-6, LEVEL), (100e-6 + EDGE, LEVEL * (1 + rise)),
                              (TIMES.stop, LEVEL * (1 + rise))])
-    if rise < settling.BAND:
+    if rise < BAND:
         expected = TIMES.period - TIMES.ramp_end
     else:
-        share = 1 - settling.BAND * (1 + rise) / rise
+        share = 1 - BAND * (1 + rise) / rise
         expected = 100e-6 + EDGE / 2 + share * TIMES.period - TIMES.ramp_end
     assert settle(time, values) == pytest.approx(expected, abs=2e-9)
 
@@ -106,7 +107,7 @@ def dip(corners_before, start, end, depth):
 
 def back_in_band(end, depth):
     """The mean regains the band when the dip's deficit left in the window falls to BAND of a period."""
-    return end + EDGE / 2 + TIMES.period - settling.BAND * TIMES.period / depth
+    return end + EDGE / 2 + TIMES.period - BAND * TIMES.period / depth
 
 
 def test_enters_leaves_and_comes_back():
@@ -155,7 +156,7 @@ def test_chopped_with_ripple_and_spikes_settles_on_its_mean():
     # The spikes add two triangles per period to the mean. The mean enters the band when the window misses
     # about 0.2 us before `start`, where the chopper sits in its upper half.
     offset = 2 * SPIKE * SPIKE_WIDTH / 2 / TIMES.period
-    missing = settling.BAND * (1 + offset) * TIMES.period / (1 + RIPPLE)
+    missing = BAND * (1 + offset) * TIMES.period / (1 + RIPPLE)
     expected = start + EDGE / 2 + TIMES.period - missing - TIMES.ramp_end
     measured = settle(time, values)
     assert measured == pytest.approx(expected, abs=5e-9)
@@ -335,7 +336,7 @@ def uniform_reading(time, values, reference, times):
     sums = np.cumsum(np.concatenate([[0.0], (samples[1:] + samples[:-1]) * pitch / 2]))
     mean = (sums[count:] - sums[:-count]) / times.period
     final = (sums[-1] - sums[-1 - round(times.final / pitch)]) / times.final
-    outside = np.nonzero(np.abs(mean - final) > settling.BAND * final)[0]
+    outside = np.nonzero(np.abs(mean - final) > BAND * final)[0]
     settled = grid[count:][outside[-1] + 1] if outside.size else grid[count]
     return max(0.0, settled - reference)
 
@@ -343,7 +344,7 @@ def uniform_reading(time, values, reference, times):
 def raw_entry(time, values, reference, times):
     """Seconds from the reference until I_b itself stays within the band of the final value."""
     final = settling.final_value(time, values, times)
-    outside = np.nonzero(np.abs(values - final) > settling.BAND * final)[0]
+    outside = np.nonzero(np.abs(values - final) > BAND * final)[0]
     return time[outside[-1] + 1] - reference
 
 
@@ -369,7 +370,8 @@ def bench_waveforms(folder):
 def test_bench_ramp_figure_agrees_with_second_reading(bench_run):
     times, time, columns, figures = bench_waveforms(bench_run)
     values, measured = columns[settling.RAMP_COLUMN], figures["t99_us"]
-    assert 90e-9 < settling.final_value(time, values, times) < 330e-9
+    resistor = ptat.load_design(ROOT / "design" / "frontend.toml").resistor
+    assert settling.final_value(time, values, times) == pytest.approx(ib_by_hand(resistor, 27.0, "typ"), rel=0.03)
     assert measured == pytest.approx(uniform_reading(time, values, times.ramp_end, times), abs=0.05e-6)
 
     # The start-up is fast against the period, so the mean lags I_b itself by half to one period.
@@ -377,10 +379,16 @@ def test_bench_ramp_figure_agrees_with_second_reading(bench_run):
     assert raw + times.period / 2 <= measured <= raw + times.period, (raw, measured)
 
 
-def test_bench_starts_from_zero_state(bench_run):
+def test_bench_zero_state_figure_agrees_with_second_reading(bench_run):
     times, time, columns, figures = bench_waveforms(bench_run)
-    assert settling.final_value(time, columns[settling.ZERO_COLUMN], times) > FLOOR
-    assert figures["zero_t99_us"] <= 50e-6
+    values, measured = columns[settling.ZERO_COLUMN], figures["zero_t99_us"]
+    # both instances are the same circuit on the same supply once the ramp is over
+    final = settling.final_value(time, values, times)
+    assert final == pytest.approx(settling.final_value(time, columns[settling.RAMP_COLUMN], times), rel=2e-3)
+    assert measured == pytest.approx(uniform_reading(time, values, times.release, times), abs=0.05e-6)
+
+    raw = raw_entry(time, values, times.release, times)
+    assert raw + times.period / 2 <= measured <= raw + times.period, (raw, measured)
 
 
 # FAULT

@@ -73,7 +73,7 @@ def test_table_matches_direct_op(room_tables, tmp_path, device_name):
                 **{quantity: simulated[quantity] for quantity in tables.MODEL_GATE}}
     for quantity, value in expected.items():
         tabled = table.lookup(quantity, point["length"], point["vgs"], point["vds"], point["vsb"])
-        assert tabled == pytest.approx(value, rel=0.01), quantity
+        assert tabled == pytest.approx(value, rel=0.01, abs=0), quantity
 
 
 # TRANSIT FREQUENCY AGAINST AN AC RUN
@@ -123,7 +123,7 @@ def test_transit_frequency_matches_ac_gate_current(room_tables, tmp_path, device
     tabled = table.lookup("ft", point["length"], point["vgs"], point["vds"], point["vsb"])
     assert tabled == pytest.approx(gm / (2 * math.pi * capacitance), rel=0.10)
     assert table.lookup("cgate", point["length"], point["vgs"], point["vds"], point["vsb"]) == pytest.approx(
-        capacitance, rel=0.02)
+        capacitance, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("device_name", ["sg13_hv_nmos", "sg13_hv_pmos"])
@@ -170,15 +170,15 @@ def test_parse_temps_accepts_range_ends(text, expected):
     assert tables.parse_temps(text) == expected
 
 
-@pytest.mark.parametrize("text, named", [
-    ("200.1", "200.1"),
-    ("-55.1", "-55.1"),
-    ("27,200.1", "200.1"),
-    ("27,hot", "27,hot"),
-    ("27,", "27,"),
-])
-def test_parse_temps_refuses_past_range_or_garbled(text, named):
-    with pytest.raises(InputError, match=re.escape(named)):
+@pytest.mark.parametrize("text, message", [
+    ("200.1", "--temps 200.1: 200.1 C lies outside -55 to 200 C"),
+    ("-55.1", "--temps -55.1: -55.1 C lies outside -55 to 200 C"),
+    ("27,200.1", "--temps 27,200.1: 200.1 C lies outside -55 to 200 C"),
+    ("27,hot", "--temps 27,hot: not a comma-separated list of numbers"),
+    ("27,", "--temps 27,: not a comma-separated list of numbers"),
+], ids=["200.1", "-55.1", "27,200.1", "27,hot", "27,"])
+def test_parse_temps_refuses_past_range_or_garbled(text, message):
+    with pytest.raises(InputError, match=rf"^{re.escape(message)}$"):
         tables.parse_temps(text)
 
 
@@ -190,7 +190,7 @@ def test_temps_from_limits_refuses_past_range(tmp_path):
     path = tmp_path / "hot.limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
                     '[[spec]]\nname = "opamp_gain"\nat = {temp = [-40, 200.1]}\n')
-    with pytest.raises(InputError, match="200.1"):
+    with pytest.raises(InputError, match=rf"^{re.escape(str(path))}: 200\.1 C lies outside -55 to 200 C$"):
         tables.temps_from_limits(path)
 
 
@@ -263,6 +263,19 @@ def test_density_for_meets_gm_id_well_below_limit(room_tables, device_name):
     assert table.lookup("gm", 3.0, gate, 0.5) / table.lookup("ids", 3.0, gate, 0.5) == pytest.approx(wanted, rel=0.02)
 
 
+def strong_side_density(table, length, wanted, vds=0.5):
+    """Current per metre of width where gm/ID falls to the value wanted above the peak, by bisection in V_GS."""
+    def ratio(vgs):
+        return table.lookup("gm", length, vgs, vds) / table.lookup("ids", length, vgs, vds)
+
+    low = max(table.vgs[1:], key=ratio)
+    high = table.vgs[-1]
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if ratio(middle) > wanted else (low, middle)
+    return table.lookup("ids", length, low, vds) / table.width
+
+
 @pytest.mark.parametrize("device_name", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_density_for_meets_gm_id_just_below_table_peak(room_tables, device_name):
     table = tables.load(room_tables, device_name, "tt", 27.0)
@@ -270,6 +283,10 @@ def test_density_for_meets_gm_id_just_below_table_peak(room_tables, device_name)
     density = gmid.density_for(table, 3.0, wanted)
     gate = table.vgs_for(density, 3.0, 0.5)
     assert table.lookup("gm", 3.0, gate, 0.5) / table.lookup("ids", 3.0, gate, 0.5) == pytest.approx(wanted, rel=0.02)
+
+    # Check the density itself too, because gm/ID is flat this close to the peak: twice the density moves it by
+    # only 0.7 %.
+    assert density == pytest.approx(strong_side_density(table, 3.0, wanted), rel=0.02, abs=0)
 
 
 # WIDTH GRID

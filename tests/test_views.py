@@ -17,6 +17,8 @@ ROOT = PACKAGE.parent
 
 
 # STAGED WRITES
+WRITE_NONE = r"^data must be str, not NoneType$"    # Path.write_text(None) on the second file
+
 
 def test_write_puts_every_file_in_place(tmp_path):
     written = views.write(tmp_path / "out", {"design/a.sch": "a\n", "reports/b.md": "b\n"})
@@ -26,7 +28,7 @@ def test_write_puts_every_file_in_place(tmp_path):
 
 def test_failed_write_leaves_nothing(tmp_path):
     out = tmp_path / "out"
-    with pytest.raises(TypeError):
+    with pytest.raises(TypeError, match=WRITE_NONE):
         views.write(out, {"design/a.sch": "a\n", "design/b.sch": None})
     assert not out.exists()
     assert not list(tmp_path.rglob(".staging-*"))
@@ -35,7 +37,7 @@ def test_failed_write_leaves_nothing(tmp_path):
 def test_failed_write_keeps_earlier_files(tmp_path):
     out = tmp_path / "out"
     views.write(out, {"design/a.sch": "old\n"})
-    with pytest.raises(TypeError):
+    with pytest.raises(TypeError, match=WRITE_NONE):
         views.write(out, {"design/a.sch": "new\n", "design/b.sch": None})
     assert (out / "design" / "a.sch").read_text() == "old\n"
     assert not (out / "design" / "b.sch").exists()
@@ -143,12 +145,17 @@ def test_resistor_keeps_every_digit_of_its_size():
     assert "{name=RB\nw=0.5e-6\nl=123.455e-6\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb=3\nm=1\n}" in text
 
 
+# Labels turn as the kit's MOS symbol turns them: left of a left pin as at the gate, right of every other.
+LABEL_ROTATIONS = {"left": 0, "right": 2, "top": 2, "bottom": 2}
+
+
 def test_block_instance_sits_on_the_symbol_pins():
     text = views.schematic("stub", [[Device("XOP", "opamp_fc", OPAMP_NETS)]], [], blocks=[OPAMP])
     assert "C {design/opamp_fc.sym} 0 0 0 0 {name=XOP\n}" in text
+    assert {side for _, _, side, _, _ in PORTS} == set(LABEL_ROTATIONS)
     for index, (name, _, side, x, y) in enumerate(PORTS, start=1):
         label = f"name=l{index} sig_type=std_logic lab={OPAMP_NETS[name]}"
-        assert f"C {{lab_pin.sym}} {x} {y} {views.SIDE_ROTATIONS[side]} 0 {{{label}}}" in text
+        assert f"C {{lab_pin.sym}} {x} {y} {LABEL_ROTATIONS[side]} 0 {{{label}}}" in text
 
 
 NPN = Device("Q1", "npn13G2", {"collector": "C", "base": "B", "emitter": "E", "substrate": "VSS"}, {"Nx": 1})
@@ -157,7 +164,7 @@ NPN = Device("Q1", "npn13G2", {"collector": "C", "base": "B", "emitter": "E", "s
 @pytest.mark.parametrize("device, blocks, words", [
     (Device("C1", "cap_cmim", {"plus": "A", "minus": "B"}, {"w": 7e-6, "l": 7e-6}), [],
      ["C1", "no schematic symbol", "cap_cmim"]),
-    (Device("XOP", "opamp_fc", OPAMP_NETS), [], ["XOP", "opamp_fc"]),
+    (Device("XOP", "opamp_fc", OPAMP_NETS), [], ["XOP: no schematic symbol for the model opamp_fc"]),
     (Device("XOP", "opamp_fc", {**OPAMP_NETS, "CHOP": "CHOP"}), [OPAMP], ["XOP", "no port CHOP"]),
     (Device("XOP", "opamp_fc", {port: net for port, net in OPAMP_NETS.items() if port != "IBIAS"}), [OPAMP],
      ["XOP", "no net for its IBIAS"]),
