@@ -66,4 +66,4 @@ Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and ro
 | `kamsizer measure lin` | the lin bench's post step: `dvbe_dev_pct` from the sweep in `$SIGNOFF_DIR` |
 | `kamsizer study linearity` | `reports/linearity.md`, the prediction and the recorded attempts of the dVBE linearity study |
 
-`python -m kamsizer` runs the same command line. A bad input stops a command with one line naming it and exit code 2.
+`python -m kamsizer` runs the same command line. `kamsizer --version` prints the version and the folder of the package that runs, which the tests compare with the tree under test. A bad input stops a command with one line naming it and exit code 2.
