@@ -38,10 +38,10 @@ def build_tables(folder, corners, temps):
     return folder
 
 
-def assert_refused(result, named):
-    """One kamsizer: line naming the input, exit code 2 and nothing on standard output."""
+def assert_refused(result, named, code=2):
+    """One kamsizer: line naming the input, the exit code (2 for a bad input) and nothing on standard output."""
     lines = result.stderr.splitlines()
-    assert result.returncode == 2, result.stderr
+    assert result.returncode == code, result.stderr
     assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
     assert named in lines[0], lines[0]
     assert result.stdout == ""

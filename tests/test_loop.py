@@ -8,18 +8,10 @@ from scipy import optimize
 from kamsizer import bias, limits, loop, ngspice, opamp, ptat
 from kamsizer.errors import InputError
 
-from conftest import ROOT, kamsizer
+from conftest import ROOT, assert_refused, kamsizer
 
 CASES = ROOT / "tests" / "cases" / "loop"
 ROOM, SUPPLY = 27.0, 3.3
-
-
-def assert_refused(result, named, code=2):
-    lines = result.stderr.splitlines()
-    assert result.returncode == code, result.stderr
-    assert len(lines) == 1 and lines[0].startswith("kamsizer:"), result.stderr
-    assert named in lines[0], lines[0]
-    assert result.stdout == ""
 
 
 def printed(text):

@@ -288,7 +288,8 @@ def test_fold_node_above_six_thermal_voltages_at_180c(design, hot_tables, limits
 
 def test_prediction_takes_bias_from_front_end_at_ss_wcs_and_ss_bcs(tmp_path, design, hot_tables, limits_data, loop):
     # Against ngspice: the bias pair on ideal mirrors for I_b and the input level, then the cascoded leg at
-    # that I_b for VG. The prediction came within 0.01 % of I_b, 9 uV of the level and 0.3 mV of VG.
+    # that I_b for VG. On the design of a6aea54 the prediction came within 0.01 % of I_b, 9 uV of the level and
+    # 0.3 mV of VG at both corners.
     worst, best = limits.corner(limits_data, "ss_wcs"), limits.corner(limits_data, "ss_bcs")
     assert worst.process == best.process == "ss"
     biases = {}

@@ -36,7 +36,8 @@ def printed(stdout):
 # PREDICTION ALONE
 
 def test_predict_prints_table_gain(predict_gain, simulated):
-    # the tables' prediction came within 0.18 dB of the bench, so a gain ratio off by 2 (6 dB) fails
+    # On the design of a6aea54 the tables' prediction came within 0.18 dB of the bench, so a gain ratio off by 2
+    # (6 dB) fails.
     result = predict_gain(**TYPICAL)
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout) == {"gain_pred_db": pytest.approx(simulated, abs=1.0)}

@@ -10,17 +10,13 @@ from kamsizer import gmid, kit, tables
 from kamsizer.devices import mos
 from kamsizer.errors import InputError
 
-BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
+from conftest import thermal_voltage
 
 # grid points on every axis of the table, in magnitudes from the source
 OP_POINTS = {
     "sg13_hv_nmos": {"length": 1.0, "vgs": 0.7, "vds": 1.0, "vsb": 0.5},
     "sg13_hv_pmos": {"length": 1.0, "vgs": 0.9, "vds": 1.0, "vsb": 0.5},
 }
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
 def direct_op(folder, device_name, width_um, point, corner="tt", temp=27.0):
