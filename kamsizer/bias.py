@@ -63,7 +63,7 @@ def card(hbt):
     names = ("tnom", "is", "nf", "nr", "tnf", "ea", "xis", "ver", "pe", "me", "fc", "ikf",
              "ibei", "nei", "iben", "nen", "eaie", "eane", "xii", "xin",
              "ibci", "nci", "ibcn", "ncn", "eaic", "eanc",
-             "ibcip", "ncip", "ibcnp", "ncnp", "eais", "eans")
+             "ibcip", "ncip", "ibcnp", "ncnp", "eais", "eans", "ibeip", "ibenp")
     return {name: kit.model_parameter(HBT_FILE, DEVICE, name, Nx=NX, **scales) for name in names}
 
 
@@ -87,6 +87,8 @@ class Half:
     ibcn: float
     ibcip: float
     ibcnp: float
+    ibeip: float
+    ibenp: float
     nominal: dict
 
 
@@ -119,6 +121,8 @@ def half(temp, hbt):
         ibcn=saturation(p["ibcn"], p["xin"], p["eanc"], p["ncn"]),
         ibcip=saturation(p["ibcip"], p["xii"], p["eais"], p["ncip"]),
         ibcnp=saturation(p["ibcnp"], p["xin"], p["eans"], p["ncnp"]),
+        ibeip=saturation(p["ibeip"], p["xii"], p["eaic"], p["nci"]),
+        ibenp=saturation(p["ibenp"], p["xin"], p["eanc"], p["ncn"]),
         nominal=p)
 
 
@@ -171,6 +175,58 @@ def leakage(temp, hbt):
     """Collector-substrate leakage of one diode-connected half, collector many V_T above the substrate."""
     device = half(temp, hbt)
     return device.ibcip + device.ibcnp
+
+
+# START-UP WATERSHED
+def node_leak(temp, hbt, voltage):
+    """Collector-to-substrate leakage of the 1x bias node, both halves of Q_Lb, with the node at voltage."""
+    check(temp=_number(temp, "temperature"))
+    if not _number(voltage, "node voltage") >= 0:
+        raise InputError(f"node voltage {voltage:g} V: below VSS")
+    return HALVES * substrate_current(half(temp, hbt), voltage)
+
+
+def watershed(temp, res, hbt, resistor):
+    """I_b below which A - B turns positive, with I_b forced into A and ratio I_b into B.
+
+    Near the watershed both bias nodes sit a few V_T above VSS. With the 1x node at V and u = exp(V / V_T), a
+    half leaks g = I_l (1 - 1/u) to the substrate and conducts d = I_s (u - 1) as a diode, and a balance device
+    takes e = I_o (1 - 1/u) besides its substrate leak. I_l is leakage(), I_s the half's saturation current and
+    I_o the sum of the saturation currents that an off device reverses (transport, base-collector and
+    parasitic base-emitter). Every emission coefficient is taken as 1. off_current leaves the parasitic
+    base-emitter term out, about 17 pA a half at 180 C, which alone moves the watershed at 125 C by nearly a
+    factor of three.
+
+    Per unit of I_b the two nodes carry
+
+        1x:     I_b = 2 g(V) + 2 d(V)
+        ratio:  I_b = 2 g(V + dV) + (2 / r) d(V + dV) + 2 (1 - 1/r) e(V + dV)
+
+    and A = B puts B at dV = I_b R_b above the 1x node. To first order in dV / V_T the extra leak of B must
+    come out of the diode share that B lacks, g'(V) dV = (1 - 1/r) (d - e). With g' = I_l / (V_T u) and
+    I_b = 2 g this is
+
+        I_s u^2 - I_o u - K = 0,   K = 2 I_l^2 R_b / (V_T (1 - 1/r))
+
+    so u = (I_o + sqrt(I_o^2 + 4 I_s K)) / (2 I_s), and I_b at the watershed is the 1x node's leak at
+    V_T ln u plus its diode share, node_leak(V_T ln u) + 2 I_s (u - 1)."""
+    check(temp=_number(temp, "temperature"))
+    if not isinstance(resistor, BiasResistor):
+        raise InputError(f"watershed: {resistor!r} is not a bias resistor")
+    check(ratio=resistor.ratio)
+    device = half(temp, hbt)
+    ratio, rb = resistor.ratio, resistor.rb(temp, res)
+
+    reversed_total = device.saturation + device.ibci + device.ibcn + device.ibeip + device.ibenp
+    scale = 2 * leakage(temp, hbt) ** 2 * rb / (device.vt * (1 - 1 / ratio))
+    u = (reversed_total + math.sqrt(reversed_total ** 2 + 4 * device.saturation * scale)) / (2 * device.saturation)
+    return node_leak(temp, hbt, device.vt * math.log(u)) + HALVES * device.saturation * (u - 1)
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{name} {value!r}: not a number")
+    return value
 
 
 # NODE VOLTAGES
