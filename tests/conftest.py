@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kamsizer import kit, ngspice, tables
@@ -134,11 +135,10 @@ def ib_by_hand(resistor, temp, res):
 
 
 # BIAS PAIR IN NGSPICE
-def bias_pair_deck(resistor, temp, res, hbt, guess, span=0.05, expression="0"):
-    """The bias pair fed by ideal mirrors, I_b swept into A and ratio I_b into B. The loop settles where A = B.
+def bias_pair_lines(resistor, temp, res, hbt, feed):
+    """The bias pair and its ideal mirrors, ratio times the current through Vsense into B.
 
-    We sweep the open loop rather than close it with an ideal op-amp, because ngspice's operating point then
-    finds the loop's zero state, or no solution at 180 C."""
+    feed is the lines that drive FEED, from where Vsense passes the current into A."""
     segment = resistor.segment
     unit = f"{segment.material} w={segment.width:.6g} l={segment.length:.6g}"
     chain = ["A"] + [f"RB{index}" for index in range(1, resistor.count)] + ["C"]
@@ -147,7 +147,7 @@ def bias_pair_deck(resistor, temp, res, hbt, guess, span=0.05, expression="0"):
              f".lib cornerHBT.lib hbt_{hbt}",
              f".lib cornerRES.lib res_{res}",
              f".temp {temp:g}",
-             f"Ileft 0 FEED dc {guess:.6g}",
+             *feed,
              "Vsense FEED A 0",
              f"Bmirror 0 B I = {resistor.ratio} * i(Vsense)",
              "Edifference D 0 A B 1"]
@@ -157,6 +157,15 @@ def bias_pair_deck(resistor, temp, res, hbt, guess, span=0.05, expression="0"):
     lines += [f"XQLB{index} C C 0 0 npn13G2 Nx=1" for index in range(HALVES)]
     lines += [f"XQRB{index} B BASE 0 0 npn13G2 Nx=1" for index in range(HALVES)]
     lines += [f"XQDB{index} B 0 0 0 npn13G2 Nx=1" for index in range(HALVES * (resistor.ratio - 1))]
+    return lines
+
+
+def bias_pair_deck(resistor, temp, res, hbt, guess, span=0.05, expression="0"):
+    """The bias pair fed by ideal mirrors, I_b swept into A and ratio I_b into B. The loop settles where A = B.
+
+    We sweep the open loop rather than close it with an ideal op-amp, because ngspice's operating point then
+    finds the loop's zero state, or no solution at 180 C."""
+    lines = bias_pair_lines(resistor, temp, res, hbt, [f"Ileft 0 FEED dc {guess:.6g}"])
     lines += [f"Bexpression 0 X I = {expression}",
               "Rexpression X 0 1",
               ".control",
@@ -166,6 +175,42 @@ def bias_pair_deck(resistor, temp, res, hbt, guess, span=0.05, expression="0"):
               "meas dc expression find v(x) when v(d)=0",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+SWEEP_RAW = "sweep.raw"
+
+
+def bias_pair_sweep_deck(resistor, temp, res, hbt, low, high, per_decade):
+    """The bias pair with I_b stepped from low to high on a log grid of per_decade points a decade.
+
+    Vstep counts whole steps, so that the sweep has a known number of points, and Bleft turns the count into
+    I_b."""
+    steps = math.ceil(per_decade * math.log10(high / low))
+    ratio = math.log(high / low) / steps
+    feed = ["Vstep STEP 0 0", f"Bleft 0 FEED I = {low:.9g} * exp({ratio:.12g} * v(STEP))"]
+    lines = bias_pair_lines(resistor, temp, res, hbt, feed)
+    lines += [".control",
+              "save v(step) v(d) i(vsense)",
+              f"dc Vstep 0 {steps} 1",
+              f"write {SWEEP_RAW}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), steps + 1
+
+
+def sign_changes(folder, resistor, temp, res, hbt, low, high, per_decade=500):
+    """Every I_b on the grid where A - B changes sign in ngspice, interpolated on log I_b, and A - B at low and
+    at high."""
+    text, points = bias_pair_sweep_deck(resistor, temp, res, hbt, low, high, per_decade)
+    folder = ngspice.prepare(folder)
+    ngspice.run(folder, text)
+    data = ngspice.read_raw(folder / SWEEP_RAW, ["v(d)", "i(vsense)"], points)
+    difference, current = data["v(d)"], data["i(vsense)"]
+    assert current[0] == pytest.approx(low, rel=1e-6) and current[-1] == pytest.approx(high, rel=1e-6)
+    found = []
+    for index in np.nonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]:
+        share = difference[index] / (difference[index] - difference[index + 1])
+        found.append(math.exp(math.log(current[index]) + share * math.log(current[index + 1] / current[index])))
+    return found, (difference[0], difference[-1])
 
 
 def printed_values(log, name):

@@ -6,7 +6,8 @@ import pytest
 from kamsizer import bias, kit, limits, ngspice
 from kamsizer.errors import InputError
 
-from conftest import HALVES, bias_pair_deck, ib_by_hand, printed_values as printed, segment_by_hand, thermal_voltage
+from conftest import (HALVES, bias_pair_deck, ib_by_hand, printed_values as printed, segment_by_hand, sign_changes,
+                      thermal_voltage)
 
 DESIGN_IB = 160e-9
 RATIO = 5
@@ -168,6 +169,97 @@ def test_vbe_matches_ngspice_hot_and_cold(tmp_path, resistor):
         predicted = bias.vbe(temp, hbt, ib, RATIO)
         assert predicted == pytest.approx(simulated_vbe(tmp_path / f"{temp:g}", temp, hbt, ib, "npn13G2"),
                                           abs=0.2e-3)
+
+
+# START-UP WATERSHED
+
+PAIRINGS = ("tt", "ss_bcs", "ss_wcs", "sf_wcs", "fs_bcs")    # one corner for each res and hbt pairing
+BELOW_BIAS = 50e-9                                           # top of the sweep, under every final I_b
+
+
+@pytest.fixture(scope="module")
+def design_resistor(frontend_path):
+    return bias.load_loop(frontend_path).resistor
+
+
+def test_pairings_cover_the_limits_file(limits_data):
+    table = limits.corners(limits_data)
+    assert {(table[name].res, table[name].hbt) for name in PAIRINGS} == {(item.res, item.hbt)
+                                                                        for item in table.values()}
+
+
+# The closed form came within 0.8 % at 180 C and 10 % at 125 C. Two halves' full leak, 2 I_leak, is 11 to 17 %
+# and 20 to 37 % off, so the tolerances tell the two apart.
+@pytest.mark.parametrize("temp, low, tolerance", [(180.0, 1e-9, 0.03), (125.0, 20e-12, 0.15)])
+@pytest.mark.parametrize("name", PAIRINGS)
+def test_watershed_matches_ngspice_bias_pair(tmp_path, limits_data, design_resistor, name, temp, low, tolerance):
+    corner = limits.corner(limits_data, name)
+    found, ends = sign_changes(tmp_path / "sweep", design_resistor, temp, corner.res, corner.hbt, low, BELOW_BIAS)
+
+    # one sign change, with A - B above zero below it
+    assert len(found) == 1, found
+    assert ends[0] > 0 > ends[1]
+    assert bias.watershed(temp, corner.res, corner.hbt, design_resistor) == pytest.approx(found[0], rel=tolerance)
+
+
+def test_no_watershed_above_1na_at_125c_and_minus_40c(tmp_path, limits_data, design_resistor):
+    for corner in limits.corners(limits_data).values():
+        assert bias.watershed(125.0, corner.res, corner.hbt, design_resistor) < 0.2e-9
+        assert bias.watershed(-40.0, corner.res, corner.hbt, design_resistor) < 1e-15
+
+    for name in ("tt", "ss_wcs", "ss_bcs"):
+        corner = limits.corner(limits_data, name)
+        for temp in (125.0, -40.0):
+            found, ends = sign_changes(tmp_path / f"{name}_{temp:g}", design_resistor, temp, corner.res, corner.hbt,
+                                       1e-9, BELOW_BIAS)
+            assert found == [] and ends[0] < 0 and ends[1] < 0, (name, temp, found, ends)
+
+
+def test_node_leak_is_both_halves_of_q_lb(design_resistor):
+    point = bias.bias_point(180.0, "typ", "typ", design_resistor)
+    assert bias.node_leak(180.0, "typ", point.left) == pytest.approx(HALVES * bias.leakage(180.0, "typ"), rel=2e-3)
+    assert bias.node_leak(180.0, "typ", 0.0) == 0.0
+
+    # at the watershed the 1x node sits a few V_T above VSS and leaks less than at the bias point
+    watershed = bias.watershed(180.0, "typ", "typ", design_resistor)
+    assert 0.8 * HALVES * bias.leakage(180.0, "typ") < watershed < HALVES * bias.leakage(180.0, "typ")
+
+
+@pytest.mark.parametrize("arguments, named", [
+    ((250.0, "typ", "typ"), "temperature 250"),
+    ((None, "typ", "typ"), "temperature None"),
+    (("180", "typ", "typ"), "temperature '180'"),
+    ((float("nan"), "typ", "typ"), "temperature nan"),
+    ((180.0, "nokit", "typ"), "res_nokit"),
+    ((180.0, "typ", "nokit"), "hbt_nokit"),
+    ((180.0, "typ", None), "hbt_None"),
+])
+def test_watershed_refuses_bad_inputs(design_resistor, arguments, named):
+    with pytest.raises(InputError, match=re.escape(named)) as error:
+        bias.watershed(*arguments, design_resistor)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("make, named", [
+    (lambda resistor: None, "None is not a bias resistor"),
+    (lambda resistor: "rppd", "'rppd' is not a bias resistor"),
+    (lambda resistor: bias.BiasResistor(resistor.segment, resistor.count, 1), "--ratio 1"),
+])
+def test_watershed_refuses_bad_resistor(design_resistor, make, named):
+    with pytest.raises(InputError, match=re.escape(named)):
+        bias.watershed(180.0, "typ", "typ", make(design_resistor))
+
+
+@pytest.mark.parametrize("arguments, named", [
+    ((180.0, "typ", -0.1), "node voltage -0.1 V: below VSS"),
+    ((180.0, "typ", None), "node voltage None"),
+    ((180.0, "typ", float("inf")), "node voltage inf"),
+    ((-60.0, "typ", 0.5), "temperature -60"),
+    ((180.0, "nokit", 0.5), "hbt_nokit"),
+])
+def test_node_leak_refuses_bad_inputs(arguments, named):
+    with pytest.raises(InputError, match=re.escape(named)):
+        bias.node_leak(*arguments)
 
 
 # BAD INPUTS
