@@ -55,6 +55,11 @@ def command_loop(args):
     loop.command(args)
 
 
+def command_equilibria(args):
+    from . import equilibria
+    equilibria.command(args)
+
+
 def command_measure(args):
     if args.figure == "lin":
         from . import linearity
@@ -165,6 +170,11 @@ def parser():
                                            "command bench")
     sub.add_argument("--cell", default="frontend", help="subcircuit of $SIGNOFF_NETLIST that holds VG")
     sub.set_defaults(handler=command_loop)
+
+    sub = commands.add_parser("equilibria", help="restoring margin of the front end's loop, held at VG along a "
+                                                 "sweep of I_b, as a signoff command bench")
+    sub.add_argument("--cell", default="frontend", help="subcircuit of $SIGNOFF_NETLIST that holds VG")
+    sub.set_defaults(handler=command_equilibria)
 
     sub = commands.add_parser("measure", help="figures of a bench's run, from what its deck wrote in $SIGNOFF_DIR")
     sub.add_argument("figure", choices=["lin", "startup"])

@@ -358,29 +358,45 @@ def check_operating_point(current, settled, folder):
                                       f"{settled * 1e9:.4g} nA")
 
 
-def measure(folder, header, netlist_text, source, cell=CELL):
-    """Loop gain of the cell in the netlist at the point the header sets, in folder."""
+class Settled(NamedTuple):
+    fields: dict                   # deck fields that the probe decks share with the settling run
+    voltages: dict                 # V at every node, for a .nodeset
+    ib: float                      # A, at IBOUT
+
+
+def settle(folder, header, netlist_text, source, cell=CELL, stale=()):
+    """The cell opened at VG in folder and settled from a supply ramp, its gates joined to VG by Vprobe."""
     folder = Path(folder)
     opened = break_loop(netlist_text, source, cell)
     cells = folder / "loop_cells.spice"
     cells.write_text(opened.text)
-    for stale in ("settle.raw", "probe.txt"):
-        (folder / stale).unlink(missing_ok=True)
+    for name in ("settle.raw", *stale):
+        (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit_text())
     bench = BENCH.format(instance=instance_line(cell, opened.ports), net=NET, gates=GATES, shunt=SHUNT,
                            integration=INTEGRATION)
-    common = {"cell": cell, "header": header, "cells": cells.name, "bench": bench, "net": NET}
+    fields = {"cell": cell, "header": header, "cells": cells.name, "bench": bench, "net": NET}
 
-    ngspice.run(folder, SETTLE_DECK.format(**common, ramp=f"{RAMP * 1e6:g}u", finish=f"{SETTLED * 1e6:g}u",
+    ngspice.run(folder, SETTLE_DECK.format(**fields, ramp=f"{RAMP * 1e6:g}u", finish=f"{SETTLED * 1e6:g}u",
                                            start=f"{SETTLED * 1e6 - 1:g}u", step=STEP), name="settle.sp")
     voltages, settled = settled_voltages(folder / "settle.raw")
-    seeds = " ".join(f"v({name})={value:.6g}" for name, value in voltages.items())
+    return Settled(fields, voltages, settled)
 
-    log = ngspice.run(folder, LOOP_DECK.format(**common, nodeset=seeds, sweep=SWEEP), name="loop.sp")
+
+def nodeset(voltages):
+    return " ".join(f"v({name})={value:.6g}" for name, value in voltages.items())
+
+
+def measure(folder, header, netlist_text, source, cell=CELL):
+    """Loop gain of the cell in the netlist at the point the header sets, in folder."""
+    folder = Path(folder)
+    settled = settle(folder, header, netlist_text, source, cell, stale=("probe.txt",))
+    log = ngspice.run(folder, LOOP_DECK.format(**settled.fields, nodeset=nodeset(settled.voltages), sweep=SWEEP),
+                      name="loop.sp")
     currents = re.findall(r"^i\(vout\)\s*=\s*([-+0-9.eE]+)", log, re.M)
     if len(currents) != 1:
         raise ngspice.SimulationError(f"{folder}: no operating-point current at IBOUT")
-    check_operating_point(float(currents[0]), settled, folder)
+    check_operating_point(float(currents[0]), settled.ib, folder)
     frequency, vectors = probe_data(folder / "probe.txt")
     try:
         unity, margin = phase_margin(frequency, tian(*vectors))
@@ -391,7 +407,8 @@ def measure(folder, header, netlist_text, source, cell=CELL):
 
 # COMMAND
 
-def command(args):
+def signoff_inputs():
+    """The .include line of $SIGNOFF_HEADER, the netlist file and the run folder of a command bench."""
     header, netlist, folder = (Path(limits.environment(name)) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                                                     "SIGNOFF_DIR"))
     for path in (header, netlist):
@@ -399,6 +416,11 @@ def command(args):
             raise InputError(f"{path}: no such file")
     if not folder.is_dir():
         raise InputError(f"SIGNOFF_DIR={folder}: no such folder")
-    result = measure(folder, f".include {header.resolve()}", netlist.read_text(), netlist, args.cell)
+    return f".include {header.resolve()}", netlist, folder
+
+
+def command(args):
+    header, netlist, folder = signoff_inputs()
+    result = measure(folder, header, netlist.read_text(), netlist, args.cell)
     print(f"loop_pm_deg = {result.margin:.4g}")
     print(f"loop_unity_khz = {result.unity / 1e3:.4g}")
