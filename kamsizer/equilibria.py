@@ -12,6 +12,7 @@ COLUMNS = ("v-sweep", "vg", "ib", "drive")
 PAST = 0.02                        # V of gate drive beyond the settled point, where I_b is above its final value
 STEP = 0.001                       # V, about 1.04x in I_b at -40 C
 FLOOR = 1e-9                       # A, the highest lowest I_b, below the npn13G2 substrate leak at 180 C
+STOP = FLOOR / 10                  # A, where the sweep ends before the gates reach the supply
 DENSITY = 20                       # points a decade of I_b, at least
 
 # SWEEP
@@ -19,6 +20,10 @@ DENSITY = 20                       # points a decade of I_b, at least
 # point's supply. VG follows the gates through Vprobe, and the drive is the current that the driving side pulls
 # out of VG, positive when it pulls VG down and raises I_b. ngspice adds the step up point by point, so the sweep
 # stops half a step below 0 V, which keeps the last point however the rounding falls.
+#
+# At -40 C the sweep ends at the first point below STOP. Further on, I_b falls to a few fA, where it is neither
+# monotonic nor of any use, and each point there takes ngspice seconds of gmin and source stepping. At 180 C the
+# leak of the mirror leg can hold I_b above STOP, and the sweep then runs to the supply.
 SWEEP_DECK = """* restoring drive of {cell}, its gates held along a sweep of I_b
 {header}
 .include {cells}
@@ -28,6 +33,7 @@ Vgate VDD {gates} dc {first}
 .control
 set wr_singlescale
 set wr_vecnames
+stop when i(vout) < {stop_current}
 dc Vgate {first} {stop} -{step}
 let vg = v({gates})
 let ib = i(vout)
@@ -53,7 +59,8 @@ def sweep_start(gate_drive):
 # READER
 
 def read_sweep(path, points):
-    """Gate voltage, I_b and drive from the sweep's wrdata file, which must hold every point of the sweep."""
+    """Gate voltage, I_b and drive from the sweep's wrdata file, which must hold every point of the sweep up to
+    the supply or up to the first below STOP."""
     path = Path(path)
     if not path.is_file():
         raise ngspice.SimulationError(f"{path}: no sweep written")
@@ -73,9 +80,16 @@ def read_sweep(path, points):
     if not np.all(np.isfinite(data)):
         raise ngspice.SimulationError(f"{path}: holds NaN or infinite values")
 
-    # A point that ngspice does not solve ends the sweep there, so a short file is a failed run.
-    if len(data) != points:
+    # A point that ngspice does not solve ends the sweep there too, so a short file must end on its stop.
+    ib = data[:, 2]
+    if len(data) > points:
         raise ngspice.SimulationError(f"{path}: {len(data)} points, the sweep has {points}")
+    if len(data) < points and not ib[-1] < STOP:
+        raise ngspice.SimulationError(f"{path}: {len(data)} of the sweep's {points} points, the last at "
+                                      f"{ib[-1] * 1e9:.4g} nA of I_b, not below the stop at {STOP * 1e9:g} nA")
+    if np.any(ib[:-1] < STOP):
+        raise ngspice.SimulationError(f"{path}: I_b falls below {STOP * 1e9:g} nA before the last point, where "
+                                      "the sweep stops")
     return data[:, 1], data[:, 2], data[:, 3]
 
 
@@ -139,16 +153,20 @@ def measure(folder, header, netlist_text, source, cell=loop.CELL):
         raise ngspice.SimulationError(f"{folder}: the settling run holds no voltage at {error.args[0]}")
     first, points = sweep_start(gate_drive)
     ngspice.run(folder, SWEEP_DECK.format(**settled.fields, gates=loop.GATES, first=f"{first:.6g}",
-                                          step=f"{STEP:g}", stop=f"{-STEP / 2:g}", nodeset=loop.nodeset(settled.voltages), data=DATA),
+                                          step=f"{STEP:g}", stop=f"{-STEP / 2:g}", stop_current=f"{STOP:g}",
+                                          nodeset=loop.nodeset(settled.voltages), data=DATA),
                 name="equilibria.sp")
     return read(folder / DATA, settled.ib, points)
 
 
 # COMMAND
 
+def figure_lines(margin):
+    return [f"restoring_margin_na = {margin.drive * 1e9:.4g}", f"restoring_margin_ib_na = {margin.ib * 1e9:.4g}",
+            f"equilibria_final_ib_na = {margin.final * 1e9:.4g}"]
+
+
 def command(args):
     header, netlist, folder = loop.signoff_inputs()
-    margin = measure(folder, header, netlist.read_text(), netlist, args.cell)
-    print(f"restoring_margin_na = {margin.drive * 1e9:.4g}")
-    print(f"restoring_margin_ib_na = {margin.ib * 1e9:.4g}")
-    print(f"equilibria_final_ib_na = {margin.final * 1e9:.4g}")
+    for line in figure_lines(measure(folder, header, netlist.read_text(), netlist, args.cell)):
+        print(line)
