@@ -11,7 +11,7 @@ DATA = "equilibria.txt"
 COLUMNS = ("v-sweep", "vg", "ib", "drive")
 PAST = 0.02                        # V of gate drive beyond the settled point, where I_b is above its final value
 STEP = 0.001                       # V, about 1.04x in I_b at -40 C
-FLOOR = 1e-9                       # A, the highest lowest I_b, below the npn13G2 substrate leak at 180 C
+FLOOR = 1e-9                       # A, most that the sweep may start at, below the 6.65 nA substrate leak
 STOP = FLOOR / 10                  # A, where the sweep ends before the gates reach the supply
 DENSITY = 20                       # points a decade of I_b, at least
 
@@ -95,23 +95,24 @@ def read_sweep(path, points):
 
 def restoring_margin(ib, drive, final):
     """The least drive over every point with I_b from the lowest up to (1 - BAND) of the final I_b."""
+    band = (1 - settling.BAND) * final
+    if not band > FLOOR:
+        raise InputError(f"the final I_b of {final * 1e9:.4g} nA leaves nothing above {FLOOR * 1e9:g} nA to judge")
     ib, drive = np.asarray(ib, dtype=float), np.asarray(drive, dtype=float)
     if ib.ndim != 1 or ib.shape != drive.shape or ib.size < 2:
         raise InputError(f"{ib.size} currents against {drive.size} drives: expected two columns of equal length")
-    if not (np.all(np.isfinite(ib)) and np.all(np.isfinite(drive)) and math.isfinite(final)):
+    if not (np.all(np.isfinite(ib)) and np.all(np.isfinite(drive))):
         raise InputError("a current or drive is not a number")
     steps = np.diff(ib)
     if not (np.all(steps > 0) or np.all(steps < 0)):
-        where = int(np.nonzero(np.sign(steps) != np.sign(steps[0]))[0][0]) + 1
+        turns = np.nonzero(np.sign(steps) != np.sign(steps[0]))[0]
+        where = int(turns[0]) + 1 if turns.size else 1
         raise InputError(f"I_b is not monotonic along the sweep, at point {where} ({ib[where] * 1e9:.4g} nA)")
 
     order = np.argsort(ib)
     ib, drive = ib[order], drive[order]
-    band = (1 - settling.BAND) * final
     if ib[0] > FLOOR:
         raise InputError(f"the sweep starts at {ib[0] * 1e9:.4g} nA of I_b, above {FLOOR * 1e9:g} nA")
-    if band <= FLOOR:
-        raise InputError(f"the final I_b of {final * 1e9:.4g} nA leaves nothing above {FLOOR * 1e9:g} nA to judge")
     if ib[-1] < final:
         raise InputError(f"the sweep ends at {ib[-1] * 1e9:.4g} nA of I_b, below the final {final * 1e9:.4g} nA")
 

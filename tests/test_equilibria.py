@@ -24,7 +24,7 @@ def grid(per_decade=40, lowest=LOWEST, highest=1.1 * FINAL):
     """I_b falling on a log grid as the bench's sweep walks it, with the band's edge as one of its points."""
     above = np.logspace(math.log10(highest), math.log10(EDGE), 1 + math.ceil(per_decade * math.log10(highest / EDGE)))
     below = np.logspace(math.log10(EDGE), math.log10(lowest), 1 + math.ceil(per_decade * math.log10(EDGE / lowest)))
-    return np.concatenate([above, below[1:]])
+    return np.concatenate([above[:-1], [EDGE], below[1:]])
 
 
 def restoring(ib):
@@ -32,16 +32,17 @@ def restoring(ib):
     return 10e-9 * (1 - ib / FINAL)
 
 
-def sweep_text(ib, drive, columns=equilibria.COLUMNS):
-    lines = [" ".join(f"{name:<15}" for name in columns)]
+def sweep_text(ib, drive):
+    """The sweep as wrdata writes it, one scale column and three vectors under a line of names."""
+    lines = [" ".join(f"{name:<15}" for name in equilibria.COLUMNS)]
     lines += [f" {1.5 - 0.001 * index:.8e}  {1.5 + 0.001 * index:.8e}  {current:.8e}  {value:.8e}"
               for index, (current, value) in enumerate(zip(ib, drive))]
     return "\n".join(lines) + "\n"
 
 
-def write_sweep(folder, ib, drive, **keywords):
+def write_sweep(folder, ib, drive):
     path = folder / equilibria.DATA
-    path.write_text(sweep_text(ib, drive, **keywords))
+    path.write_text(sweep_text(ib, drive))
     return path
 
 
@@ -51,7 +52,7 @@ def test_positive_everywhere_gives_drive_at_band_edge():
     ib = grid()
     margin = equilibria.restoring_margin(ib, restoring(ib), FINAL)
     assert margin.drive == pytest.approx(10e-9 * settling.BAND, rel=1e-9)
-    assert margin.ib == pytest.approx(EDGE, rel=1e-9)
+    assert margin.ib == EDGE
     assert margin.final == FINAL
 
 
@@ -118,9 +119,14 @@ def test_grid_density(per_decade, taken):
             equilibria.restoring_margin(ib, restoring(ib), FINAL)
 
 
-def test_coarse_only_below_the_floor_is_taken():
-    ib = np.concatenate([grid(lowest=1.0e-9), [0.5e-9, 0.1e-9]])
-    assert equilibria.restoring_margin(ib, restoring(ib), FINAL).drive > 0
+@pytest.mark.parametrize("top, taken", [(0.99e-9, True), (1.01e-9, False)], ids=["below_floor", "across_floor"])
+def test_coarse_steps_below_the_floor(top, taken):
+    ib = np.concatenate([grid(lowest=top), [0.5e-9, 0.1e-9]])
+    if taken:
+        assert equilibria.restoring_margin(ib, restoring(ib), FINAL).drive > 0
+    else:
+        with pytest.raises(InputError, match="fewer than 20 points a decade"):
+            equilibria.restoring_margin(ib, restoring(ib), FINAL)
 
 
 @pytest.mark.parametrize("lowest, taken", [(0.99e-9, True), (1.01e-9, False)], ids=["below_floor", "above_floor"])
@@ -152,15 +158,27 @@ def test_exact_zero_is_undecided():
         equilibria.restoring_margin(ib, drive, FINAL)
 
 
-def test_not_monotonic():
-    ib = grid()
+def swapped(ib):
     middle = int(np.argmin(np.abs(ib - 15e-9)))
     ib[[middle, middle + 1]] = ib[[middle + 1, middle]]
+    return ib
+
+
+def repeated(ib):
+    middle = int(np.argmin(np.abs(ib - 15e-9)))
+    ib[middle + 1] = ib[middle]
+    return ib
+
+
+@pytest.mark.parametrize("edit", [swapped, repeated, lambda ib: ib * 0 + 1e-9], ids=["swapped", "repeated", "flat"])
+def test_not_monotonic(edit):
+    ib = edit(grid())
     with pytest.raises(InputError, match="not monotonic"):
         equilibria.restoring_margin(ib, restoring(ib), FINAL)
 
 
-@pytest.mark.parametrize("final, taken", [(1.02e-9, True), (1.0e-9, False)], ids=["above_floor", "at_floor"])
+@pytest.mark.parametrize("final, taken", [(1.02e-9, True), (1.0e-9, False), (math.nan, False)],
+                         ids=["above_floor", "at_floor", "not_a_number"])
 def test_final_at_the_floor_leaves_nothing_to_judge(final, taken):
     ib = np.logspace(math.log10(2e-9), math.log10(LOWEST), 200)
     drive = 1e-9 * (1 - ib / final)
@@ -188,10 +206,15 @@ def test_read_gives_margin_of_file(tmp_path):
     assert margin.drive == pytest.approx(10e-9 * settling.BAND, rel=1e-6)
 
 
-def test_read_takes_sweep_ended_at_stop(tmp_path):
-    ib = grid(lowest=0.099e-9)
+@pytest.mark.parametrize("lowest, taken", [(0.099e-9, True), (0.101e-9, False)], ids=["below_stop", "above_stop"])
+def test_read_of_sweep_ended_early(tmp_path, lowest, taken):
+    ib = grid(lowest=lowest)
     path = write_sweep(tmp_path, ib, restoring(ib))
-    assert equilibria.read(path, FINAL, len(ib) + 100).drive > 0
+    if taken:
+        assert equilibria.read(path, FINAL, len(ib) + 100).drive > 0
+    else:
+        with pytest.raises(ngspice.SimulationError, match="not below the stop at 0.1 nA"):
+            equilibria.read(path, FINAL, len(ib) + 100)
 
 
 @pytest.mark.parametrize("edit, named", [
@@ -234,6 +257,12 @@ def test_read_refuses_nan(tmp_path):
 def test_read_refuses_missing_file(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="no sweep written"):
         equilibria.read(tmp_path / equilibria.DATA, FINAL, 100)
+
+
+def test_read_of_loop_settled_at_zero(tmp_path):
+    path = write_sweep(tmp_path, [0.05e-9], [1e-9])
+    with pytest.raises(ngspice.SimulationError, match="final I_b of 0.16 nA leaves nothing above 1 nA"):
+        equilibria.read(path, 0.16e-9, 100)
 
 
 def test_read_names_file_of_a_curve_refusal(tmp_path):
