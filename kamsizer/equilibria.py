@@ -21,9 +21,9 @@ DENSITY = 20                       # points a decade of I_b, at least
 # out of VG, positive when it pulls VG down and raises I_b. ngspice adds the step up point by point, so the sweep
 # stops half a step below 0 V, which keeps the last point however the rounding falls.
 #
-# At -40 C the sweep ends at the first point below STOP. Further on, I_b falls to a few fA, where it is neither
-# monotonic nor of any use, and each point there takes ngspice seconds of gmin and source stepping. At 180 C the
-# leak of the mirror leg can hold I_b above STOP, and the sweep then runs to the supply.
+# The sweep ends at the first point below STOP. Walked on to the supply at -40 C, I_b falls to a few fA, where it
+# is neither monotonic nor of any use, and each point there takes ngspice seconds of gmin and source stepping. At
+# 180 C the leak of the mirror leg can hold I_b above STOP, and the sweep then runs to the supply.
 SWEEP_DECK = """* restoring drive of {cell}, its gates held along a sweep of I_b
 {header}
 .include {cells}
