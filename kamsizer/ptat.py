@@ -4,6 +4,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import numpy as np
+
 from . import bias, kit, limits, linearity, loop, ngspice, opamp, settling, units, views
 from .devices import Device, mos
 from .errors import InputError
@@ -34,8 +36,18 @@ class Choice:
     sink_fingers: int = 2
     startup_width: float = 0.3
     startup_length: float = 10.0
-    chain: int = 2                 # diode-connected PMOS devices that pull the start-up gate X up
-    detector_fingers: int = 16     # NMOS on VN that holds X low while I_b flows, 8 I_b against the chain
+    kick_length: float = 160.0     # kick chain MPD1, MPD2 and its copy MPDC, a few tens of nA at most
+    reference_fingers: int = 8     # MNR1, whose V_GS sits across RREF
+    follower_fingers: int = 4      # MNR2
+    reference_width: float = 0.5   # rhigh segments of RREF
+    reference_length: float = 50.0
+    reference_segments: int = 29
+    reference_diode_fingers: int = 5
+    feedback_fingers: int = 2      # MPR2, back into MNR1
+    release_fingers: int = 1       # MPR1, into X
+    replica_halves: int = 2        # off npn13G2 halves that leak as the 1x bias node does
+    leak_fingers: int = 4          # MPL1 against the one finger of MPL0
+    detector_fingers: int = 2      # MNX on VN, I_b against the pull-ups
     switch_stack: int = 3          # series NMOS devices in each pull-down, which limit the start-up kick
     cap_width: float = 1.5
     cap_length: float = 10.0
@@ -94,10 +106,7 @@ def build(design):
                mos("MNN", NMOS, "VN", "VN", "VSS", "VSS", c.sink_width, c.sink_length, c.sink_fingers),
                mos("MNS", NMOS, "VC", "VN", "VSS", "VSS", c.sink_width, c.sink_length, c.sink_fingers)]
     support += opamp.stack_devices("MPS", PMOS, "VC", "VDD", "NS", c.stack_width, c.stack_length, c.stack)
-    chain = ["VDD"] + [f"NX{index}" for index in range(1, c.chain)] + ["X"]
-    support += [mos(f"MPD{index + 1}", PMOS, chain[index + 1], chain[index + 1], chain[index], "VDD",
-                    c.startup_width, c.startup_length) for index in range(c.chain)]
-    support.append(mos("MNX", NMOS, "X", "VN", "VSS", "VSS", c.startup_width, c.startup_length, c.detector_fingers))
+    support += startup_devices(c)
     for name, top in (("MNU", "VG"), ("MNV", "VC")):
         nodes = [top] + [f"N{name[2:]}{index}" for index in range(1, c.switch_stack)] + ["VSS"]
         support += [mos(f"{name}{index + 1}", NMOS, nodes[index], "X", nodes[index + 1], "VSS", c.startup_width,
@@ -109,6 +118,7 @@ def build(design):
 
     resistors = series("RB", design.resistor.segment, design.resistor.count, "A", "CLB")
     resistors += series("RBETA", design.resistor.segment, design.resistor.beta_count, "B", "BB")
+    resistors += series("RREF", reference_segment(c), c.reference_segments, "R2", "VSS")
 
     core = []
     for half in (1, 2):
@@ -117,7 +127,31 @@ def build(design):
     balance = bias.balance_devices(ratio)
     core += [npn(f"QDB{index + 1}", "B", "VSS") for index in range(balance)]
     core += [npn(f"QDR{index + 1}", "VBE2", "VSS") for index in range(balance)]
+    core += [npn(f"QLR{index + 1}", "RL", "VSS") for index in range(c.replica_halves)]
     return [mirror, support, resistors, core]
+
+
+def reference_segment(choice):
+    return bias.Segment("rhigh", choice.reference_width * 1e-6, choice.reference_length * 1e-6)
+
+
+def startup_devices(c):
+    """The kick, the release reference, the leakage replica's mirror and the detector, all of which meet at X.
+
+    MNR1's V_GS across RREF sets I_0, and MPR2 feeds part of I_0 back into MNR1, so the supply reaches I_0 only
+    through the kick inside a logarithm."""
+    w, l = c.startup_width, c.startup_length
+    return [mos("MPD1", PMOS, "NX1", "NX1", "VDD", "VDD", w, c.kick_length),
+            mos("MPD2", PMOS, "VSS", "VSS", "NX1", "VDD", w, c.kick_length),
+            mos("MPDC", PMOS, "R1", "NX1", "VDD", "VDD", w, c.kick_length),
+            mos("MNR1", NMOS, "R1", "R2", "VSS", "VSS", w, l, c.reference_fingers),
+            mos("MNR2", NMOS, "RP", "R1", "R2", "VSS", w, l, c.follower_fingers),
+            mos("MPR0", PMOS, "RP", "RP", "VDD", "VDD", w, l, c.reference_diode_fingers),
+            mos("MPR2", PMOS, "R1", "RP", "VDD", "VDD", w, l, c.feedback_fingers),
+            mos("MPR1", PMOS, "X", "RP", "VDD", "VDD", w, l, c.release_fingers),
+            mos("MPL0", PMOS, "RL", "RL", "VDD", "VDD", w, l),
+            mos("MPL1", PMOS, "X", "RL", "VDD", "VDD", w, l, c.leak_fingers),
+            mos("MNX", NMOS, "X", "VN", "VSS", "VSS", w, l, c.detector_fingers)]
 
 
 def flat(design):
@@ -222,6 +256,7 @@ class Prediction:
     vbe1: float
     vbe2: float
     vg: float
+    vc: float
     idd: float
 
 
@@ -242,43 +277,129 @@ def predict(design, opamp_design, folder, point):
     ib = bias.bias_current(temp, corner.res, corner.hbt, design.resistor)
     vbe1, vbe2 = bias.vbe(temp, corner.hbt, ib, design.ratio)
     table = opamp.point_at(folder, corner.process, temp)
-    vg, _ = bias.mirror_gate(table, design.mirror, vdd, ib)
-    return Prediction(corner.name, temp, vdd, ib, vbe1, vbe2, vg, ib * branch_count(design, opamp_design))
+    vg, vc = bias.mirror_gate(table, design.mirror, vdd, ib)
+    return Prediction(corner.name, temp, vdd, ib, vbe1, vbe2, vg, vc, ib * branch_count(design, opamp_design))
 
 
-# START-UP CHAIN
-# The chain conducts whenever I_b flows, because the detector then holds X near VSS. Its current is not a
-# multiple of I_b, so an operating point of the chain alone, with X at VSS, gives it at each point.
-CHAIN_DECK = """* start-up chain of the front end with X at VSS
+# START-UP PATH
+# The path meets the loop at VN, VG and VC. With I_b forced into the VN leg and VG and VC held at their
+# predicted levels, an operating point gives what the path draws and leaks in normal operation, and a sweep of
+# the forced I_b gives the release, where X falls through VDD/2.
+STARTUP_NAMES = re.compile(r"MNN|MPD\d+|MPDC|MNR\d+|MPR\d+|MPL\d+|MNX|MNU\d+|MNV\d+|RREF\d+|QLR\d+")
+STARTUP_DECK = """* start-up path of the front end, I_b forced into the VN leg
 {corner}
 Vdd VDD 0 {{vdd}}
-Vx X 0 0
+Vss VSS 0 0
+Vleg LEG 0 {{vdd}}
+Ileg LEG VN dc {ib:.6g}
+Vgate VG 0 {vg:.6g}
+Vcascode VC 0 {vc:.6g}
 {devices}
+.option rshunt={shunt}
 .control
 op
-print i(vx)
+print i(vdd) i(vgate) i(vcascode) v(x) v(r2)
+dc ileg 0 {stop:.6g} {step:.6g}
+wrdata release.txt v(x)
 .endc
 .end
 """
+RELEASE_STEPS = 400
+LEAK_SHARE = 1e-3                  # of I_b, into VG or VC from the whole path
 
 
-def chain_run(job):
-    folder, text = job
-    log = ngspice.run(ngspice.prepare(folder), text)
-    found = re.findall(r"^i\(vx\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if len(found) != 1:
-        raise ngspice.SimulationError(f"{folder}: no chain current printed")
-    if float(found[0]) <= 0:
-        raise ngspice.SimulationError(f"{folder}: the chain carries {float(found[0]):.4g} A into X")
-    return float(found[0])
+@dataclass(frozen=True)
+class Startup:
+    release: float                 # forced I_b where X falls through VDD/2
+    reference: float               # I_0, V(R2) over RREF
+    supply: float                  # from VDD, at the final I_b
+    gate: float                    # V(X) at the final I_b
+    leak_vg: float                 # into the pull-downs from VG and VC
+    leak_vc: float
 
 
-def chain_currents(design, points, runs):
-    devices = "\n".join(spice_line(device) for device in flat(design) if device.name.startswith("MPD"))
-    jobs = [(Path(runs) / f"chain_{corner.name}_{temp:g}C_{vdd:g}V",
-             CHAIN_DECK.format(corner=corner_lines(corner, temp, vdd), devices=devices)) for corner, temp, vdd in points]
+def startup_devices_of(design):
+    return [device for device in flat(design) if STARTUP_NAMES.fullmatch(device.name)]
+
+
+def release_current(path, vdd, final):
+    """The forced I_b at which X first falls through VDD/2, from the sweep's two columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path}: no release sweep written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{path}: unparsed ({error})")
+    if data.shape[1] != 2 or data.shape[0] < RELEASE_STEPS or not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"{path}: expected {RELEASE_STEPS} rows or more of I_b and V(X)")
+    current, gate = data[:, 0], data[:, 1] - vdd / 2
+    if current[0] != 0 or not np.all(np.diff(current) > 0) or current[-1] < final:
+        raise ngspice.SimulationError(f"{path}: the sweep does not rise from 0 to the final I_b of {final * 1e9:.4g} nA")
+    if gate[0] <= 0:
+        raise ngspice.SimulationError(f"{path}: X is at {data[0, 1]:.3g} V with no I_b, so the start-up is off")
+    below = np.nonzero(gate <= 0)[0]
+    if not below.size:
+        raise ngspice.SimulationError(f"{path}: X stays above VDD/2 up to {current[-1] * 1e9:.4g} nA, the final I_b")
+    high = below[0]
+    low = high - 1
+    return current[low] + gate[low] / (gate[low] - gate[high]) * (current[high] - current[low])
+
+
+def startup_run(job):
+    folder, text, vdd, ib, rref = job
+    folder = ngspice.prepare(folder)
+    (folder / "release.txt").unlink(missing_ok=True)
+    log = ngspice.run(folder, text)
+    values = {}
+    for name in ("i(vdd)", "i(vgate)", "i(vcascode)", "v(x)", "v(r2)"):
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"{folder}: no {name} printed")
+        values[name] = float(found[0])
+    supply = -values["i(vdd)"]
+    if supply <= 0:
+        raise ngspice.SimulationError(f"{folder}: the start-up path draws {supply:.4g} A from VDD")
+    return Startup(release_current(folder / "release.txt", vdd, ib), values["v(r2)"] / rref, supply, values["v(x)"], abs(values["i(vgate)"]),
+                   abs(values["i(vcascode)"]))
+
+
+def startup_checks(design, predictions, points, runs):
+    """The start-up path at each point, at that point's predicted I_b, VG and VC."""
+    devices = "\n".join(spice_line(device) for device in startup_devices_of(design))
+    jobs = []
+    for (corner, temp, vdd), prediction in zip(points, predictions):
+        text = STARTUP_DECK.format(corner=corner_lines(corner, temp, vdd), ib=prediction.ib, vg=prediction.vg,
+                                   vc=prediction.vc, devices=devices, shunt=SHUNT, step=prediction.ib / RELEASE_STEPS,
+                                   stop=prediction.ib * (1 + 2 / RELEASE_STEPS))
+        rref = design.choice.reference_segments * reference_segment(design.choice).resistance(temp, corner.res)
+        jobs.append((Path(runs) / f"startup_{corner.name}_{temp:g}C_{vdd:g}V", text, vdd, prediction.ib, rref))
     with ProcessPoolExecutor(max_workers=kit.cores()) as pool:
-        return list(pool.map(chain_run, jobs))
+        return list(pool.map(startup_run, jobs))
+
+
+def release_bounds(design, predictions, points):
+    """Lowest release allowed at each corner (three times the 1x node's leak at LEAK_TEMP) and the highest
+    anywhere (half the lowest final I_b at the coldest point)."""
+    coldest = min(temp for _, temp, _ in points)
+    highest = 0.5 * min(p.ib for p, (_, temp, _) in zip(predictions, points) if temp == coldest)
+    lowest = {corner.name: 3 * bias.HALVES * bias.leakage(LEAK_TEMP, corner.hbt) for corner, _, _ in points}
+    return lowest, highest, coldest
+
+
+def check_startup(design, predictions, points, checks):
+    lowest, highest, coldest = release_bounds(design, predictions, points)
+    for (corner, temp, vdd), prediction, check in zip(points, predictions, checks):
+        where = f"{corner.name}, {temp:g} C, {vdd:g} V"
+        if temp == LEAK_TEMP and check.release < lowest[corner.name]:
+            raise InputError(f"start-up lets go at {check.release * 1e9:.4g} nA at {where}, below three times the "
+                             f"1x bias node's leak ({lowest[corner.name] * 1e9:.4g} nA)")
+        if temp == coldest and check.release > highest:
+            raise InputError(f"start-up lets go at {check.release * 1e9:.4g} nA at {where}, above half the lowest "
+                             f"final I_b at {coldest:g} C ({highest * 1e9:.4g} nA)")
+        if max(check.leak_vg, check.leak_vc) > LEAK_SHARE * prediction.ib:
+            raise InputError(f"start-up path leaks {max(check.leak_vg, check.leak_vc) * 1e12:.4g} pA into VG or VC "
+                             f"at {where}, above {LEAK_SHARE:.1%} of I_b")
 
 
 # COMMAND
@@ -330,10 +451,11 @@ def command(args):
     points = [point for point in limits.points(data, "ib_range") if supply[0] <= point[2] <= supply[1]]
     design, loops = compensate(design, opamp_design, points, Path(args.runs))
     predictions = [predict(design, opamp_design, folder, point) for point in points]
-    chains = chain_currents(design, points, Path(args.runs))
-    predictions = [replace(prediction, idd=prediction.idd + chain) for prediction, chain in zip(predictions, chains)]
+    starts = startup_checks(design, predictions, points, Path(args.runs))
+    check_startup(design, predictions, points, starts)
+    predictions = [replace(prediction, idd=prediction.idd + start.supply) for prediction, start in zip(predictions, starts)]
     report = {"windows": windows, "points": points, "loops": loops, "predictions": predictions,
-              "leaks": leakage_table(design), "supply": supply, "chains": chains}
+              "leaks": leakage_table(design), "supply": supply, "starts": starts}
     for path in views.write(args.out, files(design, opamp_design, generator_line(args), report)):
         print(f"wrote {path}")
 
@@ -379,7 +501,7 @@ def files(design, opamp_design, generator, report):
     }
 
 
-def report_text(design, opamp_design, generator, windows, points, loops, predictions, leaks, supply, chains):
+def report_text(design, opamp_design, generator, windows, points, loops, predictions, leaks, supply, starts):
     number = views.number
     resistor = design.resistor
     segment = resistor.segment
@@ -419,11 +541,42 @@ def report_text(design, opamp_design, generator, windows, points, loops, predict
         cap_fingers=c.cap_fingers, cap_width=number(c.cap_width), cap_length=number(c.cap_length),
         target=number(PHASE_TARGET), margin=number(PHASE_MARGIN), lowest_ib=number(min(p.ib for p in predictions) * 1e9),
         highest_ib=number(max(p.ib for p in predictions) * 1e9), highest_idd=number(max(p.idd for p in predictions) * 1e6),
-        chain=c.chain, detector_fingers=c.detector_fingers, switch_stack=c.switch_stack,
-        chain_low=number(min(chains) * 1e9), chain_high=number(max(chains) * 1e9),
-        detector_ratio=number(c.detector_fingers / c.sink_fingers),
-        release_low=number(min(chains) * c.sink_fingers / c.detector_fingers * 1e9),
-        release_high=number(max(chains) * c.sink_fingers / c.detector_fingers * 1e9))
+        detector_fingers=c.detector_fingers, switch_stack=c.switch_stack,
+        detector_ratio=number(c.detector_fingers / c.sink_fingers), **startup_text(design, predictions, points, starts))
+
+
+def startup_text(design, predictions, points, starts):
+    """The start-up section's values: the release table against both bounds and the normal-operation figures."""
+    number, c = views.number, design.choice
+    lowest, highest, coldest = release_bounds(design, predictions, points)
+    temps = sorted({temp for _, temp, _ in points})
+    releases, margins = [], []
+    for corner in dict.fromkeys(corner for corner, _, _ in points):
+        for vdd in sorted({v for k, _, v in points if k is corner}):
+            found = {temp: start.release for (k, temp, v), start in zip(points, starts) if k is corner and v == vdd}
+            releases.append({"corner": corner.name, "vdd": f"{vdd:g}", "lowest": number(lowest[corner.name] * 1e9),
+                             "found": [number(found[temp] * 1e9) if temp in found else "" for temp in temps]})
+            if LEAK_TEMP in found:
+                margins.append((found[LEAK_TEMP] / lowest[corner.name], f"{corner.name}, {LEAK_TEMP:g} C, {vdd:g} V, "
+                                f"{number(found[LEAK_TEMP] * 1e9)} nA against at least {number(lowest[corner.name] * 1e9)} nA"))
+            if coldest in found:
+                margins.append((highest / found[coldest], f"{corner.name}, {coldest:g} C, {vdd:g} V, "
+                                f"{number(found[coldest] * 1e9)} nA against at most {number(highest * 1e9)} nA"))
+    hot = [(start, prediction) for (_, temp, _), start, prediction in zip(points, starts, predictions) if temp == LEAK_TEMP]
+    leak = max(max(s.leak_vg, s.leak_vc) for s, _ in hot)
+    share = max(max(s.leak_vg, s.leak_vc) / p.ib for s, p in hot)
+    return {"release_share": number(c.release_fingers / c.reference_diode_fingers),
+            "feedback_share": number(c.feedback_fingers / c.reference_diode_fingers), "leak_gain": c.leak_fingers,
+            "reference_segments": c.reference_segments, "reference_width": number(c.reference_width),
+            "reference_length": number(c.reference_length),
+            "rref": number(c.reference_segments * reference_segment(c).resistance(27.0, "typ") / 1e6),
+            "kick_length": number(c.kick_length), "reference_low": number(min(s.reference for s in starts) * 1e9),
+            "reference_high": number(max(s.reference for s in starts) * 1e9), "replica": c.replica_halves, "coldest": f"{coldest:g}",
+            "hot": f"{LEAK_TEMP:g}", "release_temps": [f"{temp:g}" for temp in temps], "releases": releases,
+            "highest_release": number(highest * 1e9), "tightest": {"text": min(margins)[1]},
+            "gate_high": number(max(s.gate for s in starts)), "leak_high": number(leak * 1e12),
+            "leak_share": number(100 * share), "start_low": number(min(s.supply for s in starts) * 1e9),
+            "start_high": number(max(s.supply for s in starts) * 1e9)}
 
 
 def size_text(device):

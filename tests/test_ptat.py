@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from kamsizer import bias, limits, ngspice, opamp, ptat, units
+from kamsizer.errors import InputError
 
 from conftest import ROOT, ib_by_hand, simulated_bias
 
@@ -84,14 +85,125 @@ def test_ib_and_supply_current_match_hand_calculation(design, bench):
 
 
 def test_predicted_supply_current_matches_bench(design, bench, room_tables, tmp_path):
-    # The branch count alone leaves out the start-up chain, about 0.2 uA here, and a chain current taken with
+    # The branch count alone leaves out the start-up path, about 0.25 uA here, and a path current taken with
     # the wrong sign would miss by twice that.
     corner = limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")
     point = (corner, ROOM, SUPPLY)
     prediction = ptat.predict(design, opamp.load_design(OPAMP_DESIGN), room_tables, point)
-    chain = ptat.chain_currents(design, [point], tmp_path)[0]
-    assert 0.1e-6 < chain < 0.4e-6
-    assert (prediction.idd + chain) * 1e6 == pytest.approx(bench["idd_ua"], rel=0.03)
+    start = ptat.startup_checks(design, [prediction], [point], tmp_path)[0]
+    assert 0.1e-6 < start.supply < 0.4e-6
+    assert (prediction.idd + start.supply) * 1e6 == pytest.approx(bench["idd_ua"], rel=0.03)
+
+
+# START-UP PATH
+
+def limits_corner(name):
+    return limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), name)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 180.0])
+def test_release_matches_hand_calculation(design, tmp_path, temp):
+    # I_rel = (MPR1/MPR0 I_0 + MPL1/MPL0 x 2 I_leak) / (MNX/MNN), with I_0 = V(R2)/RREF from the same run and the
+    # leak from the model. The PMOS mirrors copy within a few %, a swapped ratio or a lost leak term does not.
+    # VG and VC are held near their levels, which only the pull-downs' leak depends on.
+    corner = limits_corner("tt")
+    point = (corner, temp, 3.0)
+    ib = bias.bias_current(temp, "typ", "typ", design.resistor)
+    prediction = ptat.Prediction("tt", temp, 3.0, ib, 0.0, 0.0, 1.9, 1.5, 0.0)
+    start = ptat.startup_checks(design, [prediction], [point], tmp_path)[0]
+    c = design.choice
+    hand = (c.release_fingers / c.reference_diode_fingers * start.reference
+            + c.leak_fingers * bias.HALVES * bias.leakage(temp, "typ")) / (c.detector_fingers / c.sink_fingers)
+    assert start.release == pytest.approx(hand, rel=0.08), (start, hand)
+    assert 15e-9 < start.reference / 5 < 50e-9
+    assert start.gate < 0.1
+
+
+def release_file(path, rows):
+    path.write_text("".join(f" {current:.8e}  {gate:.8e} \n" for current, gate in rows))
+    return path
+
+
+def sweep(final, gate, steps=ptat.RELEASE_STEPS):
+    return [(final * index / steps, gate(final * index / steps)) for index in range(steps + 2)]
+
+
+def test_release_current_interpolates_first_fall(tmp_path):
+    final, vdd = 200e-9, 3.0
+    rows = sweep(final, lambda current: 3.0 if current < 50e-9 else (0.05 if current < 120e-9 or current > 150e-9 else 3.0))
+    found = ptat.release_current(release_file(tmp_path / "release.txt", rows), vdd, final)
+    step = final / ptat.RELEASE_STEPS
+    assert 50e-9 - step < found < 50e-9 + step
+
+
+@pytest.mark.parametrize("case", ["low_at_zero", "never_falls", "short", "garbled", "missing", "falling_current",
+                                  "three_columns"])
+def test_release_current_refuses(tmp_path, case):
+    final, vdd = 200e-9, 3.0
+    rows = sweep(final, lambda current: 3.0 if current < 50e-9 else 0.05)
+    path = tmp_path / "release.txt"
+    if case == "low_at_zero":
+        rows = sweep(final, lambda current: 0.05)
+    elif case == "never_falls":
+        rows = sweep(final, lambda current: 3.0)
+    elif case == "short":
+        rows = [row for row in rows if row[0] < 0.9 * final]
+    elif case == "falling_current":
+        rows[10], rows[11] = rows[11], rows[10]
+    if case == "garbled":
+        release_file(path, rows)
+        path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    elif case == "three_columns":
+        path.write_text("".join(f"{a:.6e} {b:.6e} 1.0\n" for a, b in rows))
+    elif case != "missing":
+        release_file(path, rows)
+    with pytest.raises(ngspice.SimulationError):
+        ptat.release_current(path, vdd, final)
+
+
+def startup(release, leak=0.0):
+    return ptat.Startup(release, 100e-9, 300e-9, 0.01, leak, leak)
+
+
+def bounded_case(design, release_hot, release_cold, leak=0.0):
+    points = [(limits_corner(name), temp, 3.0) for name in ("tt", "ss_wcs") for temp in (-40.0, 180.0)]
+    ib = {-40.0: 120e-9, 180.0: 250e-9}
+    predictions = [ptat.Prediction(corner.name, temp, vdd, ib[temp], 0.7, 0.74, 2.0, 1.5, 4e-6)
+                   for corner, temp, vdd in points]
+    starts = [startup(release_hot, leak) if temp == 180.0 else startup(release_cold) for _, temp, _ in points]
+    return predictions, points, starts
+
+
+@pytest.mark.parametrize("release_hot, release_cold, leak, named", [
+    (39.8e-9, 30e-9, 0.0, "below three times"),
+    (80e-9, 60.1e-9, 0.0, "above half the lowest"),
+    (80e-9, 30e-9, 0.26e-9, "leaks"),
+])
+def test_startup_bounds_refused(design, release_hot, release_cold, leak, named):
+    predictions, points, starts = bounded_case(design, release_hot, release_cold, leak)
+    with pytest.raises(InputError, match=named):
+        ptat.check_startup(design, predictions, points, starts)
+
+
+def test_startup_bounds_met_just_inside(design):
+    # 3 x 2 I_leak at 180 C is 39.9 nA from the model, half of 120 nA is 60 nA, 0.1 % of 250 nA is 0.25 nA
+    lowest, highest, coldest = ptat.release_bounds(design, *bounded_case(design, 80e-9, 30e-9)[:2])
+    assert lowest["tt"] == pytest.approx(3 * 2 * bias.leakage(180.0, "typ"))
+    assert (highest, coldest) == (60e-9, -40.0)
+    predictions, points, starts = bounded_case(design, 40.0e-9, 59.9e-9, 0.24e-9)
+    ptat.check_startup(design, predictions, points, starts)
+
+
+def test_lowest_final_current_sets_the_upper_bound_either_order(design):
+    predictions, points, _ = bounded_case(design, 80e-9, 30e-9)
+    low = [replace_ib(p, 110e-9) if (p.corner, p.temp) == ("ss_wcs", -40.0) else p for p in predictions]
+    assert ptat.release_bounds(design, low, points)[1] == pytest.approx(55e-9)
+    low = [replace_ib(p, 110e-9) if (p.corner, p.temp) == ("tt", -40.0) else p for p in predictions]
+    assert ptat.release_bounds(design, low, points)[1] == pytest.approx(55e-9)
+
+
+def replace_ib(prediction, ib):
+    return ptat.replace(prediction, ib=ib)
 
 
 # LOOP SIGN
@@ -147,6 +259,34 @@ def test_rb_doubled_patch(tmp_path, design):
     assert len(after_rb) == len(before_rb)
     assert resistance(after_rb) / resistance(before_rb) == pytest.approx(2.0, rel=0.02)
     assert resistance(after_beta) == resistance(before_beta)
+
+
+
+def schematic_devices(path):
+    """Instance name to its fields, for every instance with a name and fields in an xschem schematic."""
+    blocks = re.findall(r"^C \{[^}]*\}[^{]*\{name=(\w+)\n(.*?)^\}", path.read_text(), flags=re.M | re.S)
+    return {name: dict(re.findall(r"^(\w+)=(\S+)$", body, flags=re.M)) for name, body in blocks}
+
+
+def test_startup_window_patch(tmp_path):
+    patch = ROOT / "tests" / "faults" / "startup_window.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+
+    schematic = tmp_path / "design" / "frontend.sch"
+    schematic.parent.mkdir()
+    shutil.copy(ROOT / "design" / "frontend.sch", schematic)
+    before = schematic_devices(schematic)
+    assert before["MNX"]["ng"] == "2" and {"MNR1", "MPR1", "MPL1", "QLR1", "RREF1"} <= set(before)
+
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert not re.search(r"fuzz|offset|FAILED", applied.stdout), applied.stdout
+
+    after = schematic_devices(schematic)
+    assert after["MNX"]["ng"] == "16" and after["MPD2"]["l"] == "10u"
+    assert not {name for name in after if re.fullmatch(r"MNR\d|MPR\d|MPL\d|MPDC|QLR\d|RREF\d+", name)}
+    kept = {name for name in before if not re.fullmatch(r"MNR\d|MPR\d|MPL\d|MPDC|QLR\d|RREF\d+", name)}
+    assert kept == set(after)
 
 
 # BAD INPUTS

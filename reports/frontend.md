@@ -72,135 +72,163 @@ The MOS devices on these nodes are the cascodes of the mirror legs and the op-am
 
 ## Start-up and cascode bias
 
-VC, the cascode gate line, is set by a stack of PMOS devices from VDD that an NMOS sink pulls I_b through. The sink's gate VN comes from an uncascoded mirror leg into an NMOS diode. A chain of 2 diode-connected PMOS devices pulls the start-up gate X towards VDD. The detector, an NMOS of 16 fingers on VN, mirrors 8 I_b and holds X near VSS while I_b flows. While X is high, a stack of 3 NMOS devices pulls VG down and a second stack pulls VC down. All start-up devices have L = 10 um, so their leakage at 180 C stays far below the budget.
+VC, the cascode gate line, is set by a stack of PMOS devices from VDD that an NMOS sink pulls I_b through. The sink's gate VN comes from an uncascoded mirror leg into an NMOS diode.
 
-The chain must beat the detector in the zero-current state, which is not a state of zero volts. With VG at VDD, the off-current of MPUN still lifts VN to 0.1 to 0.35 V, and the loop can crawl at a few nA with the op-amp starved of bias. A longer chain conducts only picoamperes at -40 C, so X stayed low there and the loop held at zero. Two devices conduct 130.7 to 490.5 nA from VDD at every point below, which the detector overcomes once I_b passes 16.34 to 61.32 nA, well below its lowest final value. The chain conducts while the loop runs, so its current is part of I_DD.
+The start-up gate X is pulled up by two currents and pulled down by the detector MNX, an NMOS of 2 fingers on VN that sinks 1 I_b. While X is high, a stack of 3 NMOS devices pulls VG down and a second stack pulls VC down. X falls and the start-up lets go once I_b exceeds the release current
+
+    I_rel = (0.2 I_0 + 4 x 2 I_leak) / 1
+
+- I_0 comes from the release reference. The follower MNR2 holds the V_GS of MNR1 across RREF, 29 rhigh segments of w = 0.5 um and l = 50 um, 4.705 MOhm at 27 C. MPR0 carries I_0, MPR1 sources 0.2 of it into X, and MPR2 feeds 0.4 of it back into MNR1. The kick chain MPD1 and MPD2 and its copy MPDC, all with L = 160 um, add a few tens of nA into MNR1, so the reference cannot rest at zero. The supply reaches I_0 only through that kick, inside the logarithm of V_GS.
+- I_leak comes from the leakage replica, 2 off npn13G2 halves on the array, base and emitter at VSS, whose leak flows through the diode MPL0 and is mirrored 4 times into X by MPL1. The halves leak as the two halves of Q_Lb do, so the release follows the leak of the 1x bias node over temperature and HBT corner.
+
+At 180 C each half leaks 6.652 nA to the substrate. Below about 2 I_leak of I_b the leak starves Q_Lb, both bias nodes collapse and A - B turns positive, which drives the loop towards zero. The release therefore lies above three times 2 I_leak at 180 C at every corner, and below half the lowest final I_b at -40 C, so that the op-amp takes over with I_b well under way. The table gives the release at every point, from an operating point of the start-up path with I_b forced into the VN leg and VG and VC held at their predicted levels. The release is the forced I_b at which X falls through VDD/2.
+
+| corner | VDD (V) | release at -40 C (nA) | release at 27 C (nA) | release at 125 C (nA) | release at 180 C (nA) | lowest allowed at 180 C (nA) | highest allowed at -40 C (nA) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 24.69 | 26.02 | 27.33 | 78.45 | 39.91 | 56.75 |
+| tt | 3.6 | 24.87 | 26.26 | 27.71 | 78.89 | 39.91 | 56.75 |
+| ss_wcs | 3 | 20.81 | 21.99 | 23.36 | 74.81 | 39.91 | 56.75 |
+| ss_wcs | 3.6 | 20.95 | 22.19 | 23.68 | 75.12 | 39.91 | 56.75 |
+| ss_bcs | 3 | 35.9 | 38.29 | 41.16 | 93.28 | 39.91 | 56.75 |
+| ss_bcs | 3.6 | 36.02 | 38.47 | 41.48 | 93.63 | 39.91 | 56.75 |
+| ff_bcs | 3 | 31.18 | 32.77 | 34.04 | 84.71 | 39.91 | 56.75 |
+| ff_bcs | 3.6 | 31.42 | 33.09 | 34.55 | 85.31 | 39.91 | 56.75 |
+| ff_wcs | 3 | 18.1 | 18.84 | 19.32 | 69.88 | 39.91 | 56.75 |
+| ff_wcs | 3.6 | 18.32 | 19.12 | 19.77 | 70.37 | 39.91 | 56.75 |
+| sf_wcs | 3 | 20.23 | 21.3 | 22.51 | 73.9 | 39.91 | 56.75 |
+| sf_wcs | 3.6 | 20.41 | 21.55 | 22.89 | 74.31 | 39.91 | 56.75 |
+| fs_bcs | 3 | 32.27 | 34.05 | 35.7 | 86.57 | 39.91 | 56.75 |
+| fs_bcs | 3.6 | 32.44 | 34.3 | 36.09 | 87.02 | 39.91 | 56.75 |
+
+The tightest point is ss_bcs, -40 C, 3.6 V, 36.02 nA against at most 56.75 nA.
+
+In normal operation the detector holds X at 0.06633 V at most. The pull-downs then leak at most 13.5 pA into VG or VC at 180 C, 0.005746 % of I_b against 0.1 %, and the start-up path draws 177.2 to 430.1 nA from VDD, which is part of I_DD.
 
 ## Compensation
 
-A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD. It is the smallest that keeps the phase margin of the loop, broken at VG, at least 10 degrees above the 45 degrees of the row at every point below. The lowest margin is 62.79 degrees at ff_wcs, -40 C and 3.6 V, with unity gain at 213.1 kHz.
+A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD. It is the smallest that keeps the phase margin of the loop, broken at VG, at least 10 degrees above the 45 degrees of the row at every point below. The lowest margin is 62.86 degrees at ff_wcs, -40 C and 3.6 V, with unity gain at 213.4 kHz.
 
 | corner | temp (C) | VDD (V) | unity gain (kHz) | phase margin (deg) |
 |---|---|---|---|---|
-| tt | -40 | 3 | 214.6 | 64.1 |
-| tt | -40 | 3.6 | 218.5 | 63.68 |
-| tt | 27 | 3 | 209.2 | 65.04 |
-| tt | 27 | 3.6 | 213 | 64.69 |
-| tt | 125 | 3 | 196.4 | 65.93 |
-| tt | 125 | 3.6 | 200 | 65.62 |
-| tt | 180 | 3 | 191.2 | 65.01 |
-| tt | 180 | 3.6 | 195.3 | 64.43 |
-| ss_wcs | -40 | 3 | 206.2 | 63.7 |
-| ss_wcs | -40 | 3.6 | 210.1 | 63.29 |
-| ss_wcs | 27 | 3 | 201.3 | 64.65 |
-| ss_wcs | 27 | 3.6 | 205.1 | 64.27 |
-| ss_wcs | 125 | 3 | 189.2 | 65.54 |
-| ss_wcs | 125 | 3.6 | 192.8 | 65.2 |
-| ss_wcs | 180 | 3 | 184.3 | 64.56 |
-| ss_wcs | 180 | 3.6 | 188.3 | 63.98 |
-| ss_bcs | -40 | 3 | 219.9 | 65.03 |
-| ss_bcs | -40 | 3.6 | 223.6 | 64.69 |
-| ss_bcs | 27 | 3 | 214.4 | 65.95 |
-| ss_bcs | 27 | 3.6 | 218 | 65.63 |
-| ss_bcs | 125 | 3 | 201.2 | 66.84 |
-| ss_bcs | 125 | 3.6 | 204.7 | 66.55 |
-| ss_bcs | 180 | 3 | 195.4 | 66.18 |
-| ss_bcs | 180 | 3.6 | 199.2 | 65.71 |
-| ff_bcs | -40 | 3 | 223.1 | 64.58 |
-| ff_bcs | -40 | 3.6 | 226.9 | 64.17 |
-| ff_bcs | 27 | 3 | 217.3 | 65.51 |
-| ff_bcs | 27 | 3.6 | 221.1 | 65.18 |
-| ff_bcs | 125 | 3 | 203.9 | 66.41 |
-| ff_bcs | 125 | 3.6 | 207.4 | 66.1 |
-| ff_bcs | 180 | 3 | 198.4 | 65.55 |
-| ff_bcs | 180 | 3.6 | 202.4 | 65 |
-| ff_wcs | -40 | 3 | 209.1 | 63.26 |
-| ff_wcs | -40 | 3.6 | 213.1 | 62.79 |
-| ff_wcs | 27 | 3 | 203.9 | 64.22 |
-| ff_wcs | 27 | 3.6 | 207.8 | 63.82 |
-| ff_wcs | 125 | 3 | 191.5 | 65.11 |
-| ff_wcs | 125 | 3.6 | 195.2 | 64.75 |
-| ff_wcs | 180 | 3 | 187 | 63.88 |
-| ff_wcs | 180 | 3.6 | 191.3 | 63.18 |
-| sf_wcs | -40 | 3 | 208.1 | 63.4 |
-| sf_wcs | -40 | 3.6 | 212.1 | 62.95 |
-| sf_wcs | 27 | 3 | 203 | 64.34 |
-| sf_wcs | 27 | 3.6 | 206.8 | 63.96 |
-| sf_wcs | 125 | 3 | 190.7 | 65.22 |
-| sf_wcs | 125 | 3.6 | 194.3 | 64.87 |
-| sf_wcs | 180 | 3 | 186.1 | 64.04 |
-| sf_wcs | 180 | 3.6 | 190.3 | 63.38 |
-| fs_bcs | -40 | 3 | 221.3 | 64.88 |
-| fs_bcs | -40 | 3.6 | 225.1 | 64.52 |
-| fs_bcs | 27 | 3 | 215.7 | 65.81 |
-| fs_bcs | 27 | 3.6 | 219.4 | 65.49 |
-| fs_bcs | 125 | 3 | 202.4 | 66.72 |
-| fs_bcs | 125 | 3.6 | 205.9 | 66.42 |
-| fs_bcs | 180 | 3 | 196.6 | 66.03 |
-| fs_bcs | 180 | 3.6 | 200.5 | 65.53 |
+| tt | -40 | 3 | 214.8 | 64.17 |
+| tt | -40 | 3.6 | 218.7 | 63.75 |
+| tt | 27 | 3 | 209.4 | 65.11 |
+| tt | 27 | 3.6 | 213.2 | 64.76 |
+| tt | 125 | 3 | 196.6 | 66 |
+| tt | 125 | 3.6 | 200.2 | 65.68 |
+| tt | 180 | 3 | 191.4 | 65.07 |
+| tt | 180 | 3.6 | 195.4 | 64.49 |
+| ss_wcs | -40 | 3 | 206.4 | 63.78 |
+| ss_wcs | -40 | 3.6 | 210.3 | 63.37 |
+| ss_wcs | 27 | 3 | 201.4 | 64.72 |
+| ss_wcs | 27 | 3.6 | 205.2 | 64.34 |
+| ss_wcs | 125 | 3 | 189.3 | 65.61 |
+| ss_wcs | 125 | 3.6 | 192.9 | 65.27 |
+| ss_wcs | 180 | 3 | 184.4 | 64.62 |
+| ss_wcs | 180 | 3.6 | 188.5 | 64.04 |
+| ss_bcs | -40 | 3 | 220.1 | 65.1 |
+| ss_bcs | -40 | 3.6 | 223.8 | 64.76 |
+| ss_bcs | 27 | 3 | 214.6 | 66.02 |
+| ss_bcs | 27 | 3.6 | 218.2 | 65.7 |
+| ss_bcs | 125 | 3 | 201.4 | 66.91 |
+| ss_bcs | 125 | 3.6 | 204.8 | 66.62 |
+| ss_bcs | 180 | 3 | 195.5 | 66.25 |
+| ss_bcs | 180 | 3.6 | 199.4 | 65.77 |
+| ff_bcs | -40 | 3 | 223.3 | 64.65 |
+| ff_bcs | -40 | 3.6 | 227.2 | 64.24 |
+| ff_bcs | 27 | 3 | 217.5 | 65.58 |
+| ff_bcs | 27 | 3.6 | 221.3 | 65.25 |
+| ff_bcs | 125 | 3 | 204 | 66.47 |
+| ff_bcs | 125 | 3.6 | 207.6 | 66.17 |
+| ff_bcs | 180 | 3 | 198.5 | 65.62 |
+| ff_bcs | 180 | 3.6 | 202.6 | 65.06 |
+| ff_wcs | -40 | 3 | 209.3 | 63.33 |
+| ff_wcs | -40 | 3.6 | 213.4 | 62.86 |
+| ff_wcs | 27 | 3 | 204 | 64.29 |
+| ff_wcs | 27 | 3.6 | 208 | 63.89 |
+| ff_wcs | 125 | 3 | 191.7 | 65.18 |
+| ff_wcs | 125 | 3.6 | 195.4 | 64.82 |
+| ff_wcs | 180 | 3 | 187.2 | 63.94 |
+| ff_wcs | 180 | 3.6 | 191.5 | 63.24 |
+| sf_wcs | -40 | 3 | 208.3 | 63.47 |
+| sf_wcs | -40 | 3.6 | 212.3 | 63.03 |
+| sf_wcs | 27 | 3 | 203.1 | 64.41 |
+| sf_wcs | 27 | 3.6 | 207 | 64.03 |
+| sf_wcs | 125 | 3 | 190.8 | 65.29 |
+| sf_wcs | 125 | 3.6 | 194.5 | 64.94 |
+| sf_wcs | 180 | 3 | 186.3 | 64.11 |
+| sf_wcs | 180 | 3.6 | 190.5 | 63.45 |
+| fs_bcs | -40 | 3 | 221.5 | 64.96 |
+| fs_bcs | -40 | 3.6 | 225.3 | 64.59 |
+| fs_bcs | 27 | 3 | 215.9 | 65.88 |
+| fs_bcs | 27 | 3.6 | 219.6 | 65.56 |
+| fs_bcs | 125 | 3 | 202.6 | 66.79 |
+| fs_bcs | 125 | 3.6 | 206.1 | 66.49 |
+| fs_bcs | 180 | 3 | 196.7 | 66.09 |
+| fs_bcs | 180 | 3.6 | 200.7 | 65.59 |
 
 ## Predictions
 
-I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet and temperature, with beta and leakage. VBE1 and VBE2 follow at that I_b. VG is the mirror gate level from the gm/ID tables with the cascode at VC. I_DD counts 18.25 times I_b (the mirror legs, the two legs of the cascode bias and the op-amp's own legs) and the start-up chain's current from an operating point of the chain alone with X at VSS. Predicted I_b spans 113.5 to 268.8 nA and I_DD reaches 5.205 uA.
+I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet and temperature, with beta and leakage. VBE1 and VBE2 follow at that I_b. VG is the mirror gate level from the gm/ID tables with the cascode at VC. I_DD counts 18.25 times I_b (the mirror legs, the two legs of the cascode bias and the op-amp's own legs) and the start-up path's current from the operating point above. Predicted I_b spans 113.5 to 268.8 nA and I_DD reaches 5.32 uA.
 
 | corner | temp (C) | VDD (V) | I_b (nA) | I_DD (uA) | VBE1 (V) | VBE2 (V) | VG (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 3 | 124.7 | 2.472 | 0.7005 | 0.7332 | 1.868 |
-| tt | -40 | 3.6 | 124.7 | 2.687 | 0.7005 | 0.7332 | 2.468 |
-| tt | 27 | 3 | 161.1 | 3.114 | 0.5987 | 0.6413 | 1.783 |
-| tt | 27 | 3.6 | 161.1 | 3.286 | 0.5987 | 0.6413 | 2.383 |
-| tt | 125 | 3 | 213.4 | 4.053 | 0.4422 | 0.4996 | 1.653 |
-| tt | 125 | 3.6 | 213.4 | 4.184 | 0.4422 | 0.4996 | 2.253 |
-| tt | 180 | 3 | 241.7 | 4.568 | 0.3483 | 0.4143 | 1.579 |
-| tt | 180 | 3.6 | 241.7 | 4.684 | 0.3483 | 0.4143 | 2.179 |
-| ss_wcs | -40 | 3 | 113.6 | 2.224 | 0.7047 | 0.7374 | 1.827 |
-| ss_wcs | -40 | 3.6 | 113.6 | 2.412 | 0.7047 | 0.7374 | 2.427 |
-| ss_wcs | 27 | 3 | 146.8 | 2.817 | 0.6041 | 0.6467 | 1.747 |
-| ss_wcs | 27 | 3.6 | 146.8 | 2.968 | 0.6041 | 0.6467 | 2.347 |
-| ss_wcs | 125 | 3 | 194.5 | 3.681 | 0.4495 | 0.507 | 1.625 |
-| ss_wcs | 125 | 3.6 | 194.5 | 3.797 | 0.4495 | 0.507 | 2.225 |
-| ss_wcs | 180 | 3 | 220.4 | 4.153 | 0.3565 | 0.4225 | 1.555 |
-| ss_wcs | 180 | 3.6 | 220.4 | 4.257 | 0.3565 | 0.4225 | 2.155 |
-| ss_bcs | -40 | 3 | 138.3 | 2.675 | 0.6979 | 0.7306 | 1.783 |
+| tt | -40 | 3 | 124.7 | 2.504 | 0.7005 | 0.7332 | 1.868 |
+| tt | -40 | 3.6 | 124.7 | 2.533 | 0.7005 | 0.7332 | 2.468 |
+| tt | 27 | 3 | 161.1 | 3.175 | 0.5987 | 0.6413 | 1.783 |
+| tt | 27 | 3.6 | 161.1 | 3.2 | 0.5987 | 0.6413 | 2.383 |
+| tt | 125 | 3 | 213.4 | 4.132 | 0.4422 | 0.4996 | 1.653 |
+| tt | 125 | 3.6 | 213.4 | 4.153 | 0.4422 | 0.4996 | 2.253 |
+| tt | 180 | 3 | 241.7 | 4.708 | 0.3483 | 0.4143 | 1.579 |
+| tt | 180 | 3.6 | 241.7 | 4.728 | 0.3483 | 0.4143 | 2.179 |
+| ss_wcs | -40 | 3 | 113.6 | 2.263 | 0.7047 | 0.7374 | 1.827 |
+| ss_wcs | -40 | 3.6 | 113.6 | 2.289 | 0.7047 | 0.7374 | 2.427 |
+| ss_wcs | 27 | 3 | 146.8 | 2.876 | 0.6041 | 0.6467 | 1.747 |
+| ss_wcs | 27 | 3.6 | 146.8 | 2.898 | 0.6041 | 0.6467 | 2.347 |
+| ss_wcs | 125 | 3 | 194.5 | 3.752 | 0.4495 | 0.507 | 1.625 |
+| ss_wcs | 125 | 3.6 | 194.5 | 3.77 | 0.4495 | 0.507 | 2.225 |
+| ss_wcs | 180 | 3 | 220.4 | 4.286 | 0.3565 | 0.4225 | 1.555 |
+| ss_wcs | 180 | 3.6 | 220.4 | 4.303 | 0.3565 | 0.4225 | 2.155 |
+| ss_bcs | -40 | 3 | 138.3 | 2.837 | 0.6979 | 0.7306 | 1.783 |
 | ss_bcs | -40 | 3.6 | 138.3 | 2.863 | 0.6979 | 0.7306 | 2.383 |
-| ss_bcs | 27 | 3 | 178.6 | 3.397 | 0.5953 | 0.6379 | 1.688 |
-| ss_bcs | 27 | 3.6 | 178.6 | 3.548 | 0.5953 | 0.6379 | 2.288 |
-| ss_bcs | 125 | 3 | 236.5 | 4.447 | 0.4376 | 0.4951 | 1.541 |
-| ss_bcs | 125 | 3.6 | 236.5 | 4.563 | 0.4376 | 0.4951 | 2.141 |
-| ss_bcs | 180 | 3 | 267.9 | 5.021 | 0.3433 | 0.4093 | 1.456 |
-| ss_bcs | 180 | 3.6 | 267.9 | 5.124 | 0.3433 | 0.4093 | 2.056 |
-| ff_bcs | -40 | 3 | 138.3 | 2.771 | 0.6979 | 0.7306 | 1.904 |
-| ff_bcs | -40 | 3.6 | 138.3 | 3.015 | 0.6979 | 0.7306 | 2.504 |
-| ff_bcs | 27 | 3 | 178.6 | 3.475 | 0.5953 | 0.6379 | 1.814 |
-| ff_bcs | 27 | 3.6 | 178.6 | 3.669 | 0.5953 | 0.6379 | 2.414 |
-| ff_bcs | 125 | 3 | 236.5 | 4.508 | 0.4376 | 0.4951 | 1.675 |
-| ff_bcs | 125 | 3.6 | 236.5 | 4.654 | 0.4376 | 0.4951 | 2.275 |
-| ff_bcs | 180 | 3 | 267.9 | 5.076 | 0.3433 | 0.4093 | 1.595 |
-| ff_bcs | 180 | 3.6 | 267.9 | 5.205 | 0.3433 | 0.4093 | 2.195 |
-| ff_wcs | -40 | 3 | 113.6 | 2.321 | 0.7047 | 0.7374 | 1.947 |
-| ff_wcs | -40 | 3.6 | 113.6 | 2.564 | 0.7047 | 0.7374 | 2.547 |
-| ff_wcs | 27 | 3 | 146.8 | 2.895 | 0.6041 | 0.6467 | 1.871 |
-| ff_wcs | 27 | 3.6 | 146.8 | 3.088 | 0.6041 | 0.6467 | 2.471 |
-| ff_wcs | 125 | 3 | 194.5 | 3.742 | 0.4495 | 0.507 | 1.755 |
-| ff_wcs | 125 | 3.6 | 194.5 | 3.889 | 0.4495 | 0.507 | 2.355 |
-| ff_wcs | 180 | 3 | 220.4 | 4.209 | 0.3565 | 0.4225 | 1.689 |
-| ff_wcs | 180 | 3.6 | 220.4 | 4.337 | 0.3565 | 0.4225 | 2.289 |
-| sf_wcs | -40 | 3 | 113.5 | 2.291 | 0.6939 | 0.7266 | 1.918 |
-| sf_wcs | -40 | 3.6 | 113.5 | 2.521 | 0.6939 | 0.7266 | 2.518 |
-| sf_wcs | 27 | 3 | 146.5 | 2.868 | 0.59 | 0.6326 | 1.841 |
-| sf_wcs | 27 | 3.6 | 146.5 | 3.05 | 0.59 | 0.6326 | 2.441 |
-| sf_wcs | 125 | 3 | 193.9 | 3.715 | 0.4306 | 0.488 | 1.724 |
-| sf_wcs | 125 | 3.6 | 193.9 | 3.854 | 0.4306 | 0.488 | 2.324 |
-| sf_wcs | 180 | 3 | 219.7 | 4.18 | 0.3347 | 0.4007 | 1.658 |
-| sf_wcs | 180 | 3.6 | 219.7 | 4.302 | 0.3347 | 0.4007 | 2.258 |
-| fs_bcs | -40 | 3 | 138.5 | 2.699 | 0.7087 | 0.7414 | 1.814 |
-| fs_bcs | -40 | 3.6 | 138.5 | 2.9 | 0.7087 | 0.7414 | 2.414 |
-| fs_bcs | 27 | 3 | 179 | 3.421 | 0.6094 | 0.652 | 1.719 |
-| fs_bcs | 27 | 3.6 | 179 | 3.582 | 0.6094 | 0.652 | 2.319 |
-| fs_bcs | 125 | 3 | 237.2 | 4.473 | 0.4566 | 0.5141 | 1.574 |
-| fs_bcs | 125 | 3.6 | 237.2 | 4.597 | 0.4566 | 0.5141 | 2.174 |
-| fs_bcs | 180 | 3 | 268.8 | 5.049 | 0.3652 | 0.4311 | 1.49 |
-| fs_bcs | 180 | 3.6 | 268.8 | 5.159 | 0.3652 | 0.4311 | 2.09 |
+| ss_bcs | 27 | 3 | 178.6 | 3.59 | 0.5953 | 0.6379 | 1.688 |
+| ss_bcs | 27 | 3.6 | 178.6 | 3.612 | 0.5953 | 0.6379 | 2.288 |
+| ss_bcs | 125 | 3 | 236.5 | 4.663 | 0.4376 | 0.4951 | 1.541 |
+| ss_bcs | 125 | 3.6 | 236.5 | 4.682 | 0.4376 | 0.4951 | 2.141 |
+| ss_bcs | 180 | 3 | 267.9 | 5.302 | 0.3433 | 0.4093 | 1.456 |
+| ss_bcs | 180 | 3.6 | 267.9 | 5.32 | 0.3433 | 0.4093 | 2.056 |
+| ff_bcs | -40 | 3 | 138.3 | 2.812 | 0.6979 | 0.7306 | 1.904 |
+| ff_bcs | -40 | 3.6 | 138.3 | 2.846 | 0.6979 | 0.7306 | 2.504 |
+| ff_bcs | 27 | 3 | 178.6 | 3.556 | 0.5953 | 0.6379 | 1.814 |
+| ff_bcs | 27 | 3.6 | 178.6 | 3.584 | 0.5953 | 0.6379 | 2.414 |
+| ff_bcs | 125 | 3 | 236.5 | 4.614 | 0.4376 | 0.4951 | 1.675 |
+| ff_bcs | 125 | 3.6 | 236.5 | 4.637 | 0.4376 | 0.4951 | 2.275 |
+| ff_bcs | 180 | 3 | 267.9 | 5.241 | 0.3433 | 0.4093 | 1.595 |
+| ff_bcs | 180 | 3.6 | 267.9 | 5.264 | 0.3433 | 0.4093 | 2.195 |
+| ff_wcs | -40 | 3 | 113.6 | 2.253 | 0.7047 | 0.7374 | 1.947 |
+| ff_wcs | -40 | 3.6 | 113.6 | 2.286 | 0.7047 | 0.7374 | 2.547 |
+| ff_wcs | 27 | 3 | 146.8 | 2.861 | 0.6041 | 0.6467 | 1.871 |
+| ff_wcs | 27 | 3.6 | 146.8 | 2.888 | 0.6041 | 0.6467 | 2.471 |
+| ff_wcs | 125 | 3 | 194.5 | 3.727 | 0.4495 | 0.507 | 1.755 |
+| ff_wcs | 125 | 3.6 | 194.5 | 3.75 | 0.4495 | 0.507 | 2.355 |
+| ff_wcs | 180 | 3 | 220.4 | 4.254 | 0.3565 | 0.4225 | 1.689 |
+| ff_wcs | 180 | 3.6 | 220.4 | 4.276 | 0.3565 | 0.4225 | 2.289 |
+| sf_wcs | -40 | 3 | 113.5 | 2.265 | 0.6939 | 0.7266 | 1.918 |
+| sf_wcs | -40 | 3.6 | 113.5 | 2.296 | 0.6939 | 0.7266 | 2.518 |
+| sf_wcs | 27 | 3 | 146.5 | 2.873 | 0.59 | 0.6326 | 1.841 |
+| sf_wcs | 27 | 3.6 | 146.5 | 2.898 | 0.59 | 0.6326 | 2.441 |
+| sf_wcs | 125 | 3 | 193.9 | 3.74 | 0.4306 | 0.488 | 1.724 |
+| sf_wcs | 125 | 3.6 | 193.9 | 3.761 | 0.4306 | 0.488 | 2.324 |
+| sf_wcs | 180 | 3 | 219.7 | 4.27 | 0.3347 | 0.4007 | 1.658 |
+| sf_wcs | 180 | 3.6 | 219.7 | 4.29 | 0.3347 | 0.4007 | 2.258 |
+| fs_bcs | -40 | 3 | 138.5 | 2.814 | 0.7087 | 0.7414 | 1.814 |
+| fs_bcs | -40 | 3.6 | 138.5 | 2.842 | 0.7087 | 0.7414 | 2.414 |
+| fs_bcs | 27 | 3 | 179 | 3.565 | 0.6094 | 0.652 | 1.719 |
+| fs_bcs | 27 | 3.6 | 179 | 3.588 | 0.6094 | 0.652 | 2.319 |
+| fs_bcs | 125 | 3 | 237.2 | 4.634 | 0.4566 | 0.5141 | 1.574 |
+| fs_bcs | 125 | 3.6 | 237.2 | 4.654 | 0.4566 | 0.5141 | 2.174 |
+| fs_bcs | 180 | 3 | 268.8 | 5.268 | 0.3652 | 0.4311 | 1.49 |
+| fs_bcs | 180 | 3.6 | 268.8 | 5.287 | 0.3652 | 0.4311 | 2.09 |
 
 ## Devices
 
@@ -224,9 +252,17 @@ I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet a
 | MPS1 | sg13_hv_pmos | drain=VC gate=VC source=NS1 bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPS2 | sg13_hv_pmos | drain=NS1 gate=VC source=NS2 bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPS3 | sg13_hv_pmos | drain=NS2 gate=VC source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD1 | sg13_hv_pmos | drain=NX1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD2 | sg13_hv_pmos | drain=X gate=X source=NX1 bulk=VDD | W 0.3 um x 1, L 10 um |
-| MNX | sg13_hv_nmos | drain=X gate=VN source=VSS bulk=VSS | W 0.3 um x 16, L 10 um |
+| MPD1 | sg13_hv_pmos | drain=NX1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 160 um |
+| MPD2 | sg13_hv_pmos | drain=VSS gate=VSS source=NX1 bulk=VDD | W 0.3 um x 1, L 160 um |
+| MPDC | sg13_hv_pmos | drain=R1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 160 um |
+| MNR1 | sg13_hv_nmos | drain=R1 gate=R2 source=VSS bulk=VSS | W 0.3 um x 8, L 10 um |
+| MNR2 | sg13_hv_nmos | drain=RP gate=R1 source=R2 bulk=VSS | W 0.3 um x 4, L 10 um |
+| MPR0 | sg13_hv_pmos | drain=RP gate=RP source=VDD bulk=VDD | W 0.3 um x 5, L 10 um |
+| MPR2 | sg13_hv_pmos | drain=R1 gate=RP source=VDD bulk=VDD | W 0.3 um x 2, L 10 um |
+| MPR1 | sg13_hv_pmos | drain=X gate=RP source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
+| MPL0 | sg13_hv_pmos | drain=RL gate=RL source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
+| MPL1 | sg13_hv_pmos | drain=X gate=RL source=VDD bulk=VDD | W 0.3 um x 4, L 10 um |
+| MNX | sg13_hv_nmos | drain=X gate=VN source=VSS bulk=VSS | W 0.3 um x 2, L 10 um |
 | MNU1 | sg13_hv_nmos | drain=VG gate=X source=NU1 bulk=VSS | W 0.3 um x 1, L 10 um |
 | MNU2 | sg13_hv_nmos | drain=NU1 gate=X source=NU2 bulk=VSS | W 0.3 um x 1, L 10 um |
 | MNU3 | sg13_hv_nmos | drain=NU2 gate=X source=VSS bulk=VSS | W 0.3 um x 1, L 10 um |
@@ -265,6 +301,35 @@ I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet a
 | RBETA3 | rppd | plus=RBETA_2 minus=RBETA_3 bulk=VSS | w 0.5 um, l 20.59 um |
 | RBETA4 | rppd | plus=RBETA_3 minus=RBETA_4 bulk=VSS | w 0.5 um, l 20.59 um |
 | RBETA5 | rppd | plus=RBETA_4 minus=BB bulk=VSS | w 0.5 um, l 20.59 um |
+| RREF1 | rhigh | plus=R2 minus=RREF_1 bulk=VSS | w 0.5 um, l 50 um |
+| RREF2 | rhigh | plus=RREF_1 minus=RREF_2 bulk=VSS | w 0.5 um, l 50 um |
+| RREF3 | rhigh | plus=RREF_2 minus=RREF_3 bulk=VSS | w 0.5 um, l 50 um |
+| RREF4 | rhigh | plus=RREF_3 minus=RREF_4 bulk=VSS | w 0.5 um, l 50 um |
+| RREF5 | rhigh | plus=RREF_4 minus=RREF_5 bulk=VSS | w 0.5 um, l 50 um |
+| RREF6 | rhigh | plus=RREF_5 minus=RREF_6 bulk=VSS | w 0.5 um, l 50 um |
+| RREF7 | rhigh | plus=RREF_6 minus=RREF_7 bulk=VSS | w 0.5 um, l 50 um |
+| RREF8 | rhigh | plus=RREF_7 minus=RREF_8 bulk=VSS | w 0.5 um, l 50 um |
+| RREF9 | rhigh | plus=RREF_8 minus=RREF_9 bulk=VSS | w 0.5 um, l 50 um |
+| RREF10 | rhigh | plus=RREF_9 minus=RREF_10 bulk=VSS | w 0.5 um, l 50 um |
+| RREF11 | rhigh | plus=RREF_10 minus=RREF_11 bulk=VSS | w 0.5 um, l 50 um |
+| RREF12 | rhigh | plus=RREF_11 minus=RREF_12 bulk=VSS | w 0.5 um, l 50 um |
+| RREF13 | rhigh | plus=RREF_12 minus=RREF_13 bulk=VSS | w 0.5 um, l 50 um |
+| RREF14 | rhigh | plus=RREF_13 minus=RREF_14 bulk=VSS | w 0.5 um, l 50 um |
+| RREF15 | rhigh | plus=RREF_14 minus=RREF_15 bulk=VSS | w 0.5 um, l 50 um |
+| RREF16 | rhigh | plus=RREF_15 minus=RREF_16 bulk=VSS | w 0.5 um, l 50 um |
+| RREF17 | rhigh | plus=RREF_16 minus=RREF_17 bulk=VSS | w 0.5 um, l 50 um |
+| RREF18 | rhigh | plus=RREF_17 minus=RREF_18 bulk=VSS | w 0.5 um, l 50 um |
+| RREF19 | rhigh | plus=RREF_18 minus=RREF_19 bulk=VSS | w 0.5 um, l 50 um |
+| RREF20 | rhigh | plus=RREF_19 minus=RREF_20 bulk=VSS | w 0.5 um, l 50 um |
+| RREF21 | rhigh | plus=RREF_20 minus=RREF_21 bulk=VSS | w 0.5 um, l 50 um |
+| RREF22 | rhigh | plus=RREF_21 minus=RREF_22 bulk=VSS | w 0.5 um, l 50 um |
+| RREF23 | rhigh | plus=RREF_22 minus=RREF_23 bulk=VSS | w 0.5 um, l 50 um |
+| RREF24 | rhigh | plus=RREF_23 minus=RREF_24 bulk=VSS | w 0.5 um, l 50 um |
+| RREF25 | rhigh | plus=RREF_24 minus=RREF_25 bulk=VSS | w 0.5 um, l 50 um |
+| RREF26 | rhigh | plus=RREF_25 minus=RREF_26 bulk=VSS | w 0.5 um, l 50 um |
+| RREF27 | rhigh | plus=RREF_26 minus=RREF_27 bulk=VSS | w 0.5 um, l 50 um |
+| RREF28 | rhigh | plus=RREF_27 minus=RREF_28 bulk=VSS | w 0.5 um, l 50 um |
+| RREF29 | rhigh | plus=RREF_28 minus=VSS bulk=VSS | w 0.5 um, l 50 um |
 | QLB1 | npn13G2 | collector=CLB base=CLB emitter=VSS substrate=VSS | Nx 1 |
 | QRB1 | npn13G2 | collector=B base=BB emitter=VSS substrate=VSS | Nx 1 |
 | QL1 | npn13G2 | collector=VBE1 base=VBE1 emitter=VSS substrate=VSS | Nx 1 |
@@ -289,3 +354,5 @@ I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet a
 | QDR6 | npn13G2 | collector=VBE2 base=VSS emitter=VSS substrate=VSS | Nx 1 |
 | QDR7 | npn13G2 | collector=VBE2 base=VSS emitter=VSS substrate=VSS | Nx 1 |
 | QDR8 | npn13G2 | collector=VBE2 base=VSS emitter=VSS substrate=VSS | Nx 1 |
+| QLR1 | npn13G2 | collector=RL base=VSS emitter=VSS substrate=VSS | Nx 1 |
+| QLR2 | npn13G2 | collector=RL base=VSS emitter=VSS substrate=VSS | Nx 1 |
