@@ -59,7 +59,7 @@ def command_measure(args):
     if args.figure == "lin":
         from . import linearity
         linearity.command(args)
-    elif args.figure == "startup":
+    elif args.figure in ("startup", "slowramp"):
         from . import settling
         settling.command(args)
 
@@ -167,10 +167,10 @@ def parser():
     sub.set_defaults(handler=command_loop)
 
     sub = commands.add_parser("measure", help="figures of a bench's run, from what its deck wrote in $SIGNOFF_DIR")
-    sub.add_argument("figure", choices=["lin", "startup"])
+    sub.add_argument("figure", choices=["lin", "startup", "slowramp"])
     sub.add_argument("--data", help="the lin deck's sweep, default $SIGNOFF_DIR/dvbe.txt")
     sub.add_argument("--limits", default="signoff/frontend.limits.toml",
-                     help="limits file whose ib_range minimum marks a loop held at zero (startup)")
+                     help="limits file whose ib_range minimum marks a loop held at zero (startup, slowramp)")
     sub.set_defaults(handler=command_measure)
 
     sub = commands.add_parser("study", help="a design study, written to reports/")

@@ -375,6 +375,7 @@ def files(design, opamp_design, generator, report):
         f"benches/{CELL}_psr.sp": views.render(f"{CELL}/{CELL}_psr.sp.j2", **bench),
         f"benches/{CELL}_lin.sp": views.render(f"{CELL}/{CELL}_lin.sp.j2", **bench, **linearity.bench_values()),
         f"benches/{CELL}_startup.sp": views.render(f"{CELL}/{CELL}_startup.sp.j2", **bench, **settling.bench_values(design)),
+        f"benches/{CELL}_slowramp.sp": views.render(f"{CELL}/{CELL}_slowramp.sp.j2", **bench, **settling.slowramp_values()),
         f"reports/{CELL}.md": report_text(design, opamp_design, generator, **report),
     }
 

@@ -24,6 +24,17 @@ STOP = 170e-6
 STEP = "0.025u"                    # largest time step, half that of the ib bench
 ZERO_START = 0.01                  # of the ib_range floor, the most that the zero-state instance may start with
 
+# SLOW-RAMP BENCH
+# One front end on a 1 ms supply ramp, read as the startup bench's ramp instance. The stop leaves the same 60 us
+# after a 50 us figure before the final window.
+SLOW_WAVEFORM = "slowramp.txt"
+SLOW_TIMES = "slowramp_times.txt"
+SLOW_CHANNELS = (("slow_t99_us", RAMP_COLUMN, "ramp_end"),)
+SLOW_TIME_NAMES = ("ramp_end", "period", "final", "stop")
+SLOW_RAMP = 1e-3
+SLOW_STOP = SLOW_RAMP + 50e-6 + 60e-6 + FINAL
+SLOW_SAVE = SLOW_RAMP - 2 * PERIOD       # first saved time, which also sets the largest step during the ramp
+
 # Zero-current rails of the loop's nets, in the front end and in its op-amp XOP. VN, X and the start-up chain
 # are left out on purpose.
 OPAMP_HIGH = ("VBP", "VCP", "TAIL", "FA", "FB", "X", "LA", "LB")
@@ -46,19 +57,25 @@ def bench_values(design):
                      "zero_state": zero_state(design.legs(), design.choice.stack)}
 
 
+def slowramp_values():
+    times = {"slow_ramp": SLOW_RAMP, "period": PERIOD, "final": FINAL, "slow_end": SLOW_STOP, "slow_save": SLOW_SAVE}
+    values = {name: f"{value * 1e6:g}u" for name, value in times.items()}
+    return values | {"startup_step": STEP, "waveform": SLOW_WAVEFORM, "times": SLOW_TIMES}
+
+
 @dataclass(frozen=True)
 class Times:
     ramp_end: float
-    release: float
     period: float
     final: float
     stop: float
+    release: float = 0.0           # the slow-ramp deck has no zero-state instance
 
 
 # INPUTS
 
-def read_times(path):
-    """The deck's times, one 'name = seconds' line each."""
+def read_times(path, names=TIME_NAMES):
+    """The deck's times, one 'name = seconds' line each for every one of `names`."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no times file")
@@ -67,7 +84,7 @@ def read_times(path):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in TIME_NAMES or match.group(1) in found:
+        if not match or match.group(1) not in names or match.group(1) in found:
             raise InputError(f"{path}: unparsed line '{line.strip()}'")
         try:
             value = float(match.group(2))
@@ -76,7 +93,7 @@ def read_times(path):
         if not math.isfinite(value) or value < 0:
             raise InputError(f"{path}: {match.group(1)} = {match.group(2)} is not a time")
         found[match.group(1)] = value
-    missing = [name for name in TIME_NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise InputError(f"{path}: no {', '.join(missing)}")
     times = Times(**found)
@@ -178,22 +195,42 @@ def settling_time(time, values, reference, times, floor):
 
 # COMMAND
 
+def read_run(folder, waveform, times_name, channels, names):
+    """The deck's times, and time and the channels' columns of its waveform file."""
+    times = read_times(Path(folder) / times_name, names)
+    start = min(getattr(times, reference) for _, _, reference in channels)
+    path = Path(folder) / waveform
+    time, columns = read_waveform(path, [column for _, column, _ in channels], start, times.stop)
+    return times, time, columns
+
+
+def figures(time, columns, times, channels, floor):
+    return [(figure, settling_time(time, columns[column], getattr(times, reference), times, floor))
+            for figure, column, reference in channels]
+
+
 def measure_startup(folder, floor):
     """Settling times of the ramp and zero-state instances, as (figure name, seconds)."""
-    times = read_times(Path(folder) / TIMES)
-    start = min(times.ramp_end, times.release)
-    path = Path(folder) / WAVEFORM
-    time, columns = read_waveform(path, [column for _, column, _ in CHANNELS], start, times.stop)
+    times, time, columns = read_run(folder, WAVEFORM, TIMES, CHANNELS, TIME_NAMES)
 
     # A net of the zero state that the deck misses is only a warning to ngspice, so the current shows it.
     first = columns[ZERO_COLUMN][np.searchsorted(time, times.release)]
     if abs(first) > ZERO_START * floor:
-        raise InputError(f"{path}: the zero-state instance starts at {first * 1e9:.4g} nA, not at zero")
-    return [(figure, settling_time(time, columns[column], getattr(times, reference), times, floor))
-            for figure, column, reference in CHANNELS]
+        raise InputError(f"{Path(folder) / WAVEFORM}: the zero-state instance starts at {first * 1e9:.4g} nA, "
+                         "not at zero")
+    return figures(time, columns, times, CHANNELS, floor)
+
+
+def measure_slowramp(folder, floor):
+    """Settling time after the slow ramp's end, as (figure name, seconds)."""
+    times, time, columns = read_run(folder, SLOW_WAVEFORM, SLOW_TIMES, SLOW_CHANNELS, SLOW_TIME_NAMES)
+    return figures(time, columns, times, SLOW_CHANNELS, floor)
+
+
+MEASURES = {"startup": measure_startup, "slowramp": measure_slowramp}
 
 
 def command(args):
     floor, _ = bias.ib_window(limits.read(args.limits))
-    for figure, seconds in measure_startup(Path(limits.environment("SIGNOFF_DIR")), floor):
+    for figure, seconds in MEASURES[args.figure](Path(limits.environment("SIGNOFF_DIR")), floor):
         print(f"{figure} = {views.number(seconds * 1e6)}")
