@@ -3,7 +3,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bias, kit, limits, ngspice, opamp, ptat, views
+from . import bias, kit, limits, ngspice, opamp, ptat, settling, views
 from .errors import InputError
 
 GENERATOR = "kamsizer crossings"
@@ -31,6 +31,14 @@ POINTS = (
     Crossing("fs against res_wcs", limits.Corner("fs_res_wcs", "fs", "wcs", "wcs", "wcs", 3.0, -40.0),
              "smallest I_b"),
 )
+
+# SLOW RAMP
+# The slowramp bench spans a 1 ms supply ramp, so it runs at one crossing only: slow MOS, hot and at the low
+# supply, against the resistor and HBT extremes that the table does not pair with ss.
+SLOW_RAMP = Crossing("slow and hot at low supply",
+                     limits.Corner("ss_res_bcs_hbt_wcs", "ss", "bcs", "bcs", "wcs", 3.0, 180.0),
+                     "highest thresholds with the most leakage, after a slow supply ramp")
+SLOW_BENCH = ("frontend", "slowramp")
 
 
 @dataclass
@@ -65,6 +73,14 @@ def run(job):
     folder = ngspice.prepare(folder)
     log = ngspice.run(folder, text)
     return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+def run_slowramp(job):
+    """The slowramp bench's figure, read from its run folder as its post step reads it."""
+    folder, text, floor = job
+    folder = ngspice.prepare(folder)
+    ngspice.run(folder, text)
+    return {name: seconds * 1e6 for name, seconds in settling.measure_slowramp(folder, floor)}
 
 
 def predicted(cell, corner, tables, opamp_design, frontend_design, loop):
@@ -122,7 +138,7 @@ def table_rows(results, rows):
 # COMMAND
 
 def command(args):
-    benches, rows, _ = configuration(args.config)
+    benches, rows, included = configuration(args.config)
     tables = Path(args.tables)
     if not tables.is_dir():
         raise InputError(f"--tables {tables}: no tables (run 'kamsizer tables' first)")
@@ -130,29 +146,40 @@ def command(args):
     frontend_design = ptat.load_design(args.frontend)
     loop = bias.load_loop(args.frontend)
 
-    jobs, keys = [], []
-    for cell, bench in BENCHES.items():
+    def deck(cell, bench):
         if bench not in benches or "deck" not in benches[bench]:
             raise InputError(f"{args.config}: no deck for bench {bench}")
         netlist = Path(args.netlists) / f"{cell}.spice"
         if not netlist.is_file():
             raise InputError(f"{netlist}: no netlist (run 'make netlist' first)")
-        text, cells = Path(benches[bench]["deck"]).read_text(), f".include {netlist.resolve()}"
+        return Path(benches[bench]["deck"]).read_text(), f".include {netlist.resolve()}"
+
+    jobs, keys = [], []
+    for cell, bench in BENCHES.items():
+        text, cells = deck(cell, bench)
         for crossing in POINTS:
-            jobs.append((Path(args.runs) / f"{bench}_{crossing.corner.name}",
-                         ptat.bench_deck(text, crossing.corner, cells)))
+            jobs.append((run, (Path(args.runs) / f"{bench}_{crossing.corner.name}",
+                               ptat.bench_deck(text, crossing.corner, cells))))
             keys.append((crossing, cell, bench))
+    cell, bench = SLOW_BENCH
+    text, cells = deck(cell, bench)
+    floor, _ = bias.ib_window(included)
+    jobs.append((run_slowramp, (Path(args.runs) / f"{bench}_{SLOW_RAMP.corner.name}",
+                                ptat.bench_deck(text, SLOW_RAMP.corner, cells), floor)))
+    keys.append((SLOW_RAMP, cell, bench))
     with ProcessPoolExecutor(max_workers=kit.cores()) as pool:
-        outputs = list(pool.map(run, jobs))
+        outputs = [future.result() for future in [pool.submit(function, job) for function, job in jobs]]
 
     results = []
     for (crossing, cell, bench), figures in zip(keys, outputs):
-        figures.update(predicted(cell, crossing.corner, tables, opamp_design, frontend_design, loop))
+        if bench in BENCHES.values():
+            figures.update(predicted(cell, crossing.corner, tables, opamp_design, frontend_design, loop))
         results.append(Result(crossing, cell, bench, errors(figures)))
     lines = table_rows(results, rows)
     for line in lines:
         print(f"{line['label']}: {line['row']} {line['value']} ({line['verdict']})")
-    text = views.render("studies/crossings.md.j2", generator=GENERATOR, points=POINTS, lines=lines, benches=BENCHES,
+    text = views.render("studies/crossings.md.j2", generator=GENERATOR, points=POINTS + (SLOW_RAMP,), lines=lines,
+                        benches=BENCHES, slow=SLOW_RAMP, slow_bench=SLOW_BENCH,
                         misses=[line for line in lines if line["verdict"] != "holds" and line["binding"]])
     for path in views.write(args.out, {"reports/crossings.md": text}):
         print(f"wrote {path}")

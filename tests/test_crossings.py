@@ -33,7 +33,8 @@ def report(figures_by_point):
     lines = crossings.table_rows(results, [IB_ROW, stretch])
     misses = [line for line in lines if line["verdict"] != "holds" and line["binding"]]
     return views.render("studies/crossings.md.j2", generator=crossings.GENERATOR, points=crossings.POINTS,
-                        lines=lines, benches=crossings.BENCHES, misses=misses)
+                        lines=lines, benches=crossings.BENCHES, slow=crossings.SLOW_RAMP,
+                        slow_bench=crossings.SLOW_BENCH, misses=misses)
 
 
 def test_report_lists_binding_misses_only():
@@ -116,3 +117,62 @@ def test_ib_bench_at_crossing_matches_model(tmp_path):
     typical = bias.bias_current(27.0, "typ", "typ", design.resistor)
     assert figures["ib_na"] == pytest.approx(ib * 1e9, rel=0.01)
     assert abs(figures["ib_na"] - typical * 1e9) > 0.05 * typical * 1e9
+
+
+# SLOW RAMP
+
+def test_slow_ramp_crossing_is_not_a_table_corner():
+    table = limits.corners(limits.read(ROOT / "signoff" / "frontend.limits.toml"))
+    corner = crossings.SLOW_RAMP.corner
+    pairings = {(entry.process, entry.res, entry.cap, entry.hbt) for entry in table.values()}
+    assert (corner.process, corner.res, corner.cap, corner.hbt) not in pairings
+    assert (corner.process, corner.temp, corner.vdd) == ("ss", 180.0, 3.0)
+
+
+@pytest.mark.parametrize("value, expected", [(49.9, "holds"), (50.1, "misses"), (150.0, "misses")])
+def test_slow_ramp_row_is_judged_from_its_bench(value, expected):
+    _, rows, _ = crossings.configuration(ROOT / "signoff" / "frontend.toml")
+    assert [row["name"] for row in crossings.rows_of(rows, "slowramp")] == ["slow_t99"]
+    result = crossings.Result(crossings.SLOW_RAMP, "frontend", "slowramp", {"slow_t99_us": value})
+    line, = crossings.table_rows([result], rows)
+    assert (line["row"], line["verdict"], line["limit"]) == ("slow_t99", expected, "at most 50 us")
+
+
+# A stand-in deck that writes what the slowramp deck writes: I_b of 15 nA from a current source, with the
+# bench's own times.
+HELD_DECK = """* held loop
+Ib 0 IBR dc 15n
+Vramp_out IBR 0 0
+R1 IBR 0 1k
+.param ramp=1000u period=20u final=40u stop=1150u
+.csparam ramp={ramp}
+.csparam period={period}
+.csparam final={final}
+.csparam stop={stop}
+.tran 1u {stop} 960u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata slowramp.txt i(vramp_out)
+echo "ramp_end = $&ramp" > slowramp_times.txt
+echo "period = $&period" >> slowramp_times.txt
+echo "final = $&final" >> slowramp_times.txt
+echo "stop = $&stop" >> slowramp_times.txt
+.endc
+.end
+"""
+
+
+def test_run_slowramp_reads_the_figure_in_microseconds(tmp_path):
+    figures = crossings.run_slowramp((tmp_path / "run", HELD_DECK, 90e-9))
+    assert figures == {"slow_t99_us": pytest.approx(150.0, abs=1e-6)}
+    # against a floor of 10 nA the same 15 nA is a running loop, in the band from the first whole period at 980 us
+    figures = crossings.run_slowramp((tmp_path / "run", HELD_DECK, 10e-9))
+    assert figures == {"slow_t99_us": pytest.approx(0.0, abs=1e-6)}
+
+
+def test_run_slowramp_refuses_a_run_without_its_files(tmp_path):
+    deck = HELD_DECK.replace("wrdata slowramp.txt i(vramp_out)\n", "")
+    with pytest.raises(InputError, match="slowramp.txt: no waveform file"):
+        crossings.run_slowramp((tmp_path / "run", deck, 90e-9))
