@@ -50,11 +50,16 @@ def zero_state(legs, stack):
     return [" ".join(settings[index:index + 6]) for index in range(0, len(settings), 6)]
 
 
+# A guess near the release reference's working levels, volts, for the zero-state instance's operating point
+REFERENCE_GUESS = (("R1", "1.6"), ("R2", "0.7"), ("RP", "{vdd-0.9}"), ("NX1", "{vdd/2}"))
+
+
 def bench_values(design):
     times = {"release": RELEASE, "period": PERIOD, "final": FINAL, "end": STOP}
     values = {name: f"{value * 1e6:g}u" for name, value in times.items()}
     return values | {"startup_step": STEP, "waveform": WAVEFORM, "times": TIMES,
-                     "zero_state": zero_state(design.legs(), design.choice.stack)}
+                     "zero_state": zero_state(design.legs(), design.choice.stack),
+                     "reference_guess": " ".join(f"v(xzero.{net.lower()})={value}" for net, value in REFERENCE_GUESS)}
 
 
 def slowramp_values():

@@ -78,7 +78,7 @@ The start-up gate X is pulled up by two currents and pulled down by the detector
 
     I_rel = (0.2 I_0 + 4 x 2 I_leak) / 1
 
-- I_0 comes from the release reference. The follower MNR2 holds the V_GS of MNR1 across RREF, 29 rhigh segments of w = 0.5 um and l = 50 um, 4.705 MOhm at 27 C. MPR0 carries I_0, MPR1 sources 0.2 of it into X, and MPR2 feeds 0.4 of it back into MNR1. The kick chain MPD1 and MPD2 and its copy MPDC, all with L = 160 um, add a few tens of nA into MNR1, so the reference cannot rest at zero. The supply reaches I_0 only through that kick, inside the logarithm of V_GS.
+- I_0 comes from the release reference. The follower MNR2 holds the V_GS of MNR1 across RREF, 29 rhigh segments of w = 0.5 um and l = 50 um, 4.705 MOhm at 27 C. MPR0 carries I_0, MPR1 sources 0.2 of it into X, and MPR2 feeds 0.4 of it back into MNR1. The kick chain MPD1 and MPD2 and its copy MPDC, all with L = 160 um, add a few tens of nA into MNR1, so the reference cannot rest at zero. The supply reaches I_0 only through that kick, inside the logarithm of V_GS. I_0 spans 88.45 to 208.9 nA over the points below, most of it the spread of the rhigh sheet.
 - I_leak comes from the leakage replica, 2 off npn13G2 halves on the array, base and emitter at VSS, whose leak flows through the diode MPL0 and is mirrored 4 times into X by MPL1. The halves leak as the two halves of Q_Lb do, so the release follows the leak of the 1x bias node over temperature and HBT corner.
 
 At 180 C each half leaks 6.652 nA to the substrate. Below about 2 I_leak of I_b the leak starves Q_Lb, both bias nodes collapse and A - B turns positive, which drives the loop towards zero. The release therefore lies above three times 2 I_leak at 180 C at every corner, and below half the lowest final I_b at -40 C, so that the op-amp takes over with I_b well under way. The table gives the release at every point, from an operating point of the start-up path with I_b forced into the VN leg and VG and VC held at their predicted levels. The release is the forced I_b at which X falls through VDD/2.
@@ -103,6 +103,8 @@ At 180 C each half leaks 6.652 nA to the substrate. Below about 2 I_leak of I_b 
 The tightest point is ss_bcs, -40 C, 3.6 V, 36.02 nA against at most 56.75 nA.
 
 In normal operation the detector holds X at 0.06633 V at most. The pull-downs then leak at most 13.5 pA into VG or VC at 180 C, 0.005746 % of I_b against 0.1 %, and the start-up path draws 177.2 to 430.1 nA from VDD, which is part of I_DD.
+
+The `equilibria` bench proves a single state. It breaks the loop at VG as the loop bench does, with the start-up path in place, and holds VG and the mirror gates at one voltage while it steps I_b in 1 mV steps of that voltage, from just past the final state down to 0.1 nA. The restoring margin is the least current that the driving side, the op-amp's output and the start-up pull-downs, pulls out of VG at any step from the lowest I_b up to 1 % below the final I_b, counted positive when it pulls VG down and so raises I_b. A positive margin means that at every such current the loop is pushed towards more current, so the loop has no DC state below the final one and can settle only there. The row `restoring_margin` holds it positive at every point of `ib_range`.
 
 ## Compensation
 
