@@ -276,6 +276,33 @@ review's own. The rows after the third are cases found while the step was built.
      - ``test_lin_bench_refuses_false_state`` with a slow loop (1 nF at VG). With the op-amp's inputs swapped,
        the sweep lands on the balanced solution and the deck stops in ngspice's timestep control rather than at
        its anchor check, a listed miss (``kamsizer:bench:lin_swapped_inputs`` in pending).
+   * - 10
+     - An independent run found the loop held at 12 to 16 nA after a 1 ms supply ramp to 3.0 V at 180 C, with X
+       at 0.21 to 0.27 V, at five corners. We reproduced it on the design of commit a6aea54. A transient of the
+       netlisted schematic (scratch deck, gear, reltol 1e-4, 0.1 us largest step) held 15.22 nA at tt with X at
+       0.234 V, and the ``slowramp`` bench held 11.90 to 16.22 nA at tt, ss_wcs, ss_bcs, sf_wcs and fs_bcs and
+       settled late at ff_wcs and ff_bcs (109.4 and 118.9 us). The model gives the cause. Each half leaks
+       6.652 nA at 180 C, so the 1x bias node leaks 13.30 nA, and below the watershed, 11.26 to 11.91 nA in
+       closed form (``bias.watershed``) against 11.36 to 11.97 nA from ngspice's bias pair, A - B turns
+       positive and drives the loop towards zero. The chain's current spreads 3.8:1 over corners and supply, so
+       the 8:1 detector let go at 15.4 nA at ss, 180 C, 3.0 V. The ``equilibria`` bench on that design gave a
+       restoring margin of -0.09329 nA at tt, 180 C, 3.0 V, with a stable state at 15.22 nA, an unstable one at
+       17.6 nA and the final one at 241.6 nA, and negative margins at five corners at 180 C and 3.0 V, least
+       -0.1044 nA at ss_bcs.
+     - high
+     - A release reference with no supply term and a leakage replica (report "PTAT front end frontend",
+       section "Start-up and cascode bias"). MNR1's V_GS across 4.705 MOhm of rhigh sets I_0, which is fed
+       back into MNR1 so that the supply enters only through a small kick inside a logarithm. Two off npn13G2
+       halves leak as Q_Lb does, and their leak is mirrored four times into X. A detector of one I_b on VN
+       lets go at I_rel = (I_0/5 + 8 I_leak), 18.1 to 36.0 nA at -40 C against at most 56.75 nA and 69.9 to
+       93.6 nA at 180 C against at least 39.91 nA, moving by at most 0.9 % from 3.0 to 3.6 V
+       (``kamsizer ptat`` at commit ca586ec). The fresh review of this circuit is recorded below.
+     - The ``restoring_margin`` row at every point of ``ib_range`` and the ``slow_t99`` row at every corner in
+       ``signoff run``, the ``startup_window`` fault, which puts back the 8:1 detector and must fail
+       ``spec:restoring_margin``, ``kamsizer ptat``'s release check at every point, and the tests
+       ``test_release_matches_hand_calculation``, ``test_startup_bounds_refused``,
+       ``test_watershed_matches_ngspice_bias_pair``, ``test_old_startup_has_held_state`` and
+       ``test_release_holds_with_leak_tripled``.
 
 Review of the linearity remedy
 ------------------------------

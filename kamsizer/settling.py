@@ -33,7 +33,8 @@ SLOW_CHANNELS = (("slow_t99_us", RAMP_COLUMN, "ramp_end"),)
 SLOW_TIME_NAMES = ("ramp_end", "period", "final", "stop")
 SLOW_RAMP = 1e-3
 SLOW_STOP = SLOW_RAMP + 50e-6 + 60e-6 + FINAL
-SLOW_SAVE = SLOW_RAMP - 2 * PERIOD       # first saved time, which also sets the largest step during the ramp
+SLOW_SAVE = SLOW_RAMP - 2 * PERIOD       # first saved time
+SLOW_STEP = "0.1u"                       # largest time step
 
 # Zero-current rails of the loop's nets, in the front end and in its op-amp XOP. VN, X and the start-up chain
 # are left out on purpose.
@@ -65,7 +66,7 @@ def bench_values(design):
 def slowramp_values():
     times = {"slow_ramp": SLOW_RAMP, "period": PERIOD, "final": FINAL, "slow_end": SLOW_STOP, "slow_save": SLOW_SAVE}
     values = {name: f"{value * 1e6:g}u" for name, value in times.items()}
-    return values | {"startup_step": STEP, "waveform": SLOW_WAVEFORM, "times": SLOW_TIMES}
+    return values | {"slow_step": SLOW_STEP, "waveform": SLOW_WAVEFORM, "times": SLOW_TIMES}
 
 
 @dataclass(frozen=True)

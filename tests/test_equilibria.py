@@ -311,16 +311,30 @@ def test_command_refuses_netlist_without_vg(tmp_path):
     assert not (tmp_path / "run" / "settle.sp").exists()
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    """The committed schematics netlisted by make netlist in a copy, with a HOME of its own."""
-    folder = tmp_path_factory.mktemp("netlist")
+def netlisted(folder, patch=None):
+    """The committed schematics, with a patch applied if one is given, netlisted by make netlist in a copy with
+    a HOME of its own."""
     shutil.copy(ROOT / "Makefile", folder)
     shutil.copytree(ROOT / "design", folder / "design", ignore=shutil.ignore_patterns("*.toml"))
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
     environment = dict(os.environ, HOME=str(folder / "home"))
     result = subprocess.run(["make", "-s", "netlist"], cwd=folder, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return (folder / "build" / "netlist" / "frontend.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return netlisted(tmp_path_factory.mktemp("netlist"))
+
+
+@pytest.fixture(scope="module")
+def old_netlist(tmp_path_factory):
+    """The start-up of a6aea54, a chain of two PMOS diodes against an 8:1 detector, as the startup_window fault
+    puts it back."""
+    return netlisted(tmp_path_factory.mktemp("old"), ROOT / "tests" / "faults" / "startup_window.patch")
 
 
 def test_command_fails_on_failed_simulation(tmp_path, netlist):
@@ -337,19 +351,51 @@ def bench_run(folder, netlist, corner_name, temp, vdd):
 
 
 @pytest.fixture(scope="module")
-def hot_run(tmp_path_factory, netlist):
+def hot_run(tmp_path_factory, old_netlist):
     folder = tmp_path_factory.mktemp("hot") / "run"
-    return folder, bench_run(folder, netlist, "tt", HOT, LOW_SUPPLY)
+    return folder, bench_run(folder, old_netlist, "tt", HOT, LOW_SUPPLY)
 
 
-def test_committed_startup_has_held_state(hot_run):
+def test_old_startup_has_held_state(hot_run):
     # With the start-up path of a6aea54, kamsizer equilibria at tt, 180 C and 3.0 V gave -0.0933 nA at 17.06 nA
-    # against a final 241.6 nA. The test changes with the start-up.
+    # against a final 241.6 nA.
     _, figures = hot_run
     assert set(figures) == {"restoring_margin_na", "restoring_margin_ib_na", "equilibria_final_ib_na"}
     assert figures["restoring_margin_na"] < 0
     assert 12 < figures["restoring_margin_ib_na"] < 20
     assert figures["equilibria_final_ib_na"] == pytest.approx(241.6, rel=0.01)
+
+
+def test_release_reference_leaves_one_state(tmp_path, netlist):
+    # The held point of the old start-up, where the release now lies above three times the leak
+    figures = bench_run(tmp_path / "run", netlist, "tt", HOT, LOW_SUPPLY)
+    assert figures["restoring_margin_na"] > 0
+    assert figures["equilibria_final_ib_na"] == pytest.approx(241.6, rel=0.01)
+
+
+def with_leak_tripled(text, cell=loop.CELL):
+    """Four more off npn13G2 halves on CLB and twenty on B, so that both bias nodes leak three times what the
+    model gives, while the replica on RL stays as it is."""
+    extra = [f"XQLEAKA{index} CLB VSS VSS VSS npn13G2 Nx=1" for index in range(4)]
+    extra += [f"XQLEAKB{index} B VSS VSS VSS npn13G2 Nx=1" for index in range(20)]
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            lines += extra
+            inside = False
+        lines.append(line)
+    assert sum(line.startswith("XQLEAK") for line in lines) == len(extra)
+    return "\n".join(lines) + "\n"
+
+
+def test_release_holds_with_leak_tripled(tmp_path, netlist):
+    # The watershed moves to about three times its 11.6 nA, against a release of about 78 nA at tt and 180 C.
+    # kamsizer equilibria gave 1.367 nA at 238.9 nA, against a final 241.6 nA.
+    figures = bench_run(tmp_path / "run", with_leak_tripled(netlist), "tt", HOT, LOW_SUPPLY)
+    assert figures["restoring_margin_na"] > 0
 
 
 # DRIVERS OF VG
@@ -408,8 +454,8 @@ def test_drivers_add_up_to_drive_in_held_state(hot_run):
 
 
 def test_drivers_add_up_to_drive_where_startup_pulls(tmp_path, netlist):
-    # At 2.007 nA (tt, -40 C, 3.0 V, a6aea54) MNU1 drew 50.11 nA with X at 0.965 V, the op-amp 0.953 nA, and the
-    # bench's drive was 51.06 nA.
+    # At 2.012 nA (tt, -40 C, 3.0 V) MNU1 drew 3.633 uA with X at 2.994 V, the op-amp 0.955 nA, and the bench's
+    # drive was 3.634 uA.
     folder = tmp_path / "run"
     figures = bench_run(folder, netlist, "tt", COLD, LOW_SUPPLY)
     assert figures["restoring_margin_na"] > 0

@@ -137,7 +137,7 @@ def test_deck_ramps_for_one_millisecond_and_stops_after_the_final_window():
     text = rendered()
     assert ".param ramp=1000u period=20u final=40u stop=1150u save=960u" in text.splitlines()
     assert "Vramp VDDR 0 pwl(0 0 {ramp} {vdd})" in text.splitlines()
-    assert ".tran 0.025u {stop} {save}" in text.splitlines()
+    assert ".tran 0.2u {stop} {save} 0.1u" in text.splitlines()
 
     # a 50 us figure leaves 60 us before the final window, and the trailing mean starts by the ramp's end
     assert STOP - FINAL - (RAMP_END + 50e-6) >= 60e-6 - 1e-12
@@ -163,16 +163,13 @@ def bench_run(tmp_path_factory):
     return folder
 
 
-def test_bench_pauses_at_the_ramp_end_and_resumes_with_the_small_step(bench_run):
+def test_bench_keeps_its_largest_step(bench_run):
     times, time, _ = settling.read_run(bench_run, settling.SLOW_WAVEFORM, settling.SLOW_TIMES,
                                        settling.SLOW_CHANNELS, settling.SLOW_TIME_NAMES)
     assert (times.ramp_end, times.period, times.final, times.stop) == pytest.approx((RAMP_END, PERIOD, FINAL, STOP))
     assert SAVE <= time[0] <= RAMP_END - PERIOD
-    assert np.min(np.abs(time - RAMP_END)) < 1e-12
-
-    steps, ends = np.diff(time), time[1:]
-    assert np.max(steps[ends > RAMP_END]) <= STEP * (1 + 1e-6)
-    assert np.max(steps[ends <= RAMP_END]) > 40 * STEP
+    assert time[-1] == pytest.approx(STOP)
+    assert np.max(np.diff(time)) <= 0.1e-6 * (1 + 1e-6)
 
 
 def test_bench_figure_is_read(bench_run):
