@@ -150,7 +150,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 200 0 0 {name=MPD1
-l=160u
+l=40u
 w=0.3u
 ng=1
 m=1
@@ -158,7 +158,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MPD2
-l=160u
+l=40u
 w=0.3u
 ng=1
 m=1
@@ -223,8 +223,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 200 0 0 {name=MPL1
 l=10u
-w=1.2u
-ng=4
+w=0.9u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -290,19 +290,79 @@ review's own. The rows after the third are cases found while the step was built.
        17.6 nA and the final one at 241.6 nA, and negative margins at five corners at 180 C and 3.0 V, least
        -0.1044 nA at ss_bcs.
      - high
-     - A release reference with no supply term and a leakage replica (report "PTAT front end frontend",
-       section "Start-up and cascode bias"). MNR1's V_GS across 4.705 MOhm of rhigh sets I_0, which is fed
-       back into MNR1 so that the supply enters only through a small kick inside a logarithm. Two off npn13G2
-       halves leak as Q_Lb does, and their leak is mirrored four times into X. A detector of one I_b on VN
-       lets go at I_rel = (I_0/5 + 8 I_leak), 18.1 to 36.0 nA at -40 C against at most 56.75 nA and 69.9 to
-       93.6 nA at 180 C against at least 39.91 nA, moving by at most 0.9 % from 3.0 to 3.6 V
-       (``kamsizer ptat`` at commit ca586ec). The fresh review of this circuit is recorded below.
+     - A release reference with no supply term of its own and a leakage replica (report "PTAT front end
+       frontend", section "Start-up and cascode bias"). MNR1's V_GS across 4.705 MOhm of rhigh sets I_0, which
+       is fed back into MNR1 so that the supply enters only through a small kick inside a logarithm. Two off
+       npn13G2 halves leak as Q_Lb does, and their leak is mirrored three times into X. A detector of one I_b on
+       VN lets go at I_rel = I_0/5 + 6 I_leak, 18.1 to 36.0 nA at -40 C against at most 56.75 nA and 56.7 to
+       80.4 nA at 180 C against at least 39.91 nA, moving by at most 0.9 % from 3.0 to 3.6 V (``kamsizer
+       ptat``, the report's release table). The review of this circuit is recorded below, with the two
+       changes it brought.
      - The ``restoring_margin`` row at every point of ``ib_range`` and the ``slow_t99`` row at every corner in
        ``signoff run``, the ``startup_window`` fault, which puts back the 8:1 detector and must fail
        ``spec:restoring_margin``, ``kamsizer ptat``'s release check at every point, and the tests
        ``test_release_matches_hand_calculation``, ``test_startup_bounds_refused``,
        ``test_watershed_matches_ngspice_bias_pair``, ``test_old_startup_has_held_state`` and
        ``test_release_holds_with_leak_tripled``.
+
+Review of the start-up release
+------------------------------
+
+Before the release reference was committed, one more review read only the requirements, the plan and a
+description of the change with its netlist, and worked the cases below with its own ngspice decks of the whole
+front end on the kit's models (10 us and 1 ms ramps, forced zero, supply dips, the loop broken at VG, 20 to 30
+MOS mismatch seeds, leakage scaled). The figures in the failing cases are the review's own, on the circuit it
+was given, whose kick chain had L = 160 um and whose leak mirror had four fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Start-up slowed by about 10 us. The trailing-mean t99 after the 10 us ramp was 37.6 us at ff_wcs, 125 C,
+       3.0 V and 36.6 us at ss_wcs, -40 C, 3.0 V, against 22.6 and 27.25 us with the old start-up. The kick was
+       still only 5.5 nA 6 us after the ramp at ss_wcs, -40 C, and the op-amp moved VG slowly from the early
+       release.
+     - medium
+     - The kick chain MPD1 and MPD2 is shortened to L = 40 um while its copy MPDC keeps L = 160 um, so the chain
+       settles NX1 four times faster and MPDC still passes a quarter of its current. Our startup bench gave
+       26.81 and 30.69 us at the two points with this change, against 37.72 and 34.79 us without it (scratch
+       runs of the committed bench on a netlist with the change, before it was committed).
+     - The ``startup_ramp`` row at every point in ``signoff run``.
+   * - 2
+     - The reference overshoots during start-up. At ss_wcs, -40 C, 3.0 V, the current in MPR0 peaked at 289 nA
+       against a final 107 nA and took 40.6 us to come within 5 %. Under MOS mismatch the pull-up into X then
+       reached 0.74 to 1.04 of I_b (20 seeds, X up to 0.093 V), and the start-up did not fire again in any run.
+     - medium
+     - None yet. In our startup bench at that point V(R2), which sets I_0, peaked at 1.13 times its final value
+       at 19.3 us and was within 5 % by 19.6 us, and X stayed below 0.0166 V after 60 us, both before and after
+       the change of row 1. We did not rerun the review's mismatch seeds. The case stays open as
+       ``kamsizer:next:release_overshoot`` in pending.
+     - Not covered by a row. The ``startup_ramp`` and ``ib_range`` rows would show a start-up that fires again
+       at a corner.
+   * - 3
+     - With the leakage at 3.7 times the model's, the replica's share of the release, 8 I_leak, passes the final
+       I_b at 180 C. At four times, ss_wcs, 180 C, 3.0 V held X at 0.61 V, I_b rose by 8.2 % and 10.1 nA leaked
+       into VG.
+     - medium
+     - MPL1 has three fingers, so the replica's share is 6 I_leak, three times the 1x node's leak, and I_0/5
+       keeps the release above the bound at every point (56.68 nA at ff_wcs, 180 C, 3.0 V against 39.91 nA).
+       The review's own run of this fix gave 140.8 nA, 0.64 of the final I_b, at three times the leak, and I_b
+       within 0.08 % at four times.
+     - The release check of ``kamsizer ptat`` at every point, and ``test_release_holds_with_leak_tripled``,
+       which triples the leak of both bias nodes without the replica and keeps the restoring margin positive.
+
+The review found sound: the reference's headroom at 3.0 V and -40 C (MNR2's V_DS at least 1.262 V), the release
+against both bounds at every point and under 20 mismatch seeds, X at 0.013 to 0.066 V in normal operation with
+at most 13.5 pA into VG or VC at 180 C, the supply current (5.323 uA worst), one crossing of the broken loop's
+drive above 1 nA at all 56 points, the forced zero state, 1 ms and 10 ms ramps, and supply dips to 0.6 to 2.6 V
+and back. It did not check the chopper, extraction, a Tian probe with the new start-up, placement or gradients of
+the replica, resistor and npn13G2 mismatch, or ramps faster than 10 us.
 
 Review of the linearity remedy
 ------------------------------

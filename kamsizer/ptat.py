@@ -36,7 +36,8 @@ class Choice:
     sink_fingers: int = 2
     startup_width: float = 0.3
     startup_length: float = 10.0
-    kick_length: float = 160.0     # kick chain MPD1, MPD2 and its copy MPDC, a few tens of nA at most
+    chain_length: float = 40.0     # kick chain MPD1 and MPD2
+    kick_length: float = 160.0     # MPDC, a quarter of the chain's current into MNR1
     reference_fingers: int = 8     # MNR1, whose V_GS sits across RREF
     follower_fingers: int = 4      # MNR2
     reference_width: float = 0.5   # rhigh segments of RREF
@@ -46,7 +47,7 @@ class Choice:
     feedback_fingers: int = 2      # MPR2, back into MNR1
     release_fingers: int = 1       # MPR1, into X
     replica_halves: int = 2        # off npn13G2 halves that leak as the 1x bias node does
-    leak_fingers: int = 4          # MPL1 against the one finger of MPL0
+    leak_fingers: int = 3          # MPL1 against the one finger of MPL0
     detector_fingers: int = 2      # MNX on VN, I_b against the pull-ups
     switch_stack: int = 3          # series NMOS devices in each pull-down, which limit the start-up kick
     cap_width: float = 1.5
@@ -141,8 +142,8 @@ def startup_devices(c):
     MNR1's V_GS across RREF sets I_0, and MPR2 feeds part of I_0 back into MNR1, so the supply reaches I_0 only
     through the kick inside a logarithm."""
     w, l = c.startup_width, c.startup_length
-    return [mos("MPD1", PMOS, "NX1", "NX1", "VDD", "VDD", w, c.kick_length),
-            mos("MPD2", PMOS, "VSS", "VSS", "NX1", "VDD", w, c.kick_length),
+    return [mos("MPD1", PMOS, "NX1", "NX1", "VDD", "VDD", w, c.chain_length),
+            mos("MPD2", PMOS, "VSS", "VSS", "NX1", "VDD", w, c.chain_length),
             mos("MPDC", PMOS, "R1", "NX1", "VDD", "VDD", w, c.kick_length),
             mos("MNR1", NMOS, "R1", "R2", "VSS", "VSS", w, l, c.reference_fingers),
             mos("MNR2", NMOS, "RP", "R1", "R2", "VSS", w, l, c.follower_fingers),
@@ -571,7 +572,7 @@ def startup_text(design, predictions, points, starts):
             "reference_segments": c.reference_segments, "reference_width": number(c.reference_width),
             "reference_length": number(c.reference_length),
             "rref": number(c.reference_segments * reference_segment(c).resistance(27.0, "typ") / 1e6),
-            "kick_length": number(c.kick_length), "reference_low": number(min(s.reference for s in starts) * 1e9),
+            "chain_length": number(c.chain_length), "kick_length": number(c.kick_length), "reference_low": number(min(s.reference for s in starts) * 1e9),
             "reference_high": number(max(s.reference for s in starts) * 1e9), "replica": c.replica_halves, "coldest": f"{coldest:g}",
             "hot": f"{LEAK_TEMP:g}", "release_temps": [f"{temp:g}" for temp in temps], "releases": releases,
             "highest_release": number(highest * 1e9), "tightest": {"text": min(margins)[1]},

@@ -392,7 +392,7 @@ def with_leak_tripled(text, cell=loop.CELL):
 
 
 def test_release_holds_with_leak_tripled(tmp_path, netlist):
-    # The watershed moves to about three times its 11.6 nA, against a release of about 78 nA at tt and 180 C.
+    # The watershed moves to about three times its 11.6 nA, against a release of about 65 nA at tt and 180 C.
     # kamsizer equilibria gave 1.367 nA at 238.9 nA, against a final 241.6 nA.
     figures = bench_run(tmp_path / "run", with_leak_tripled(netlist), "tt", HOT, LOW_SUPPLY)
     assert figures["restoring_margin_na"] > 0

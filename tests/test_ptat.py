@@ -61,7 +61,7 @@ def bench(tmp_path_factory, netlist):
     return run_ib_bench(tmp_path_factory.mktemp("ib") / "run", netlist)
 
 
-def test_ib_and_supply_current_match_hand_calculation(design, bench):
+def test_ib_and_supply_current_match_hand_calculation(design, bench, tmp_path):
     resistor = design.resistor
     sheet = bias.sheet("rppd", "typ")
     squares = resistor.count * resistor.segment.length / resistor.segment.width
@@ -79,9 +79,14 @@ def test_ib_and_supply_current_match_hand_calculation(design, bench):
     cascode_bias_legs = 2                         # VN diode and VC stack
     opamp_units = 4 + 2 * 1 + 3 * 1               # tail, folds, VBP, VCN and VCP legs
     branches = mirror_legs + cascode_bias_legs + opamp_units / 4
-    idd_hand = branches * ib_hand
+
+    # the start-up path, about 0.3 uA here, from its own operating point at the hand I_b
+    corner = limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")
+    held = ptat.Prediction("tt", ROOM, SUPPLY, ib_hand, 0.0, 0.0, bench["vg"], bench["vg"] - 0.3, 0.0)
+    startup = ptat.startup_checks(design, [held], [(corner, ROOM, SUPPLY)], tmp_path)[0].supply
+    idd_hand = branches * ib_hand + startup
     assert bench["idd_ua"] == pytest.approx(idd_hand * 1e6, rel=0.10), \
-        f"I_DD hand {idd_hand * 1e6:.4g} uA ({branches:g} I_b), simulated {bench['idd_ua']:.4g} uA"
+        f"I_DD hand {idd_hand * 1e6:.4g} uA ({branches:g} I_b and {startup * 1e6:.4g} uA), simulated {bench['idd_ua']:.4g} uA"
 
 
 def test_predicted_supply_current_matches_bench(design, bench, room_tables, tmp_path):

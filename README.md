@@ -46,7 +46,7 @@ make test
 | cell | sizer | schematic | layout | benches | report | signed-off figures |
 |---|---|---|---|---|---|---|
 | `opamp_fc` | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, sizes in `design/opamp_fc.toml` | `kamsizer layout opamp_fc`, cell data in `kamsizer/layout/opamp_fc.py` | `benches/opamp_fc_dc.sp` (bench `opamp_dc`), `benches/opamp_fc_level.sp` (bench `opamp_level`) | `reports/opamp_fc.md` | DRC, LVS, `opamp_gain`, `gain_prediction`, `opamp_output_level`, `opamp_load_headroom` |
-| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`), `benches/frontend_startup.sp` (bench `startup`), `benches/frontend_lin.sp` (bench `lin`), `kamsizer loop` (command bench `loop`), `kamsizer equilibria` (command bench `equilibria`) | `reports/frontend.md`, `reports/linearity.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction`, `startup_ramp`, `startup_zero`, `loop_pm` on the schematic; `dvbe_linearity` is missed (`signoff/pending`) |
+| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`), `benches/frontend_startup.sp` (bench `startup`), `benches/frontend_lin.sp` (bench `lin`), `benches/frontend_slowramp.sp` (bench `slowramp`), `kamsizer loop` (command bench `loop`), `kamsizer equilibria` (command bench `equilibria`) | `reports/frontend.md`, `reports/linearity.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction`, `startup_ramp`, `startup_zero`, `slow_t99`, `loop_pm`, `restoring_margin` on the schematic; `dvbe_linearity` is missed (`signoff/pending`) |
 
 Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and router that every cell's layout uses are in `kamsizer/layout/place.py`.
 
@@ -64,6 +64,7 @@ Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and ro
 | `kamsizer loop` | the loop bench: breaks `$SIGNOFF_NETLIST` at VG with a Tian probe and prints `loop_pm_deg` and `loop_unity_khz` |
 | `kamsizer equilibria` | the equilibria bench: breaks `$SIGNOFF_NETLIST` at VG as the loop bench does, holds VG at the gates along a sweep of I_b and prints `restoring_margin_na`, the least current the driving side pulls out of VG below the final I_b, with `restoring_margin_ib_na` and `equilibria_final_ib_na` |
 | `kamsizer measure startup` | the startup bench's post step: `t99_us` and `zero_t99_us` from the waveforms in `$SIGNOFF_DIR` |
+| `kamsizer measure slowramp` | the slowramp bench's post step: `slow_t99_us` from the waveform in `$SIGNOFF_DIR` |
 | `kamsizer measure lin` | the lin bench's post step: `dvbe_dev_pct` from the sweep in `$SIGNOFF_DIR` |
 | `kamsizer study linearity` | `reports/linearity.md`, the prediction and the recorded attempts of the dVBE linearity study |
 

@@ -76,33 +76,33 @@ VC, the cascode gate line, is set by a stack of PMOS devices from VDD that an NM
 
 The start-up gate X is pulled up by two currents and pulled down by the detector MNX, an NMOS of 2 fingers on VN that sinks 1 I_b. While X is high, a stack of 3 NMOS devices pulls VG down and a second stack pulls VC down. X falls and the start-up lets go once I_b exceeds the release current
 
-    I_rel = (0.2 I_0 + 4 x 2 I_leak) / 1
+    I_rel = (0.2 I_0 + 3 x 2 I_leak) / 1
 
-- I_0 comes from the release reference. The follower MNR2 holds the V_GS of MNR1 across RREF, 29 rhigh segments of w = 0.5 um and l = 50 um, 4.705 MOhm at 27 C. MPR0 carries I_0, MPR1 sources 0.2 of it into X, and MPR2 feeds 0.4 of it back into MNR1. The kick chain MPD1 and MPD2 and its copy MPDC, all with L = 160 um, add a few tens of nA into MNR1, so the reference cannot rest at zero. The supply reaches I_0 only through that kick, inside the logarithm of V_GS. I_0 spans 88.45 to 208.9 nA over the points below, most of it the spread of the rhigh sheet.
-- I_leak comes from the leakage replica, 2 off npn13G2 halves on the array, base and emitter at VSS, whose leak flows through the diode MPL0 and is mirrored 4 times into X by MPL1. The halves leak as the two halves of Q_Lb do, so the release follows the leak of the 1x bias node over temperature and HBT corner.
+- I_0 comes from the release reference. The follower MNR2 holds the V_GS of MNR1 across RREF, 29 rhigh segments of w = 0.5 um and l = 50 um, 4.705 MOhm at 27 C. MPR0 carries I_0, MPR1 sources 0.2 of it into X, and MPR2 feeds 0.4 of it back into MNR1. The kick chain MPD1 and MPD2, with L = 40 um, and its copy MPDC, with L = 160 um, add a quarter of the chain's current into MNR1, so the reference cannot rest at zero. The short chain settles NX1 within a few microseconds of the ramp, which a chain as long as MPDC did not. The supply reaches I_0 only through that kick, inside the logarithm of V_GS. I_0 spans 88.46 to 208.9 nA over the points below, most of it the spread of the rhigh sheet.
+- I_leak comes from the leakage replica, 2 off npn13G2 halves on the array, base and emitter at VSS, whose leak flows through the diode MPL0 and is mirrored 3 times into X by MPL1. The halves leak as the two halves of Q_Lb do, so the release follows the leak of the 1x bias node over temperature and HBT corner.
 
 At 180 C each half leaks 6.652 nA to the substrate. Below about 2 I_leak of I_b the leak starves Q_Lb, both bias nodes collapse and A - B turns positive, which drives the loop towards zero. The release therefore lies above three times 2 I_leak at 180 C at every corner, and below half the lowest final I_b at -40 C, so that the op-amp takes over with I_b well under way. The table gives the release at every point, from an operating point of the start-up path with I_b forced into the VN leg and VG and VC held at their predicted levels. The release is the forced I_b at which X falls through VDD/2.
 
 | corner | VDD (V) | release at -40 C (nA) | release at 27 C (nA) | release at 125 C (nA) | release at 180 C (nA) | lowest allowed at 180 C (nA) | highest allowed at -40 C (nA) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 24.69 | 26.02 | 27.33 | 78.45 | 39.91 | 56.75 |
-| tt | 3.6 | 24.87 | 26.26 | 27.71 | 78.89 | 39.91 | 56.75 |
-| ss_wcs | 3 | 20.81 | 21.99 | 23.36 | 74.81 | 39.91 | 56.75 |
-| ss_wcs | 3.6 | 20.95 | 22.19 | 23.68 | 75.12 | 39.91 | 56.75 |
-| ss_bcs | 3 | 35.9 | 38.29 | 41.16 | 93.28 | 39.91 | 56.75 |
-| ss_bcs | 3.6 | 36.02 | 38.47 | 41.48 | 93.63 | 39.91 | 56.75 |
-| ff_bcs | 3 | 31.18 | 32.77 | 34.04 | 84.71 | 39.91 | 56.75 |
-| ff_bcs | 3.6 | 31.42 | 33.09 | 34.55 | 85.31 | 39.91 | 56.75 |
-| ff_wcs | 3 | 18.1 | 18.84 | 19.32 | 69.88 | 39.91 | 56.75 |
-| ff_wcs | 3.6 | 18.32 | 19.12 | 19.77 | 70.37 | 39.91 | 56.75 |
-| sf_wcs | 3 | 20.23 | 21.3 | 22.51 | 73.9 | 39.91 | 56.75 |
-| sf_wcs | 3.6 | 20.41 | 21.55 | 22.89 | 74.31 | 39.91 | 56.75 |
-| fs_bcs | 3 | 32.27 | 34.05 | 35.7 | 86.57 | 39.91 | 56.75 |
-| fs_bcs | 3.6 | 32.44 | 34.3 | 36.09 | 87.02 | 39.91 | 56.75 |
+| tt | 3 | 24.67 | 26 | 27.13 | 65.2 | 39.91 | 56.75 |
+| tt | 3.6 | 24.85 | 26.24 | 27.53 | 65.66 | 39.91 | 56.75 |
+| ss_wcs | 3 | 20.8 | 21.97 | 23.19 | 61.57 | 39.91 | 56.75 |
+| ss_wcs | 3.6 | 20.93 | 22.17 | 23.51 | 61.9 | 39.91 | 56.75 |
+| ss_bcs | 3 | 35.89 | 38.27 | 40.98 | 79.99 | 39.91 | 56.75 |
+| ss_bcs | 3.6 | 36 | 38.45 | 41.28 | 80.35 | 39.91 | 56.75 |
+| ff_bcs | 3 | 31.16 | 32.76 | 33.85 | 71.45 | 39.91 | 56.75 |
+| ff_bcs | 3.6 | 31.4 | 33.06 | 34.34 | 72.07 | 39.91 | 56.75 |
+| ff_wcs | 3 | 18.08 | 18.82 | 19.16 | 56.68 | 39.91 | 56.75 |
+| ff_wcs | 3.6 | 18.3 | 19.1 | 19.61 | 57.2 | 39.91 | 56.75 |
+| sf_wcs | 3 | 20.21 | 21.29 | 22.29 | 60.63 | 39.91 | 56.75 |
+| sf_wcs | 3.6 | 20.39 | 21.53 | 22.68 | 61.06 | 39.91 | 56.75 |
+| fs_bcs | 3 | 32.25 | 34.03 | 35.5 | 73.34 | 39.91 | 56.75 |
+| fs_bcs | 3.6 | 32.42 | 34.28 | 35.91 | 73.8 | 39.91 | 56.75 |
 
-The tightest point is ss_bcs, -40 C, 3.6 V, 36.02 nA against at most 56.75 nA.
+The tightest point is ff_wcs, 180 C, 3 V, 56.68 nA against at least 39.91 nA.
 
-In normal operation the detector holds X at 0.06633 V at most. The pull-downs then leak at most 13.5 pA into VG or VC at 180 C, 0.005746 % of I_b against 0.1 %, and the start-up path draws 177.2 to 430.1 nA from VDD, which is part of I_DD.
+In normal operation the detector holds X at 0.05584 V at most. The pull-downs then leak at most 11.59 pA into VG or VC at 180 C, 0.004853 % of I_b against 0.1 %, and the start-up path draws 212.6 to 460.2 nA from VDD, which is part of I_DD.
 
 The `equilibria` bench proves a single state. It breaks the loop at VG as the loop bench does, with the start-up path in place, and holds VG and the mirror gates at one voltage while it steps I_b in 1 mV steps of that voltage, from just past the final state down to 0.1 nA. The restoring margin is the least current that the driving side, the op-amp's output and the start-up pull-downs, pulls out of VG at any step from the lowest I_b up to 1 % below the final I_b, counted positive when it pulls VG down and so raises I_b. A positive margin means that at every such current the loop is pushed towards more current, so the loop has no DC state below the final one and can settle only there. The row `restoring_margin` holds it positive at every point of `ib_range`.
 
@@ -126,7 +126,7 @@ A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD
 | ss_wcs | 27 | 3.6 | 205.2 | 64.34 |
 | ss_wcs | 125 | 3 | 189.3 | 65.61 |
 | ss_wcs | 125 | 3.6 | 192.9 | 65.27 |
-| ss_wcs | 180 | 3 | 184.4 | 64.62 |
+| ss_wcs | 180 | 3 | 184.4 | 64.63 |
 | ss_wcs | 180 | 3.6 | 188.5 | 64.04 |
 | ss_bcs | -40 | 3 | 220.1 | 65.1 |
 | ss_bcs | -40 | 3.6 | 223.8 | 64.76 |
@@ -135,7 +135,7 @@ A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD
 | ss_bcs | 125 | 3 | 201.4 | 66.91 |
 | ss_bcs | 125 | 3.6 | 204.8 | 66.62 |
 | ss_bcs | 180 | 3 | 195.5 | 66.25 |
-| ss_bcs | 180 | 3.6 | 199.4 | 65.77 |
+| ss_bcs | 180 | 3.6 | 199.3 | 65.77 |
 | ff_bcs | -40 | 3 | 223.3 | 64.65 |
 | ff_bcs | -40 | 3.6 | 227.2 | 64.24 |
 | ff_bcs | 27 | 3 | 217.5 | 65.58 |
@@ -151,7 +151,7 @@ A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD
 | ff_wcs | 125 | 3 | 191.7 | 65.18 |
 | ff_wcs | 125 | 3.6 | 195.4 | 64.82 |
 | ff_wcs | 180 | 3 | 187.2 | 63.94 |
-| ff_wcs | 180 | 3.6 | 191.5 | 63.24 |
+| ff_wcs | 180 | 3.6 | 191.5 | 63.25 |
 | sf_wcs | -40 | 3 | 208.3 | 63.47 |
 | sf_wcs | -40 | 3.6 | 212.3 | 63.03 |
 | sf_wcs | 27 | 3 | 203.1 | 64.41 |
@@ -167,70 +167,70 @@ A PMOS capacitor of 1 finger of W = 1.5 um and L = 10 um sits between VG and VDD
 | fs_bcs | 125 | 3 | 202.6 | 66.79 |
 | fs_bcs | 125 | 3.6 | 206.1 | 66.49 |
 | fs_bcs | 180 | 3 | 196.7 | 66.09 |
-| fs_bcs | 180 | 3.6 | 200.7 | 65.59 |
+| fs_bcs | 180 | 3.6 | 200.7 | 65.6 |
 
 ## Predictions
 
-I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet and temperature, with beta and leakage. VBE1 and VBE2 follow at that I_b. VG is the mirror gate level from the gm/ID tables with the cascode at VC. I_DD counts 18.25 times I_b (the mirror legs, the two legs of the cascode bias and the op-amp's own legs) and the start-up path's current from the operating point above. Predicted I_b spans 113.5 to 268.8 nA and I_DD reaches 5.32 uA.
+I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet and temperature, with beta and leakage. VBE1 and VBE2 follow at that I_b. VG is the mirror gate level from the gm/ID tables with the cascode at VC. I_DD counts 18.25 times I_b (the mirror legs, the two legs of the cascode bias and the op-amp's own legs) and the start-up path's current from the operating point above. Predicted I_b spans 113.5 to 268.8 nA and I_DD reaches 5.35 uA.
 
 | corner | temp (C) | VDD (V) | I_b (nA) | I_DD (uA) | VBE1 (V) | VBE2 (V) | VG (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 3 | 124.7 | 2.504 | 0.7005 | 0.7332 | 1.868 |
-| tt | -40 | 3.6 | 124.7 | 2.533 | 0.7005 | 0.7332 | 2.468 |
-| tt | 27 | 3 | 161.1 | 3.175 | 0.5987 | 0.6413 | 1.783 |
-| tt | 27 | 3.6 | 161.1 | 3.2 | 0.5987 | 0.6413 | 2.383 |
-| tt | 125 | 3 | 213.4 | 4.132 | 0.4422 | 0.4996 | 1.653 |
-| tt | 125 | 3.6 | 213.4 | 4.153 | 0.4422 | 0.4996 | 2.253 |
-| tt | 180 | 3 | 241.7 | 4.708 | 0.3483 | 0.4143 | 1.579 |
-| tt | 180 | 3.6 | 241.7 | 4.728 | 0.3483 | 0.4143 | 2.179 |
-| ss_wcs | -40 | 3 | 113.6 | 2.263 | 0.7047 | 0.7374 | 1.827 |
-| ss_wcs | -40 | 3.6 | 113.6 | 2.289 | 0.7047 | 0.7374 | 2.427 |
-| ss_wcs | 27 | 3 | 146.8 | 2.876 | 0.6041 | 0.6467 | 1.747 |
-| ss_wcs | 27 | 3.6 | 146.8 | 2.898 | 0.6041 | 0.6467 | 2.347 |
-| ss_wcs | 125 | 3 | 194.5 | 3.752 | 0.4495 | 0.507 | 1.625 |
-| ss_wcs | 125 | 3.6 | 194.5 | 3.77 | 0.4495 | 0.507 | 2.225 |
-| ss_wcs | 180 | 3 | 220.4 | 4.286 | 0.3565 | 0.4225 | 1.555 |
-| ss_wcs | 180 | 3.6 | 220.4 | 4.303 | 0.3565 | 0.4225 | 2.155 |
-| ss_bcs | -40 | 3 | 138.3 | 2.837 | 0.6979 | 0.7306 | 1.783 |
-| ss_bcs | -40 | 3.6 | 138.3 | 2.863 | 0.6979 | 0.7306 | 2.383 |
-| ss_bcs | 27 | 3 | 178.6 | 3.59 | 0.5953 | 0.6379 | 1.688 |
-| ss_bcs | 27 | 3.6 | 178.6 | 3.612 | 0.5953 | 0.6379 | 2.288 |
-| ss_bcs | 125 | 3 | 236.5 | 4.663 | 0.4376 | 0.4951 | 1.541 |
-| ss_bcs | 125 | 3.6 | 236.5 | 4.682 | 0.4376 | 0.4951 | 2.141 |
-| ss_bcs | 180 | 3 | 267.9 | 5.302 | 0.3433 | 0.4093 | 1.456 |
-| ss_bcs | 180 | 3.6 | 267.9 | 5.32 | 0.3433 | 0.4093 | 2.056 |
-| ff_bcs | -40 | 3 | 138.3 | 2.812 | 0.6979 | 0.7306 | 1.904 |
-| ff_bcs | -40 | 3.6 | 138.3 | 2.846 | 0.6979 | 0.7306 | 2.504 |
-| ff_bcs | 27 | 3 | 178.6 | 3.556 | 0.5953 | 0.6379 | 1.814 |
-| ff_bcs | 27 | 3.6 | 178.6 | 3.584 | 0.5953 | 0.6379 | 2.414 |
-| ff_bcs | 125 | 3 | 236.5 | 4.614 | 0.4376 | 0.4951 | 1.675 |
-| ff_bcs | 125 | 3.6 | 236.5 | 4.637 | 0.4376 | 0.4951 | 2.275 |
-| ff_bcs | 180 | 3 | 267.9 | 5.241 | 0.3433 | 0.4093 | 1.595 |
-| ff_bcs | 180 | 3.6 | 267.9 | 5.264 | 0.3433 | 0.4093 | 2.195 |
-| ff_wcs | -40 | 3 | 113.6 | 2.253 | 0.7047 | 0.7374 | 1.947 |
-| ff_wcs | -40 | 3.6 | 113.6 | 2.286 | 0.7047 | 0.7374 | 2.547 |
-| ff_wcs | 27 | 3 | 146.8 | 2.861 | 0.6041 | 0.6467 | 1.871 |
-| ff_wcs | 27 | 3.6 | 146.8 | 2.888 | 0.6041 | 0.6467 | 2.471 |
-| ff_wcs | 125 | 3 | 194.5 | 3.727 | 0.4495 | 0.507 | 1.755 |
-| ff_wcs | 125 | 3.6 | 194.5 | 3.75 | 0.4495 | 0.507 | 2.355 |
-| ff_wcs | 180 | 3 | 220.4 | 4.254 | 0.3565 | 0.4225 | 1.689 |
-| ff_wcs | 180 | 3.6 | 220.4 | 4.276 | 0.3565 | 0.4225 | 2.289 |
-| sf_wcs | -40 | 3 | 113.5 | 2.265 | 0.6939 | 0.7266 | 1.918 |
-| sf_wcs | -40 | 3.6 | 113.5 | 2.296 | 0.6939 | 0.7266 | 2.518 |
-| sf_wcs | 27 | 3 | 146.5 | 2.873 | 0.59 | 0.6326 | 1.841 |
-| sf_wcs | 27 | 3.6 | 146.5 | 2.898 | 0.59 | 0.6326 | 2.441 |
-| sf_wcs | 125 | 3 | 193.9 | 3.74 | 0.4306 | 0.488 | 1.724 |
-| sf_wcs | 125 | 3.6 | 193.9 | 3.761 | 0.4306 | 0.488 | 2.324 |
-| sf_wcs | 180 | 3 | 219.7 | 4.27 | 0.3347 | 0.4007 | 1.658 |
-| sf_wcs | 180 | 3.6 | 219.7 | 4.29 | 0.3347 | 0.4007 | 2.258 |
-| fs_bcs | -40 | 3 | 138.5 | 2.814 | 0.7087 | 0.7414 | 1.814 |
-| fs_bcs | -40 | 3.6 | 138.5 | 2.842 | 0.7087 | 0.7414 | 2.414 |
-| fs_bcs | 27 | 3 | 179 | 3.565 | 0.6094 | 0.652 | 1.719 |
-| fs_bcs | 27 | 3.6 | 179 | 3.588 | 0.6094 | 0.652 | 2.319 |
-| fs_bcs | 125 | 3 | 237.2 | 4.634 | 0.4566 | 0.5141 | 1.574 |
-| fs_bcs | 125 | 3.6 | 237.2 | 4.654 | 0.4566 | 0.5141 | 2.174 |
-| fs_bcs | 180 | 3 | 268.8 | 5.268 | 0.3652 | 0.4311 | 1.49 |
-| fs_bcs | 180 | 3.6 | 268.8 | 5.287 | 0.3652 | 0.4311 | 2.09 |
+| tt | -40 | 3 | 124.7 | 2.54 | 0.7005 | 0.7332 | 1.868 |
+| tt | -40 | 3.6 | 124.7 | 2.609 | 0.7005 | 0.7332 | 2.468 |
+| tt | 27 | 3 | 161.1 | 3.207 | 0.5987 | 0.6413 | 1.783 |
+| tt | 27 | 3.6 | 161.1 | 3.264 | 0.5987 | 0.6413 | 2.383 |
+| tt | 125 | 3 | 213.4 | 4.162 | 0.4422 | 0.4996 | 1.653 |
+| tt | 125 | 3.6 | 213.4 | 4.206 | 0.4422 | 0.4996 | 2.253 |
+| tt | 180 | 3 | 241.7 | 4.724 | 0.3483 | 0.4143 | 1.579 |
+| tt | 180 | 3.6 | 241.7 | 4.765 | 0.3483 | 0.4143 | 2.179 |
+| ss_wcs | -40 | 3 | 113.6 | 2.291 | 0.7047 | 0.7374 | 1.827 |
+| ss_wcs | -40 | 3.6 | 113.6 | 2.351 | 0.7047 | 0.7374 | 2.427 |
+| ss_wcs | 27 | 3 | 146.8 | 2.902 | 0.6041 | 0.6467 | 1.747 |
+| ss_wcs | 27 | 3.6 | 146.8 | 2.951 | 0.6041 | 0.6467 | 2.347 |
+| ss_wcs | 125 | 3 | 194.5 | 3.776 | 0.4495 | 0.507 | 1.625 |
+| ss_wcs | 125 | 3.6 | 194.5 | 3.816 | 0.4495 | 0.507 | 2.225 |
+| ss_wcs | 180 | 3 | 220.4 | 4.297 | 0.3565 | 0.4225 | 1.555 |
+| ss_wcs | 180 | 3.6 | 220.4 | 4.333 | 0.3565 | 0.4225 | 2.155 |
+| ss_bcs | -40 | 3 | 138.3 | 2.865 | 0.6979 | 0.7306 | 1.783 |
+| ss_bcs | -40 | 3.6 | 138.3 | 2.926 | 0.6979 | 0.7306 | 2.383 |
+| ss_bcs | 27 | 3 | 178.6 | 3.615 | 0.5953 | 0.6379 | 1.688 |
+| ss_bcs | 27 | 3.6 | 178.6 | 3.665 | 0.5953 | 0.6379 | 2.288 |
+| ss_bcs | 125 | 3 | 236.5 | 4.687 | 0.4376 | 0.4951 | 1.541 |
+| ss_bcs | 125 | 3.6 | 236.5 | 4.728 | 0.4376 | 0.4951 | 2.141 |
+| ss_bcs | 180 | 3 | 267.9 | 5.312 | 0.3433 | 0.4093 | 1.456 |
+| ss_bcs | 180 | 3.6 | 267.9 | 5.35 | 0.3433 | 0.4093 | 2.056 |
+| ff_bcs | -40 | 3 | 138.3 | 2.857 | 0.6979 | 0.7306 | 1.904 |
+| ff_bcs | -40 | 3.6 | 138.3 | 2.936 | 0.6979 | 0.7306 | 2.504 |
+| ff_bcs | 27 | 3 | 178.6 | 3.595 | 0.5953 | 0.6379 | 1.814 |
+| ff_bcs | 27 | 3.6 | 178.6 | 3.659 | 0.5953 | 0.6379 | 2.414 |
+| ff_bcs | 125 | 3 | 236.5 | 4.649 | 0.4376 | 0.4951 | 1.675 |
+| ff_bcs | 125 | 3.6 | 236.5 | 4.7 | 0.4376 | 0.4951 | 2.275 |
+| ff_bcs | 180 | 3 | 267.9 | 5.262 | 0.3433 | 0.4093 | 1.595 |
+| ff_bcs | 180 | 3.6 | 267.9 | 5.309 | 0.3433 | 0.4093 | 2.195 |
+| ff_wcs | -40 | 3 | 113.6 | 2.299 | 0.7047 | 0.7374 | 1.947 |
+| ff_wcs | -40 | 3.6 | 113.6 | 2.377 | 0.7047 | 0.7374 | 2.547 |
+| ff_wcs | 27 | 3 | 146.8 | 2.901 | 0.6041 | 0.6467 | 1.871 |
+| ff_wcs | 27 | 3.6 | 146.8 | 2.963 | 0.6041 | 0.6467 | 2.471 |
+| ff_wcs | 125 | 3 | 194.5 | 3.763 | 0.4495 | 0.507 | 1.755 |
+| ff_wcs | 125 | 3.6 | 194.5 | 3.812 | 0.4495 | 0.507 | 2.355 |
+| ff_wcs | 180 | 3 | 220.4 | 4.275 | 0.3565 | 0.4225 | 1.689 |
+| ff_wcs | 180 | 3.6 | 220.4 | 4.321 | 0.3565 | 0.4225 | 2.289 |
+| sf_wcs | -40 | 3 | 113.5 | 2.305 | 0.6939 | 0.7266 | 1.918 |
+| sf_wcs | -40 | 3.6 | 113.5 | 2.379 | 0.6939 | 0.7266 | 2.518 |
+| sf_wcs | 27 | 3 | 146.5 | 2.908 | 0.59 | 0.6326 | 1.841 |
+| sf_wcs | 27 | 3.6 | 146.5 | 2.968 | 0.59 | 0.6326 | 2.441 |
+| sf_wcs | 125 | 3 | 193.9 | 3.772 | 0.4306 | 0.488 | 1.724 |
+| sf_wcs | 125 | 3.6 | 193.9 | 3.819 | 0.4306 | 0.488 | 2.324 |
+| sf_wcs | 180 | 3 | 219.7 | 4.288 | 0.3347 | 0.4007 | 1.658 |
+| sf_wcs | 180 | 3.6 | 219.7 | 4.331 | 0.3347 | 0.4007 | 2.258 |
+| fs_bcs | -40 | 3 | 138.5 | 2.846 | 0.7087 | 0.7414 | 1.814 |
+| fs_bcs | -40 | 3.6 | 138.5 | 2.911 | 0.7087 | 0.7414 | 2.414 |
+| fs_bcs | 27 | 3 | 179 | 3.593 | 0.6094 | 0.652 | 1.719 |
+| fs_bcs | 27 | 3.6 | 179 | 3.647 | 0.6094 | 0.652 | 2.319 |
+| fs_bcs | 125 | 3 | 237.2 | 4.661 | 0.4566 | 0.5141 | 1.574 |
+| fs_bcs | 125 | 3.6 | 237.2 | 4.704 | 0.4566 | 0.5141 | 2.174 |
+| fs_bcs | 180 | 3 | 268.8 | 5.281 | 0.3652 | 0.4311 | 1.49 |
+| fs_bcs | 180 | 3.6 | 268.8 | 5.321 | 0.3652 | 0.4311 | 2.09 |
 
 ## Devices
 
@@ -254,8 +254,8 @@ I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet a
 | MPS1 | sg13_hv_pmos | drain=VC gate=VC source=NS1 bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPS2 | sg13_hv_pmos | drain=NS1 gate=VC source=NS2 bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPS3 | sg13_hv_pmos | drain=NS2 gate=VC source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPD1 | sg13_hv_pmos | drain=NX1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 160 um |
-| MPD2 | sg13_hv_pmos | drain=VSS gate=VSS source=NX1 bulk=VDD | W 0.3 um x 1, L 160 um |
+| MPD1 | sg13_hv_pmos | drain=NX1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 40 um |
+| MPD2 | sg13_hv_pmos | drain=VSS gate=VSS source=NX1 bulk=VDD | W 0.3 um x 1, L 40 um |
 | MPDC | sg13_hv_pmos | drain=R1 gate=NX1 source=VDD bulk=VDD | W 0.3 um x 1, L 160 um |
 | MNR1 | sg13_hv_nmos | drain=R1 gate=R2 source=VSS bulk=VSS | W 0.3 um x 8, L 10 um |
 | MNR2 | sg13_hv_nmos | drain=RP gate=R1 source=R2 bulk=VSS | W 0.3 um x 4, L 10 um |
@@ -263,7 +263,7 @@ I_b is solved from the npn13G2 model with R_b and R_beta at the corner's sheet a
 | MPR2 | sg13_hv_pmos | drain=R1 gate=RP source=VDD bulk=VDD | W 0.3 um x 2, L 10 um |
 | MPR1 | sg13_hv_pmos | drain=X gate=RP source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
 | MPL0 | sg13_hv_pmos | drain=RL gate=RL source=VDD bulk=VDD | W 0.3 um x 1, L 10 um |
-| MPL1 | sg13_hv_pmos | drain=X gate=RL source=VDD bulk=VDD | W 0.3 um x 4, L 10 um |
+| MPL1 | sg13_hv_pmos | drain=X gate=RL source=VDD bulk=VDD | W 0.3 um x 3, L 10 um |
 | MNX | sg13_hv_nmos | drain=X gate=VN source=VSS bulk=VSS | W 0.3 um x 2, L 10 um |
 | MNU1 | sg13_hv_nmos | drain=VG gate=X source=NU1 bulk=VSS | W 0.3 um x 1, L 10 um |
 | MNU2 | sg13_hv_nmos | drain=NU1 gate=X source=NU2 bulk=VSS | W 0.3 um x 1, L 10 um |
