@@ -295,11 +295,12 @@ review's own. The rows after the third are cases found while the step was built.
        is fed back into MNR1 so that the supply enters only through a small kick inside a logarithm. Two off
        npn13G2 halves leak as Q_Lb does, and their leak is mirrored three times into X. A detector of one I_b on
        VN lets go at I_rel = I_0/5 + 6 I_leak, 18.1 to 36.0 nA at -40 C against at most 56.75 nA and 56.7 to
-       80.4 nA at 180 C against at least 39.91 nA, moving by at most 0.9 % from 3.0 to 3.6 V (``kamsizer
+       80.4 nA at 180 C against at least 39.91 nA, moving by at most 2.4 % from 3.0 to 3.6 V (``kamsizer
        ptat``, the report's release table). The review of this circuit is recorded below, with the two
        changes it brought.
-     - The ``restoring_margin`` row at every point of ``ib_range`` and the ``slow_t99`` row at every corner in
-       ``signoff run``, the ``startup_window`` fault, which puts back the 8:1 detector and must fail
+     - The ``restoring_margin`` row at every point of ``ib_range`` (at least 0.5977 nA, at ss_wcs, -40 C,
+       3.6 V) and the ``slow_t99`` row at every corner (0 us at all seven) in ``signoff run`` on the tree of
+       commit a284578, the ``startup_window`` fault, which puts back the 8:1 detector and must fail
        ``spec:restoring_margin``, ``kamsizer ptat``'s release check at every point, and the tests
        ``test_release_matches_hand_calculation``, ``test_startup_bounds_refused``,
        ``test_watershed_matches_ngspice_bias_pair``, ``test_old_startup_has_held_state`` and

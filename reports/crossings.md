@@ -34,16 +34,16 @@ The corner table pairs each MOS corner with one resistor, capacitor and HBT corn
 | fs against res_wcs | `opamp_dc` | `gain_prediction` | 0.7273 | at most 3 dB | holds |
 | fs against res_wcs | `opamp_dc` | `opamp_gain_stretch (stretch)` | 101.1 | at least 90 dB | holds |
 | slow and cold | `ib` | `ib_range` | 138.3 | at least 90 and at most 330 nA | holds |
-| slow and cold | `ib` | `supply_current` | 2.838 | at most 6 uA | holds |
+| slow and cold | `ib` | `supply_current` | 2.865 | at most 6 uA | holds |
 | slow and cold | `ib` | `ib_prediction` | 0.001892 | at most 5 % | holds |
-| fast and hot at low supply | `ib` | `ib_range` | 220.4 | at least 90 and at most 330 nA | holds |
-| fast and hot at low supply | `ib` | `supply_current` | 4.259 | at most 6 uA | holds |
-| fast and hot at low supply | `ib` | `ib_prediction` | 0.02244 | at most 5 % | holds |
+| fast and hot at low supply | `ib` | `ib_range` | 220.3 | at least 90 and at most 330 nA | holds |
+| fast and hot at low supply | `ib` | `supply_current` | 4.28 | at most 6 uA | holds |
+| fast and hot at low supply | `ib` | `ib_prediction` | 0.0238 | at most 5 % | holds |
 | sf against res_bcs | `ib` | `ib_range` | 267.7 | at least 90 and at most 330 nA | holds |
-| sf against res_bcs | `ib` | `supply_current` | 5.316 | at most 6 uA | holds |
-| sf against res_bcs | `ib` | `ib_prediction` | 0.09698 | at most 5 % | holds |
+| sf against res_bcs | `ib` | `supply_current` | 5.357 | at most 6 uA | holds |
+| sf against res_bcs | `ib` | `ib_prediction` | 0.09773 | at most 5 % | holds |
 | fs against res_wcs | `ib` | `ib_range` | 113.6 | at least 90 and at most 330 nA | holds |
-| fs against res_wcs | `ib` | `supply_current` | 2.251 | at most 6 uA | holds |
+| fs against res_wcs | `ib` | `supply_current` | 2.283 | at most 6 uA | holds |
 | fs against res_wcs | `ib` | `ib_prediction` | 0.008425 | at most 5 % | holds |
 | slow and hot at low supply | `slowramp` | `slow_t99` | 0 | at most 50 us | holds |
 
