@@ -339,13 +339,7 @@ def settled_voltages(path):
 
 def probe_data(path):
     """Frequency and the four probe vectors that the loop deck writes with wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise ngspice.SimulationError(f"{path}: no probe data written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ngspice.SimulationError(f"{path}: unparsed ({error})")
+    data = ngspice.read_table(path, "probe data")
     if data.shape[1] != 12 or not np.all(data[:, 0::3] == data[:, :1]):
         raise ngspice.SimulationError(f"{path}: expected frequency, real and imaginary columns of four vectors")
     vectors = [data[:, index + 1] + 1j * data[:, index + 2] for index in range(0, 12, 3)]

@@ -39,6 +39,17 @@ def run(folder, deck_text, name="deck.sp"):
     return log
 
 
+def read_table(path, what):
+    """The rows of numbers that wrdata wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no {what} written")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unparsed ({error})")
+
+
 def read_raw(path, names, points):
     """Vectors of the one plot in an ngspice binary raw file, each checked for the expected point count."""
     path = Path(path)

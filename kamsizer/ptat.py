@@ -325,18 +325,13 @@ def startup_devices_of(design):
 
 def release_current(path, vdd, final):
     """The forced I_b at which X first falls through VDD/2, from the sweep's two columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise ngspice.SimulationError(f"{path}: no release sweep written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ngspice.SimulationError(f"{path}: unparsed ({error})")
+    data = ngspice.read_table(path, "release sweep")
     if data.shape[1] != 2 or data.shape[0] < RELEASE_STEPS or not np.all(np.isfinite(data)):
         raise ngspice.SimulationError(f"{path}: expected {RELEASE_STEPS} rows or more of I_b and V(X)")
     current, gate = data[:, 0], data[:, 1] - vdd / 2
     if current[0] != 0 or not np.all(np.diff(current) > 0) or current[-1] < final:
-        raise ngspice.SimulationError(f"{path}: the sweep does not rise from 0 to the final I_b of {final * 1e9:.4g} nA")
+        raise ngspice.SimulationError(f"{path}: the sweep does not rise from 0 to the final I_b of "
+                                      f"{final * 1e9:.4g} nA")
     if gate[0] <= 0:
         raise ngspice.SimulationError(f"{path}: X is at {data[0, 1]:.3g} V with no I_b, so the start-up is off")
     below = np.nonzero(gate <= 0)[0]
@@ -350,7 +345,6 @@ def release_current(path, vdd, final):
 def startup_run(job):
     folder, text, vdd, ib, rref = job
     folder = ngspice.prepare(folder)
-    (folder / "release.txt").unlink(missing_ok=True)
     log = ngspice.run(folder, text)
     values = {}
     for name in ("i(vdd)", "i(vgate)", "i(vcascode)", "v(x)", "v(r2)"):
@@ -361,8 +355,8 @@ def startup_run(job):
     supply = -values["i(vdd)"]
     if supply <= 0:
         raise ngspice.SimulationError(f"{folder}: the start-up path draws {supply:.4g} A from VDD")
-    return Startup(release_current(folder / "release.txt", vdd, ib), values["v(r2)"] / rref, supply, values["v(x)"], abs(values["i(vgate)"]),
-                   abs(values["i(vcascode)"]))
+    return Startup(release_current(folder / "release.txt", vdd, ib), values["v(r2)"] / rref, supply, values["v(x)"],
+                   abs(values["i(vgate)"]), abs(values["i(vcascode)"]))
 
 
 def startup_checks(design, predictions, points, runs):
@@ -379,7 +373,7 @@ def startup_checks(design, predictions, points, runs):
         return list(pool.map(startup_run, jobs))
 
 
-def release_bounds(design, predictions, points):
+def release_bounds(predictions, points):
     """Lowest release allowed at each corner (three times the 1x node's leak at LEAK_TEMP) and the highest
     anywhere (half the lowest final I_b at the coldest point)."""
     coldest = min(temp for _, temp, _ in points)
@@ -388,8 +382,8 @@ def release_bounds(design, predictions, points):
     return lowest, highest, coldest
 
 
-def check_startup(design, predictions, points, checks):
-    lowest, highest, coldest = release_bounds(design, predictions, points)
+def check_startup(predictions, points, checks):
+    lowest, highest, coldest = release_bounds(predictions, points)
     for (corner, temp, vdd), prediction, check in zip(points, predictions, checks):
         where = f"{corner.name}, {temp:g} C, {vdd:g} V"
         if temp == LEAK_TEMP and check.release < lowest[corner.name]:
@@ -453,8 +447,9 @@ def command(args):
     design, loops = compensate(design, opamp_design, points, Path(args.runs))
     predictions = [predict(design, opamp_design, folder, point) for point in points]
     starts = startup_checks(design, predictions, points, Path(args.runs))
-    check_startup(design, predictions, points, starts)
-    predictions = [replace(prediction, idd=prediction.idd + start.supply) for prediction, start in zip(predictions, starts)]
+    check_startup(predictions, points, starts)
+    predictions = [replace(prediction, idd=prediction.idd + start.supply)
+                   for prediction, start in zip(predictions, starts)]
     report = {"windows": windows, "points": points, "loops": loops, "predictions": predictions,
               "leaks": leakage_table(design), "supply": supply, "starts": starts}
     for path in views.write(args.out, files(design, opamp_design, generator_line(args), report)):
@@ -550,7 +545,7 @@ def report_text(design, opamp_design, generator, windows, points, loops, predict
 def startup_text(design, predictions, points, starts):
     """The start-up section's values: the release table against both bounds and the normal-operation figures."""
     number, c = views.number, design.choice
-    lowest, highest, coldest = release_bounds(design, predictions, points)
+    lowest, highest, coldest = release_bounds(predictions, points)
     temps = sorted({temp for _, temp, _ in points})
     releases, margins = [], []
     for corner in dict.fromkeys(corner for corner, _, _ in points):
@@ -559,12 +554,15 @@ def startup_text(design, predictions, points, starts):
             releases.append({"corner": corner.name, "vdd": f"{vdd:g}", "lowest": number(lowest[corner.name] * 1e9),
                              "found": [number(found[temp] * 1e9) if temp in found else "" for temp in temps]})
             if LEAK_TEMP in found:
-                margins.append((found[LEAK_TEMP] / lowest[corner.name], f"{corner.name}, {LEAK_TEMP:g} C, {vdd:g} V, "
-                                f"{number(found[LEAK_TEMP] * 1e9)} nA against at least {number(lowest[corner.name] * 1e9)} nA"))
+                hot, bound = found[LEAK_TEMP], lowest[corner.name]
+                margins.append((hot / bound, f"{corner.name}, {LEAK_TEMP:g} C, {vdd:g} V, {number(hot * 1e9)} nA "
+                                f"against at least {number(bound * 1e9)} nA"))
             if coldest in found:
-                margins.append((highest / found[coldest], f"{corner.name}, {coldest:g} C, {vdd:g} V, "
-                                f"{number(found[coldest] * 1e9)} nA against at most {number(highest * 1e9)} nA"))
-    hot = [(start, prediction) for (_, temp, _), start, prediction in zip(points, starts, predictions) if temp == LEAK_TEMP]
+                cold = found[coldest]
+                margins.append((highest / cold, f"{corner.name}, {coldest:g} C, {vdd:g} V, {number(cold * 1e9)} nA "
+                                f"against at most {number(highest * 1e9)} nA"))
+    hot = [(start, prediction) for (_, temp, _), start, prediction in zip(points, starts, predictions)
+           if temp == LEAK_TEMP]
     leak = max(max(s.leak_vg, s.leak_vc) for s, _ in hot)
     share = max(max(s.leak_vg, s.leak_vc) / p.ib for s, p in hot)
     return {"release_share": number(c.release_fingers / c.reference_diode_fingers),
@@ -572,10 +570,12 @@ def startup_text(design, predictions, points, starts):
             "reference_segments": c.reference_segments, "reference_width": number(c.reference_width),
             "reference_length": number(c.reference_length),
             "rref": number(c.reference_segments * reference_segment(c).resistance(27.0, "typ") / 1e6),
-            "chain_length": number(c.chain_length), "kick_length": number(c.kick_length), "reference_low": number(min(s.reference for s in starts) * 1e9),
-            "reference_high": number(max(s.reference for s in starts) * 1e9), "replica": c.replica_halves, "coldest": f"{coldest:g}",
+            "chain_length": number(c.chain_length), "kick_length": number(c.kick_length),
+            "reference_low": number(min(s.reference for s in starts) * 1e9),
+            "reference_high": number(max(s.reference for s in starts) * 1e9), "replica": c.replica_halves,
+            "coldest": f"{coldest:g}",
             "hot": f"{LEAK_TEMP:g}", "release_temps": [f"{temp:g}" for temp in temps], "releases": releases,
-            "highest_release": number(highest * 1e9), "tightest": {"text": min(margins)[1]},
+            "highest_release": number(highest * 1e9), "tightest": min(margins)[1],
             "gate_high": number(max(s.gate for s in starts)), "leak_high": number(leak * 1e12),
             "leak_share": number(100 * share), "start_low": number(min(s.supply for s in starts) * 1e9),
             "start_high": number(max(s.supply for s in starts) * 1e9)}

@@ -224,3 +224,12 @@ def simulated_bias(folder, resistor, temp, res, hbt):
     guess = ib_by_hand(resistor, temp, res)
     log = ngspice.run(ngspice.prepare(folder), bias_pair_deck(resistor, temp, res, hbt, guess, span=0.2))
     return printed_values(log, "crossing")[0], printed_values(log, "level")[0]
+
+
+def signoff_point(folder, netlist_text, header_text, temp=27.0, vdd=3.3):
+    """SIGNOFF_* variables of one command-bench run at tt, with its header and netlist written into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(netlist_text)
+    return {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
+            "SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}

@@ -10,7 +10,7 @@ import pytest
 from kamsizer import equilibria, limits, loop, ngspice, ptat, settling
 from kamsizer.errors import InputError
 
-from conftest import ROOT, assert_refused, kamsizer
+from conftest import ROOT, assert_refused, kamsizer, signoff_point
 
 FINAL = 160e-9
 EDGE = (1 - settling.BAND) * FINAL          # highest I_b that the margin takes
@@ -279,12 +279,8 @@ def test_sweep_start_on_step_grid(gate_drive, first, points):
 
 # COMMAND
 
-def signoff_point(folder, netlist_text, header_text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header_text)
-    (folder / "cells.spice").write_text(netlist_text)
-    return {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
-            "SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": HOT, "SIGNOFF_VDD": LOW_SUPPLY}
+def hot_point(folder, netlist_text, header_text):
+    return signoff_point(folder, netlist_text, header_text, HOT, LOW_SUPPLY)
 
 
 def header(corner_name, temp, vdd):
@@ -298,14 +294,14 @@ def printed(text):
 
 @pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
 def test_command_needs_signoff_variables(tmp_path, missing):
-    variables = signoff_point(tmp_path / "run", (LOOP_CASES / "extracted.spice").read_text(),
+    variables = hot_point(tmp_path / "run", (LOOP_CASES / "extracted.spice").read_text(),
                               header("tt", HOT, LOW_SUPPLY))
     del variables[missing]
     assert_refused(kamsizer("equilibria", cwd=tmp_path, **variables), f"{missing}: not set")
 
 
 def test_command_refuses_netlist_without_vg(tmp_path):
-    variables = signoff_point(tmp_path / "run", (LOOP_CASES / "no_vg.spice").read_text(),
+    variables = hot_point(tmp_path / "run", (LOOP_CASES / "no_vg.spice").read_text(),
                               header("tt", HOT, LOW_SUPPLY))
     assert_refused(kamsizer("equilibria", cwd=tmp_path, **variables), "frontend has no net VG")
     assert not (tmp_path / "run" / "settle.sp").exists()
@@ -339,12 +335,12 @@ def old_netlist(tmp_path_factory):
 
 def test_command_fails_on_failed_simulation(tmp_path, netlist):
     broken = header("tt", HOT, LOW_SUPPLY).replace("cornerMOShv.lib", "cornerMOShv_nokit.lib")
-    result = kamsizer("equilibria", cwd=tmp_path, **signoff_point(tmp_path / "run", netlist, broken))
+    result = kamsizer("equilibria", cwd=tmp_path, **hot_point(tmp_path / "run", netlist, broken))
     assert_refused(result, "Could not find library file", code=1)
 
 
 def bench_run(folder, netlist, corner_name, temp, vdd):
-    variables = signoff_point(folder, netlist, header(corner_name, temp, vdd))
+    variables = hot_point(folder, netlist, header(corner_name, temp, vdd))
     result = kamsizer("equilibria", cwd=folder.parent, **variables)
     assert result.returncode == 0, result.stderr
     return printed(result.stdout)

@@ -8,7 +8,7 @@ from scipy import optimize
 from kamsizer import bias, limits, loop, ngspice, opamp, ptat
 from kamsizer.errors import InputError
 
-from conftest import ROOT, assert_refused, kamsizer
+from conftest import ROOT, assert_refused, kamsizer, signoff_point
 
 CASES = ROOT / "tests" / "cases" / "loop"
 ROOM, SUPPLY = 27.0, 3.3
@@ -254,15 +254,6 @@ def test_probe_data_refuses(tmp_path, text, named):
 
 
 # COMMAND
-
-def signoff_point(folder, netlist_text, header_text):
-    """SIGNOFF_* variables of one command-bench run, with its header and netlist written into folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header_text)
-    (folder / "cells.spice").write_text(netlist_text)
-    return {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
-            "SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": ROOM, "SIGNOFF_VDD": SUPPLY}
-
 
 def room_header():
     corner = limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")

@@ -86,7 +86,8 @@ def test_ib_and_supply_current_match_hand_calculation(design, bench, tmp_path):
     startup = ptat.startup_checks(design, [held], [(corner, ROOM, SUPPLY)], tmp_path)[0].supply
     idd_hand = branches * ib_hand + startup
     assert bench["idd_ua"] == pytest.approx(idd_hand * 1e6, rel=0.10), \
-        f"I_DD hand {idd_hand * 1e6:.4g} uA ({branches:g} I_b and {startup * 1e6:.4g} uA), simulated {bench['idd_ua']:.4g} uA"
+        f"I_DD hand {idd_hand * 1e6:.4g} uA ({branches:g} I_b and {startup * 1e6:.4g} uA), " \
+        f"simulated {bench['idd_ua']:.4g} uA"
 
 
 def test_predicted_supply_current_matches_bench(design, bench, room_tables, tmp_path):
@@ -135,7 +136,8 @@ def sweep(final, gate, steps=ptat.RELEASE_STEPS):
 
 def test_release_current_interpolates_first_fall(tmp_path):
     final, vdd = 200e-9, 3.0
-    rows = sweep(final, lambda current: 3.0 if current < 50e-9 else (0.05 if current < 120e-9 or current > 150e-9 else 3.0))
+    # falls at 50 nA, rises again from 120 to 150 nA and falls once more
+    rows = sweep(final, lambda current: 0.05 if 50e-9 <= current < 120e-9 or current > 150e-9 else 3.0)
     found = ptat.release_current(release_file(tmp_path / "release.txt", rows), vdd, final)
     step = final / ptat.RELEASE_STEPS
     assert 50e-9 - step < found < 50e-9 + step
@@ -170,7 +172,7 @@ def startup(release, leak=0.0):
     return ptat.Startup(release, 100e-9, 300e-9, 0.01, leak, leak)
 
 
-def bounded_case(design, release_hot, release_cold, leak=0.0):
+def bounded_case(release_hot, release_cold, leak=0.0):
     points = [(limits_corner(name), temp, 3.0) for name in ("tt", "ss_wcs") for temp in (-40.0, 180.0)]
     ib = {-40.0: 120e-9, 180.0: 250e-9}
     predictions = [ptat.Prediction(corner.name, temp, vdd, ib[temp], 0.7, 0.74, 2.0, 1.5, 4e-6)
@@ -185,26 +187,26 @@ def bounded_case(design, release_hot, release_cold, leak=0.0):
     (80e-9, 30e-9, 0.26e-9, "leaks"),
 ])
 def test_startup_bounds_refused(design, release_hot, release_cold, leak, named):
-    predictions, points, starts = bounded_case(design, release_hot, release_cold, leak)
+    predictions, points, starts = bounded_case(release_hot, release_cold, leak)
     with pytest.raises(InputError, match=named):
-        ptat.check_startup(design, predictions, points, starts)
+        ptat.check_startup(predictions, points, starts)
 
 
 def test_startup_bounds_met_just_inside(design):
     # 3 x 2 I_leak at 180 C is 39.9 nA from the model, half of 120 nA is 60 nA, 0.1 % of 250 nA is 0.25 nA
-    lowest, highest, coldest = ptat.release_bounds(design, *bounded_case(design, 80e-9, 30e-9)[:2])
+    lowest, highest, coldest = ptat.release_bounds(*bounded_case(80e-9, 30e-9)[:2])
     assert lowest["tt"] == pytest.approx(3 * 2 * bias.leakage(180.0, "typ"))
     assert (highest, coldest) == (60e-9, -40.0)
-    predictions, points, starts = bounded_case(design, 40.0e-9, 59.9e-9, 0.24e-9)
-    ptat.check_startup(design, predictions, points, starts)
+    predictions, points, starts = bounded_case(40.0e-9, 59.9e-9, 0.24e-9)
+    ptat.check_startup(predictions, points, starts)
 
 
 def test_lowest_final_current_sets_the_upper_bound_either_order(design):
-    predictions, points, _ = bounded_case(design, 80e-9, 30e-9)
+    predictions, points, _ = bounded_case(80e-9, 30e-9)
     low = [replace_ib(p, 110e-9) if (p.corner, p.temp) == ("ss_wcs", -40.0) else p for p in predictions]
-    assert ptat.release_bounds(design, low, points)[1] == pytest.approx(55e-9)
+    assert ptat.release_bounds(low, points)[1] == pytest.approx(55e-9)
     low = [replace_ib(p, 110e-9) if (p.corner, p.temp) == ("tt", -40.0) else p for p in predictions]
-    assert ptat.release_bounds(design, low, points)[1] == pytest.approx(55e-9)
+    assert ptat.release_bounds(low, points)[1] == pytest.approx(55e-9)
 
 
 def replace_ib(prediction, ib):
