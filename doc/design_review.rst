@@ -296,7 +296,7 @@ review's own. The rows after the third are cases found while the step was built.
        npn13G2 halves leak as Q_Lb does, and their leak is mirrored three times into X. A detector of one I_b on
        VN lets go at I_rel = I_0/5 + 6 I_leak, 18.1 to 36.0 nA at -40 C against at most 56.75 nA and 56.7 to
        80.4 nA at 180 C against at least 39.91 nA, moving by at most 2.4 % from 3.0 to 3.6 V (``kamsizer
-       ptat``, the report's release table). The review of this circuit is recorded below, with the two
+       ptat``, the report's release table at commit a284578). The review of this circuit is recorded below, with the two
        changes it brought.
      - The ``restoring_margin`` row at every point of ``ib_range`` (at least 0.5977 nA, at ss_wcs, -40 C,
        3.6 V) and the ``slow_t99`` row at every corner (0 us at all seven) in ``signoff run`` on the tree of
