@@ -109,44 +109,27 @@ def test_negative_above_the_final_is_not_counted():
     assert restoring(ib).min() < 0 < margin.drive
 
 
-@pytest.mark.parametrize("per_decade, taken", [(21, True), (19, False)], ids=["just_fine", "just_coarse"])
-def test_grid_density(per_decade, taken):
-    ib = grid(per_decade=per_decade)
-    if taken:
-        equilibria.restoring_margin(ib, restoring(ib), FINAL)
-    else:
-        with pytest.raises(InputError, match="fewer than 20 points a decade"):
-            equilibria.restoring_margin(ib, restoring(ib), FINAL)
+GRIDS = {
+    "just_fine": (lambda: grid(per_decade=21), None),
+    "just_coarse": (lambda: grid(per_decade=19), "fewer than 20 points a decade"),
+    "coarse_below_floor": (lambda: np.concatenate([grid(lowest=0.99e-9), [0.5e-9, 0.1e-9]]), None),
+    "coarse_across_floor": (lambda: np.concatenate([grid(lowest=1.01e-9), [0.5e-9, 0.1e-9]]),
+                            "fewer than 20 points a decade"),
+    "starts_below_floor": (lambda: grid(lowest=0.99e-9), None),
+    "starts_above_floor": (lambda: grid(lowest=1.01e-9), "above 1 nA"),
+    "reaches_final": (lambda: grid(highest=1.0001 * FINAL), None),
+    "short_of_final": (lambda: grid(highest=0.9999 * FINAL), "below the final 160 nA"),
+}
 
 
-@pytest.mark.parametrize("top, taken", [(0.99e-9, True), (1.01e-9, False)], ids=["below_floor", "across_floor"])
-def test_coarse_steps_below_the_floor(top, taken):
-    ib = np.concatenate([grid(lowest=top), [0.5e-9, 0.1e-9]])
-    if taken:
+@pytest.mark.parametrize("case", list(GRIDS))
+def test_grid_limits(case):
+    make, refusal = GRIDS[case]
+    ib = make()
+    if refusal is None:
         assert equilibria.restoring_margin(ib, restoring(ib), FINAL).drive > 0
     else:
-        with pytest.raises(InputError, match="fewer than 20 points a decade"):
-            equilibria.restoring_margin(ib, restoring(ib), FINAL)
-
-
-@pytest.mark.parametrize("lowest, taken", [(0.99e-9, True), (1.01e-9, False)], ids=["below_floor", "above_floor"])
-def test_grid_starts_below_floor(lowest, taken):
-    ib = grid(lowest=lowest)
-    if taken:
-        equilibria.restoring_margin(ib, restoring(ib), FINAL)
-    else:
-        with pytest.raises(InputError, match="above 1 nA"):
-            equilibria.restoring_margin(ib, restoring(ib), FINAL)
-
-
-@pytest.mark.parametrize("highest, taken", [(1.0001 * FINAL, True), (0.9999 * FINAL, False)],
-                         ids=["reaches_final", "short_of_final"])
-def test_grid_reaches_final(highest, taken):
-    ib = grid(highest=highest)
-    if taken:
-        equilibria.restoring_margin(ib, restoring(ib), FINAL)
-    else:
-        with pytest.raises(InputError, match="below the final 160 nA"):
+        with pytest.raises(InputError, match=refusal):
             equilibria.restoring_margin(ib, restoring(ib), FINAL)
 
 
