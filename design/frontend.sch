@@ -826,6 +826,78 @@ spiceprefix=X
 b=0
 m=1
 }
+C {sg13g2_pr/rhigh.sym} 14160 400 0 0 {name=RSL1
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 14400 400 0 0 {name=RSL2
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 14640 400 0 0 {name=RSL3
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 14880 400 0 0 {name=RSL4
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 15120 400 0 0 {name=RSR1
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 15360 400 0 0 {name=RSR2
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 15600 400 0 0 {name=RSR3
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rhigh.sym} 15840 400 0 0 {name=RSR4
+w=2e-6
+l=29.07e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QLB1
 model=npn13G2
 spiceprefix=X
@@ -1224,110 +1296,126 @@ C {lab_pin.sym} 13680 370 2 0 {name=l265 sig_type=std_logic lab=RREF_27}
 C {lab_pin.sym} 13680 430 2 0 {name=l266 sig_type=std_logic lab=RREF_28}
 C {lab_pin.sym} 13920 370 2 0 {name=l267 sig_type=std_logic lab=RREF_28}
 C {lab_pin.sym} 13920 430 2 0 {name=l268 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 570 2 0 {name=l269 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} -20 600 0 0 {name=l270 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 20 630 2 0 {name=l271 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 2 0 {name=l272 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 570 2 0 {name=l273 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 600 0 0 {name=l274 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 260 630 2 0 {name=l275 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 600 2 0 {name=l276 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 570 2 0 {name=l277 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 460 600 0 0 {name=l278 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 500 630 2 0 {name=l279 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 600 2 0 {name=l280 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 570 2 0 {name=l281 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 700 600 0 0 {name=l282 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 740 630 2 0 {name=l283 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 600 2 0 {name=l284 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 570 2 0 {name=l285 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 940 600 0 0 {name=l286 sig_type=std_logic lab=CLB}
-C {lab_pin.sym} 980 630 2 0 {name=l287 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 600 2 0 {name=l288 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 570 2 0 {name=l289 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1180 600 0 0 {name=l290 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 1220 630 2 0 {name=l291 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 600 2 0 {name=l292 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 570 2 0 {name=l293 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 1420 600 0 0 {name=l294 sig_type=std_logic lab=VBE1}
-C {lab_pin.sym} 1460 630 2 0 {name=l295 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 600 2 0 {name=l296 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 570 2 0 {name=l297 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 1660 600 0 0 {name=l298 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 1700 630 2 0 {name=l299 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 600 2 0 {name=l300 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 570 2 0 {name=l301 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1900 600 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 630 2 0 {name=l303 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 600 2 0 {name=l304 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 570 2 0 {name=l305 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2140 600 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 630 2 0 {name=l307 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 600 2 0 {name=l308 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 570 2 0 {name=l309 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2380 600 0 0 {name=l310 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 630 2 0 {name=l311 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 600 2 0 {name=l312 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 570 2 0 {name=l313 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2620 600 0 0 {name=l314 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 630 2 0 {name=l315 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2660 600 2 0 {name=l316 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 570 2 0 {name=l317 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2860 600 0 0 {name=l318 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 630 2 0 {name=l319 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 600 2 0 {name=l320 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 570 2 0 {name=l321 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3100 600 0 0 {name=l322 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 630 2 0 {name=l323 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3140 600 2 0 {name=l324 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 570 2 0 {name=l325 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3340 600 0 0 {name=l326 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 630 2 0 {name=l327 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 600 2 0 {name=l328 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 570 2 0 {name=l329 sig_type=std_logic lab=B}
-C {lab_pin.sym} 3580 600 0 0 {name=l330 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 630 2 0 {name=l331 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 600 2 0 {name=l332 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3860 570 2 0 {name=l333 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 3820 600 0 0 {name=l334 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3860 630 2 0 {name=l335 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3860 600 2 0 {name=l336 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4100 570 2 0 {name=l337 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4060 600 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4100 630 2 0 {name=l339 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4100 600 2 0 {name=l340 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 570 2 0 {name=l341 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4300 600 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 630 2 0 {name=l343 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4340 600 2 0 {name=l344 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4580 570 2 0 {name=l345 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4540 600 0 0 {name=l346 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4580 630 2 0 {name=l347 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4580 600 2 0 {name=l348 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 570 2 0 {name=l349 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 4780 600 0 0 {name=l350 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 630 2 0 {name=l351 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4820 600 2 0 {name=l352 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5060 570 2 0 {name=l353 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 5020 600 0 0 {name=l354 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5060 630 2 0 {name=l355 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5060 600 2 0 {name=l356 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5300 570 2 0 {name=l357 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 5260 600 0 0 {name=l358 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5300 630 2 0 {name=l359 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5300 600 2 0 {name=l360 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5540 570 2 0 {name=l361 sig_type=std_logic lab=VBE2}
-C {lab_pin.sym} 5500 600 0 0 {name=l362 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5540 630 2 0 {name=l363 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5540 600 2 0 {name=l364 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780 570 2 0 {name=l365 sig_type=std_logic lab=RL}
-C {lab_pin.sym} 5740 600 0 0 {name=l366 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780 630 2 0 {name=l367 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780 600 2 0 {name=l368 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6020 570 2 0 {name=l369 sig_type=std_logic lab=RL}
-C {lab_pin.sym} 5980 600 0 0 {name=l370 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6020 630 2 0 {name=l371 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6020 600 2 0 {name=l372 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 14160 370 2 0 {name=l269 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 14160 430 2 0 {name=l270 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 14400 370 2 0 {name=l271 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 14400 430 2 0 {name=l272 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 14640 370 2 0 {name=l273 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 14640 430 2 0 {name=l274 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 14880 370 2 0 {name=l275 sig_type=std_logic lab=VBE1}
+C {lab_pin.sym} 14880 430 2 0 {name=l276 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 15120 370 2 0 {name=l277 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 15120 430 2 0 {name=l278 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 15360 370 2 0 {name=l279 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 15360 430 2 0 {name=l280 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 15600 370 2 0 {name=l281 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 15600 430 2 0 {name=l282 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 15840 370 2 0 {name=l283 sig_type=std_logic lab=VBE2}
+C {lab_pin.sym} 15840 430 2 0 {name=l284 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 20 570 2 0 {name=l285 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} -20 600 0 0 {name=l286 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 20 630 2 0 {name=l287 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 2 0 {name=l288 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 570 2 0 {name=l289 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 600 0 0 {name=l290 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 260 630 2 0 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 600 2 0 {name=l292 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 570 2 0 {name=l293 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 460 600 0 0 {name=l294 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 500 630 2 0 {name=l295 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 600 2 0 {name=l296 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 570 2 0 {name=l297 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 700 600 0 0 {name=l298 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 740 630 2 0 {name=l299 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 600 2 0 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 570 2 0 {name=l301 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 940 600 0 0 {name=l302 sig_type=std_logic lab=CLB}
+C {lab_pin.sym} 980 630 2 0 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 600 2 0 {name=l304 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 570 2 0 {name=l305 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1180 600 0 0 {name=l306 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1220 630 2 0 {name=l307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 600 2 0 {name=l308 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 570 2 0 {name=l309 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 1420 600 0 0 {name=l310 sig_type=std_logic lab=DIODE1}
+C {lab_pin.sym} 1460 630 2 0 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 600 2 0 {name=l312 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 570 2 0 {name=l313 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 1660 600 0 0 {name=l314 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 1700 630 2 0 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 600 2 0 {name=l316 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 570 2 0 {name=l317 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1900 600 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 630 2 0 {name=l319 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 600 2 0 {name=l320 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 570 2 0 {name=l321 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2140 600 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 630 2 0 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 600 2 0 {name=l324 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 570 2 0 {name=l325 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2380 600 0 0 {name=l326 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 630 2 0 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 600 2 0 {name=l328 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 570 2 0 {name=l329 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2620 600 0 0 {name=l330 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 630 2 0 {name=l331 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 600 2 0 {name=l332 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 570 2 0 {name=l333 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2860 600 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 630 2 0 {name=l335 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 600 2 0 {name=l336 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 570 2 0 {name=l337 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3100 600 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 630 2 0 {name=l339 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3140 600 2 0 {name=l340 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 570 2 0 {name=l341 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3340 600 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 630 2 0 {name=l343 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 600 2 0 {name=l344 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 570 2 0 {name=l345 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3580 600 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 630 2 0 {name=l347 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 600 2 0 {name=l348 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 570 2 0 {name=l349 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 3820 600 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 630 2 0 {name=l351 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 600 2 0 {name=l352 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 570 2 0 {name=l353 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 4060 600 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 630 2 0 {name=l355 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4100 600 2 0 {name=l356 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4340 570 2 0 {name=l357 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 4300 600 0 0 {name=l358 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4340 630 2 0 {name=l359 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4340 600 2 0 {name=l360 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 570 2 0 {name=l361 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 4540 600 0 0 {name=l362 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 630 2 0 {name=l363 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 600 2 0 {name=l364 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 570 2 0 {name=l365 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 4780 600 0 0 {name=l366 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 630 2 0 {name=l367 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 600 2 0 {name=l368 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5060 570 2 0 {name=l369 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 5020 600 0 0 {name=l370 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5060 630 2 0 {name=l371 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5060 600 2 0 {name=l372 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5300 570 2 0 {name=l373 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 5260 600 0 0 {name=l374 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5300 630 2 0 {name=l375 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5300 600 2 0 {name=l376 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5540 570 2 0 {name=l377 sig_type=std_logic lab=DIODE2}
+C {lab_pin.sym} 5500 600 0 0 {name=l378 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5540 630 2 0 {name=l379 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5540 600 2 0 {name=l380 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5780 570 2 0 {name=l381 sig_type=std_logic lab=RL}
+C {lab_pin.sym} 5740 600 0 0 {name=l382 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5780 630 2 0 {name=l383 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5780 600 2 0 {name=l384 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 570 2 0 {name=l385 sig_type=std_logic lab=RL}
+C {lab_pin.sym} 5980 600 0 0 {name=l386 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 630 2 0 {name=l387 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 600 2 0 {name=l388 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -200 0 0 0 {name=lp1 sig_type=std_logic lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}

@@ -4,6 +4,8 @@ import hashlib
 import operator
 import os
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -239,3 +241,56 @@ def _evaluate(file_name, section, name, text, values, seen):
         return value(tree)
     except ZeroDivisionError:
         raise InputError(f"{where}: {name} = {text} divides by zero with the values given") from None
+
+
+# MATCHING
+# The process specification gives each resistor's pair matching as sigma(dR/R) = k / sqrt(area), and the
+# mismatch library gives r3_cmc's local terms for one device.
+SPECIFICATION = "SG13G2_os_process_spec.pdf"
+MISMATCH_LIBRARY = "resistors_mod_mismatch.lib"
+LOCAL_TERMS = ("smm_rsh", "smm_w", "smm_l")
+
+
+def documents_folder():
+    return pdk_root() / KIT / "libs.doc" / "doc"
+
+
+def specification_text():
+    """The process specification as text, by pdftotext with its page layout kept."""
+    path = documents_folder() / SPECIFICATION
+    if not path.is_file():
+        raise InputError(f"{path}: the kit's process specification is missing")
+    if shutil.which("pdftotext") is None:
+        raise InputError("pdftotext is missing (apt-get install poppler-utils)")
+    done = subprocess.run(["pdftotext", "-layout", str(path), "-"], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise InputError(f"{path}: pdftotext gave no text ({done.stderr.strip()[:200]})")
+    return done.stdout
+
+
+def matching_coefficient(text, material):
+    """k of a resistor's pair matching in metres, from its 'Matching Coefficient MAT<NAME> nm <k>' row."""
+    name = f"MAT{material.upper()}"
+    rows = re.findall(rf"\b{name}\b[ \t]+(\S+)[ \t]+(\S+)", text)
+    if len(rows) != 1:
+        raise InputError(f"process specification: " + (f"no matching coefficient {name}" if not rows
+                                                        else f"matching coefficient {name} given {len(rows)} times"))
+    unit, value = rows[0]
+    if unit != "nm":
+        raise InputError(f"process specification: {name} in {unit}, not nm")
+    try:
+        number = float(value)
+    except ValueError:
+        raise InputError(f"process specification: {name} = {value} is not a number") from None
+    if not number > 0:
+        raise InputError(f"process specification: {name} = {value} is not above zero")
+    return number * 1e-9
+
+
+def local_terms(material):
+    """smm_rsh in % um, smm_w and smm_l in um^1.5, from the model card of the material's mismatch subcircuit."""
+    terms = {name: model_parameter(MISMATCH_LIBRARY, material, name) for name in LOCAL_TERMS}
+    bad = [name for name, value in terms.items() if not value >= 0]
+    if bad or not terms["smm_rsh"] > 0:
+        raise InputError(f"{MISMATCH_LIBRARY}, section {material}: local terms {terms} are not a spread")
+    return terms

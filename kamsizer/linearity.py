@@ -28,11 +28,14 @@ def grid():
     return FIRST + STEP * np.arange(count)
 
 
-def bench_values():
-    """The sweep, walked down from the hot end, and the anchors as 0-based points of that sweep."""
+def bench_values(core_nodes, offset_limit=OFFSET_LIMIT, mismatch_limit=MISMATCH_LIMIT):
+    """The sweep, walked down from the hot end, the anchors as 0-based points of that sweep, and the core pair's
+    diode nodes, which the working-state check compares with the bias pair."""
     anchors = [{"temp": f"{temp:g}", "point": round((LAST - temp) / STEP)} for temp in ANCHORS]
+    unit, ratio = (f"xdut.{node.lower()}" for node in core_nodes)
     return {"sweep_first": f"{LAST:g}", "sweep_last": f"{FIRST:g}", "sweep_step": f"{-STEP:g}", "anchors": anchors,
-            "offset_limit": f"{OFFSET_LIMIT:g}", "mismatch_limit": f"{MISMATCH_LIMIT:g}",
+            "unit_node": unit, "ratio_node": ratio,
+            "offset_limit": f"{offset_limit:g}", "mismatch_limit": f"{mismatch_limit:g}",
             "anchor_tolerance": f"{ANCHOR_TOLERANCE:g}", "data": DATA,
             "columns": " ".join(COLUMNS[1:])}
 

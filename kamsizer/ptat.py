@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, kit, limits, linearity, loop, ngspice, opamp, settling, units, views
+from . import bias, kit, limits, linearity, loop, ngspice, opamp, series, settling, units, views
 from .devices import Device, mos
 from .errors import InputError
 
@@ -62,6 +62,7 @@ class Design:
     ib: float
     tmin: float
     tmax: float
+    series: "series.SeriesResistor | None" = None   # r_s of each core device
     devices: list = field(default_factory=list)
 
     @property
@@ -78,6 +79,10 @@ class Design:
         """Cascoded mirror legs as (node, units)."""
         return [("A", 1), ("B", self.ratio), ("VBE1", 1), ("VBE2", self.ratio), ("IBOUT", 1), ("IBIAS", 1)]
 
+    def core_nodes(self):
+        """The diode nodes of the core pair, behind r_s where it is built."""
+        return (series.UNIT_NODE, series.RATIO_NODE) if self.series else ("VBE1", "VBE2")
+
 
 # DEVICES
 
@@ -86,7 +91,7 @@ def npn(name, collector, base):
                   {"Nx": 1})
 
 
-def series(prefix, segment, count, top, bottom):
+def chain(prefix, segment, count, top, bottom):
     nodes = [top] + [f"{prefix}_{index}" for index in range(1, count)] + [bottom]
     return [Device(f"{prefix}{index + 1}", segment.material,
                    {"plus": nodes[index], "minus": nodes[index + 1], "bulk": "VSS"},
@@ -94,9 +99,17 @@ def series(prefix, segment, count, top, bottom):
             for index in range(count)]
 
 
+def parallel(prefix, resistor, top, bottom):
+    segment = resistor.segment
+    return [Device(f"{prefix}{index + 1}", segment.material, {"plus": top, "minus": bottom, "bulk": "VSS"},
+                   {"w": segment.width, "l": segment.length, "b": 0})
+            for index in range(resistor.fingers)]
+
+
 def build(design):
     """Every device of the front end, in schematic rows: mirror, bias and start-up, resistors, bipolar core."""
     c, ratio = design.choice, design.ratio
+    unit, ratio_node = design.core_nodes()
     mirror = []
     for node, count in design.legs():
         mirror.append(mos(f"MPU{node}", PMOS, f"S{node}", "VG", "VDD", "VDD", c.unit_width, c.unit_length, count))
@@ -117,17 +130,20 @@ def build(design):
     support.append(Device("XOP", opamp.CELL, {"VDD": "VDD", "VSS": "VSS", "INP": "A", "INN": "B", "OUT": "VG",
                                                "IBIAS": "IBIAS"}))
 
-    resistors = series("RB", design.resistor.segment, design.resistor.count, "A", "CLB")
-    resistors += series("RBETA", design.resistor.segment, design.resistor.beta_count, "B", "BB")
-    resistors += series("RREF", reference_segment(c), c.reference_segments, "R2", "VSS")
+    resistors = chain("RB", design.resistor.segment, design.resistor.count, "A", "CLB")
+    resistors += chain("RBETA", design.resistor.segment, design.resistor.beta_count, "B", "BB")
+    resistors += chain("RREF", reference_segment(c), c.reference_segments, "R2", "VSS")
+    if design.series:
+        resistors += parallel("RSL", design.series, "VBE1", unit)
+        resistors += parallel("RSR", design.series, "VBE2", ratio_node)
 
     core = []
     for half in (1, 2):
-        core += [npn(f"QLB{half}", "CLB", "CLB"), npn(f"QRB{half}", "B", "BB"), npn(f"QL{half}", "VBE1", "VBE1"),
-                 npn(f"QR{half}", "VBE2", "VBE2")]
+        core += [npn(f"QLB{half}", "CLB", "CLB"), npn(f"QRB{half}", "B", "BB"), npn(f"QL{half}", unit, unit),
+                 npn(f"QR{half}", ratio_node, ratio_node)]
     balance = bias.balance_devices(ratio)
     core += [npn(f"QDB{index + 1}", "B", "VSS") for index in range(balance)]
-    core += [npn(f"QDR{index + 1}", "VBE2", "VSS") for index in range(balance)]
+    core += [npn(f"QDR{index + 1}", ratio_node, "VSS") for index in range(balance)]
     core += [npn(f"QLR{index + 1}", "RL", "VSS") for index in range(c.replica_halves)]
     return [mirror, support, resistors, core]
 
@@ -275,8 +291,8 @@ def opamp_supply_units(opamp_design):
 
 def predict(design, opamp_design, folder, point):
     corner, temp, vdd = point
-    ib = bias.bias_current(temp, corner.res, corner.hbt, design.resistor)
-    vbe1, vbe2 = bias.vbe(temp, corner.hbt, ib, design.ratio)
+    at_ports = linearity.predict_point(temp, corner.res, corner.hbt, design.resistor, design.series)
+    ib, vbe1, vbe2 = at_ports.ib, at_ports.vbe1, at_ports.vbe2
     table = opamp.point_at(folder, corner.process, temp)
     vg, vc = bias.mirror_gate(table, design.mirror, vdd, ib)
     return Prediction(corner.name, temp, vdd, ib, vbe1, vbe2, vg, vc, ib * branch_count(design, opamp_design))
@@ -441,7 +457,8 @@ def command(args):
               f" ({'fits' if item.fits else 'does not fit'})")
 
     # sizing
-    design = Design(Choice(), chosen.resistor, ib, tmin, tmax)
+    sizing = series.size_from_kit(chosen.resistor)
+    design = Design(Choice(), chosen.resistor, ib, tmin, tmax, sizing.series)
     design.devices = build(design)
     points = [point for point in limits.points(data, "ib_range") if supply[0] <= point[2] <= supply[1]]
     design, loops = compensate(design, opamp_design, points, Path(args.runs))
@@ -450,7 +467,7 @@ def command(args):
     check_startup(predictions, points, starts)
     predictions = [replace(prediction, idd=prediction.idd + start.supply)
                    for prediction, start in zip(predictions, starts)]
-    report = {"windows": windows, "points": points, "loops": loops, "predictions": predictions,
+    report = {"windows": windows, "sizing": sizing, "points": points, "loops": loops, "predictions": predictions,
               "leaks": leakage_table(design), "supply": supply, "starts": starts}
     for path in views.write(args.out, files(design, opamp_design, generator_line(args), report)):
         print(f"wrote {path}")
@@ -459,12 +476,14 @@ def command(args):
 # LEAKAGE
 
 def leakage_table(design):
-    """Leakage at LEAK_TEMP of every device on A, B, VBE1 and VBE2 that the model gives, per device."""
+    """Leakage at LEAK_TEMP of every device on A, B and the core pair's diode nodes that the model gives, per
+    device."""
     hot = bias.half(LEAK_TEMP, "typ")
     point = bias.bias_point(LEAK_TEMP, "typ", "typ", design.resistor)
     vbe1, vbe2 = bias.vbe(LEAK_TEMP, "typ", point.ib, design.ratio)
     rows = []
-    nodes = {"A": point.top, "B": point.top, "VBE1": vbe1, "VBE2": vbe2}
+    unit, ratio_node = design.core_nodes()
+    nodes = {"A": point.top, "B": point.top, unit: vbe1, ratio_node: vbe2}
     for device in flat(design):
         if device.model != "npn13G2" or device.net("collector") not in nodes:
             continue
@@ -491,14 +510,16 @@ def files(design, opamp_design, generator, report):
         f"design/{CELL}.toml": dump(design, generator),
         f"benches/{CELL}_ib.sp": views.render(f"{CELL}/{CELL}_ib.sp.j2", **bench),
         f"benches/{CELL}_psr.sp": views.render(f"{CELL}/{CELL}_psr.sp.j2", **bench),
-        f"benches/{CELL}_lin.sp": views.render(f"{CELL}/{CELL}_lin.sp.j2", **bench, **linearity.bench_values()),
+        f"benches/{CELL}_lin.sp": views.render(f"{CELL}/{CELL}_lin.sp.j2", **bench,
+                                                **linearity.bench_values(design.core_nodes())),
         f"benches/{CELL}_startup.sp": views.render(f"{CELL}/{CELL}_startup.sp.j2", **bench, **settling.bench_values(design)),
         f"benches/{CELL}_slowramp.sp": views.render(f"{CELL}/{CELL}_slowramp.sp.j2", **bench, **settling.slowramp_values()),
         f"reports/{CELL}.md": report_text(design, opamp_design, generator, **report),
     }
 
 
-def report_text(design, opamp_design, generator, windows, points, loops, predictions, leaks, supply, starts):
+def report_text(design, opamp_design, generator, windows, sizing, points, loops, predictions, leaks, supply,
+                starts):
     number = views.number
     resistor = design.resistor
     segment = resistor.segment
@@ -539,7 +560,26 @@ def report_text(design, opamp_design, generator, windows, points, loops, predict
         target=number(PHASE_TARGET), margin=number(PHASE_MARGIN), lowest_ib=number(min(p.ib for p in predictions) * 1e9),
         highest_ib=number(max(p.ib for p in predictions) * 1e9), highest_idd=number(max(p.idd for p in predictions) * 1e6),
         detector_fingers=c.detector_fingers, switch_stack=c.switch_stack,
-        detector_ratio=number(c.detector_fingers / c.sink_fingers), **startup_text(design, predictions, points, starts))
+        detector_ratio=number(c.detector_fingers / c.sink_fingers), **series_text(design, sizing),
+        **startup_text(design, predictions, points, starts))
+
+
+def series_text(design, sizing):
+    number, built = views.number, sizing.series
+    terms = kit.local_terms(built.segment.material)
+    coefficient = kit.matching_coefficient(kit.specification_text(), built.segment.material)
+    return {"series_material": built.segment.material, "rs_target": number(sizing.derivation.resistance / 1e3),
+            "rho": number(sizing.derivation.ratio), "finger_width": number(built.segment.width * 1e6),
+            "finger_length": number(built.segment.length * 1e6), "fingers": built.fingers,
+            "rs_built": number(built.resistance(27.0, "typ") / 1e3), "series_area": number(built.area * 1e12),
+            "sigma_specification": number(100 * sizing.matching.specification),
+            "sigma_library": number(100 * sizing.matching.library), "series_shift": number(100 * sizing.worst),
+            "series_shift_at": f"{sizing.worst_at:g}",
+            "series_linearity": linearity.figure_text(
+                linearity.predicted_fit(design.resistor, series=built).worst_pct),
+            "coefficient": number(coefficient * 1e9), "smm_rsh": number(terms["smm_rsh"]),
+            "smm_w": number(terms["smm_w"]), "smm_l": number(terms["smm_l"]), "series_target": number(100 * series.TARGET),
+            "tried": [(fingers, number(100 * shift)) for fingers, shift in sizing.tried]}
 
 
 def startup_text(design, predictions, points, starts):
@@ -603,9 +643,30 @@ def dump(design, command_line):
              "[mirror]", f"unit_width_um = {m.unit_width!r}", f"unit_length_um = {m.unit_length!r}",
              f"cascode_width_um = {m.cascode_width!r}", f"cascode_length_um = {m.cascode_length!r}",
              f"stack = {m.stack}", f"stack_width_um = {m.stack_width!r}", f"stack_length_um = {m.stack_length!r}",
-             "", "[choice]"]
+             ""]
+    if design.series:
+        r = design.series.segment
+        lines += ["[series]", f'material = "{r.material}"', f"finger_width_um = {round(r.width * 1e6, 6)!r}",
+                  f"finger_length_um = {round(r.length * 1e6, 6)!r}", f"fingers = {design.series.fingers}", ""]
+    lines += ["[choice]"]
     lines += [f"{key} = {value!r}" for key, value in vars(design.choice).items()]
     return "\n".join(lines) + "\n"
+
+
+def series_of(path, table):
+    """r_s from the design file's series table, or none where the file has no such table."""
+    if table is None:
+        return None
+    try:
+        material, fingers = table["material"], table["fingers"]
+        width, length = float(table["finger_width_um"]), float(table["finger_length_um"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path}: series table incomplete or not numbers ({error})")
+    if material not in bias.MATERIALS or not isinstance(fingers, int) or fingers < 1 or not (width > 0 and length > 0):
+        raise InputError(f"{path}: series table {table} is not an r_s of whole fingers")
+    segment = bias.Segment(material, round(width * 1e-6 / bias.GRID) * bias.GRID,
+                           round(length * 1e-6 / bias.GRID) * bias.GRID)
+    return series.SeriesResistor(segment, fingers)
 
 
 def load_design(path):
@@ -613,9 +674,10 @@ def load_design(path):
     path = Path(path)
     loop = bias.load_loop(path)
     try:
-        choice = Choice(**tomllib.loads(path.read_text())["choice"])
+        tables = tomllib.loads(path.read_text())
+        choice = Choice(**tables["choice"])
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise InputError(f"{path}: not a front-end design file ({error})")
-    design = Design(choice, loop.resistor, loop.ib, loop.tmin, loop.tmax)
+    design = Design(choice, loop.resistor, loop.ib, loop.tmin, loop.tmax, series_of(path, tables.get("series")))
     design.devices = build(design)
     return design
