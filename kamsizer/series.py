@@ -120,6 +120,19 @@ def library_sigma(segment, terms):
     return math.hypot(sheet, across, along) * body[0] / (body[0] + ends[0])
 
 
+def library_centre(segment, terms):
+    """The body's resistance with each local term at one sigma over its resistance at none, which is where the
+    library centres its draws."""
+    geometry = {"w": segment.width, "l": segment.length}
+    drawn_width = kit.expression(kit.MISMATCH_LIBRARY, segment.material, "weff", **geometry) * 1e6
+    drawn_length = kit.expression(kit.MISMATCH_LIBRARY, segment.material, "leff", **geometry) * 1e6
+    width = drawn_width + kit.model_parameter(kit.MISMATCH_LIBRARY, segment.material, "xw")
+    sheet = math.exp(0.01 * terms["smm_rsh"] / math.sqrt(drawn_width * drawn_length))
+    across = width / (width + terms["smm_w"] / math.sqrt(drawn_length))
+    along = (drawn_length + terms["smm_l"] / math.sqrt(drawn_width)) / drawn_length
+    return sheet * across * along
+
+
 def matching(series, coefficient, terms):
     """One resistor's sigma(dR/R) by each source: the pair figure k / sqrt(area) taken back to one device."""
     if not coefficient > 0:
