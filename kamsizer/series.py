@@ -105,14 +105,20 @@ class Matching:
         return "process specification" if self.specification >= self.library else "mismatch library"
 
 
-def library_sigma(segment, terms):
-    """sigma(dR/R) of one rhigh or rppd segment by the r3_cmc local terms."""
+def drawn(segment):
+    """The width and length in um that the kit's subcircuit hands r3_cmc, and the model's effective width."""
     geometry = {"w": segment.width, "l": segment.length}
     drawn_width = kit.expression(kit.MISMATCH_LIBRARY, segment.material, "weff", **geometry) * 1e6
     drawn_length = kit.expression(kit.MISMATCH_LIBRARY, segment.material, "leff", **geometry) * 1e6
     width = drawn_width + kit.model_parameter(kit.MISMATCH_LIBRARY, segment.material, "xw")
     if not (drawn_width > 0 and drawn_length > 0 and width > 0):
         raise InputError(f"{segment.material} of {segment.width * 1e6:g} x {segment.length * 1e6:g} um: no width left")
+    return drawn_width, drawn_length, width
+
+
+def library_sigma(segment, terms):
+    """sigma(dR/R) of one rhigh or rppd segment by the r3_cmc local terms."""
+    drawn_width, drawn_length, width = drawn(segment)
     sheet = 0.01 * terms["smm_rsh"] / math.sqrt(drawn_width * drawn_length)
     across = terms["smm_w"] / math.sqrt(drawn_length) / width
     along = terms["smm_l"] / math.sqrt(drawn_width) / drawn_length
@@ -123,10 +129,7 @@ def library_sigma(segment, terms):
 def library_centre(segment, terms):
     """The body's resistance with each local term at one sigma over its resistance at none, which is where the
     library centres its draws."""
-    geometry = {"w": segment.width, "l": segment.length}
-    drawn_width = kit.expression(kit.MISMATCH_LIBRARY, segment.material, "weff", **geometry) * 1e6
-    drawn_length = kit.expression(kit.MISMATCH_LIBRARY, segment.material, "leff", **geometry) * 1e6
-    width = drawn_width + kit.model_parameter(kit.MISMATCH_LIBRARY, segment.material, "xw")
+    drawn_width, drawn_length, width = drawn(segment)
     sheet = math.exp(0.01 * terms["smm_rsh"] / math.sqrt(drawn_width * drawn_length))
     across = width / (width + terms["smm_w"] / math.sqrt(drawn_length))
     along = (drawn_length + terms["smm_l"] / math.sqrt(drawn_width)) / drawn_length
