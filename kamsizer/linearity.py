@@ -28,11 +28,11 @@ def grid():
     return FIRST + STEP * np.arange(count)
 
 
-def bench_values(core_nodes, offset_limit=OFFSET_LIMIT, mismatch_limit=MISMATCH_LIMIT):
-    """The sweep, walked down from the hot end, the anchors as 0-based points of that sweep, and the core pair's
-    diode nodes, which the working-state check compares with the bias pair."""
+def bench_values(core_probes, offset_limit=OFFSET_LIMIT, mismatch_limit=MISMATCH_LIMIT):
+    """The sweep, walked down from the hot end, the anchors as 0-based points of that sweep, and the nets of the
+    core pair's diodes, which the working-state check compares with the bias pair."""
     anchors = [{"temp": f"{temp:g}", "point": round((LAST - temp) / STEP)} for temp in ANCHORS]
-    unit, ratio = (f"xdut.{node.lower()}" for node in core_nodes)
+    unit, ratio = core_probes
     return {"sweep_first": f"{LAST:g}", "sweep_last": f"{FIRST:g}", "sweep_step": f"{-STEP:g}", "anchors": anchors,
             "unit_node": unit, "ratio_node": ratio,
             "offset_limit": f"{offset_limit:g}", "mismatch_limit": f"{mismatch_limit:g}",
@@ -182,21 +182,22 @@ class Point:
         return self.vbe2 - self.vbe1
 
 
-def predict_point(temp, res, hbt, resistor, series=None):
-    """VBE1 and VBE2 at the ports, with `series` (a bias.Segment) between each port and its diode if given."""
+def predict_point(temp, res, hbt, resistor, series=None, series_res=None):
+    """VBE1 and VBE2 at the ports, with `series` (anything with a resistance(temp, res)) between each port and its
+    diode if given, at its own sheet corner `series_res` where that differs from R_b's."""
     ratio = resistor.ratio
     ib = bias.bias_current(temp, res, hbt, resistor)
     vbe1, vbe2 = bias.vbe(temp, hbt, ib, ratio)
     emitter = emitter_resistance(temp, hbt) / bias.HALVES
-    added = series.resistance(temp, res) if series is not None else 0.0
+    added = series.resistance(temp, series_res or res) if series is not None else 0.0
     return Point(temp, ib, vbe1 + (emitter + added) * ib, vbe2 + (emitter + added) * ratio * ib)
 
 
-def predict(resistor, res="typ", hbt="typ", series=None, temps=None):
+def predict(resistor, res="typ", hbt="typ", series=None, temps=None, series_res=None):
     temps = grid() if temps is None else temps
-    return [predict_point(float(temp), res, hbt, resistor, series) for temp in temps]
+    return [predict_point(float(temp), res, hbt, resistor, series, series_res) for temp in temps]
 
 
-def predicted_fit(resistor, res="typ", hbt="typ", series=None):
-    points = predict(resistor, res, hbt, series)
+def predicted_fit(resistor, res="typ", hbt="typ", series=None, series_res=None):
+    points = predict(resistor, res, hbt, series, series_res=series_res)
     return fit([point.temp for point in points], [point.dvbe for point in points])

@@ -207,8 +207,13 @@ def netlist(design, opamp_design):
 def bench_deck(bench_text, corner, netlist):
     """A committed bench at the corner's own temperature and supply, for runs outside signoff: its title line,
     the corner's libraries, the cells (as text or an .include line) and the rest of the bench."""
+    return deck_with(bench_text, corner_lines(corner, corner.temp, corner.vdd), netlist)
+
+
+def deck_with(bench_text, lines, netlist):
+    """A committed bench with its model lines and cells put in after its title line."""
     title, _, body = bench_text.partition("\n")
-    return "\n".join([title, corner_lines(corner, corner.temp, corner.vdd), netlist, body])
+    return "\n".join([title, lines, netlist, body])
 
 
 def corner_lines(corner, temp, vdd):
@@ -501,21 +506,32 @@ def leakage_table(design):
 def files(design, opamp_design, generator, report):
     block = views.Block(OPAMP_SYMBOL, opamp.PORTS)
     ports = [(name, direction) for name, direction, *_ in PORTS]
-    bench = {"generator": generator, "shunt": SHUNT, "integration": INTEGRATION, "step": STEP, "ramp": f"{RAMP * 1e6:g}u", "start": f"{BENCH_WINDOW[0] * 1e6:g}u", "stop": f"{BENCH_WINDOW[1] * 1e6:g}u",
-             "finish": f"{BENCH_WINDOW[1] * 1e6 + 1:g}u",
-             "low": f"{report['supply'][0]:g}", "high": f"{report['supply'][1]:g}"}
+    bench = bench_values(generator) | {"low": f"{report['supply'][0]:g}", "high": f"{report['supply'][1]:g}"}
     return {
         f"design/{CELL}.sch": views.schematic(generator, design.devices, ports, blocks=[block]),
         f"design/{CELL}.sym": views.symbol(f"{CELL}/{CELL}.sym.j2", generator, PORTS),
         f"design/{CELL}.toml": dump(design, generator),
         f"benches/{CELL}_ib.sp": views.render(f"{CELL}/{CELL}_ib.sp.j2", **bench),
         f"benches/{CELL}_psr.sp": views.render(f"{CELL}/{CELL}_psr.sp.j2", **bench),
-        f"benches/{CELL}_lin.sp": views.render(f"{CELL}/{CELL}_lin.sp.j2", **bench,
-                                                **linearity.bench_values(design.core_nodes())),
+        f"benches/{CELL}_lin.sp": lin_bench(design, generator),
         f"benches/{CELL}_startup.sp": views.render(f"{CELL}/{CELL}_startup.sp.j2", **bench, **settling.bench_values(design)),
         f"benches/{CELL}_slowramp.sp": views.render(f"{CELL}/{CELL}_slowramp.sp.j2", **bench, **settling.slowramp_values()),
         f"reports/{CELL}.md": report_text(design, opamp_design, generator, **report),
     }
+
+
+def bench_values(generator):
+    return {"generator": generator, "shunt": SHUNT, "integration": INTEGRATION, "step": STEP,
+            "ramp": f"{RAMP * 1e6:g}u", "start": f"{BENCH_WINDOW[0] * 1e6:g}u", "stop": f"{BENCH_WINDOW[1] * 1e6:g}u",
+            "finish": f"{BENCH_WINDOW[1] * 1e6 + 1:g}u"}
+
+
+def lin_bench(design, generator, **limits):
+    """The lin bench for this design's diode nodes, with the working-state limits given or the bench's own."""
+    ports = {name for name, *_ in PORTS}
+    probes = [node.lower() if node in ports else f"xdut.{node.lower()}" for node in design.core_nodes()]
+    return views.render(f"{CELL}/{CELL}_lin.sp.j2", **bench_values(generator),
+                        **linearity.bench_values(probes, **limits))
 
 
 def report_text(design, opamp_design, generator, windows, sizing, points, loops, predictions, leaks, supply,

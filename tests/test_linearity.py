@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from kamsizer import bias, limits, linearity, ngspice, opamp, ptat, study
+from kamsizer import bias, limits, linearity, ngspice, opamp, ptat, series, study
 from kamsizer.errors import InputError
 
 from conftest import ROOT, assert_refused
@@ -216,7 +216,8 @@ def test_reader_refuses_wrong_columns(measure, tmp_path, header):
 
 
 # PREDICTION AGAINST THE LIN BENCH
-# The committed lin deck at tt on the committed design: the sweep, its working-state checks and the anchors.
+# The committed lin deck at tt on the committed design, and the same deck rendered for the design without r_s:
+# the sweep, its working-state checks and the anchors.
 
 @pytest.fixture(scope="module")
 def design():
@@ -224,13 +225,23 @@ def design():
 
 
 @pytest.fixture(scope="module")
-def netlist(design):
-    return ptat.netlist(design, opamp.load_design(ROOT / "design" / "opamp_fc.toml"))
+def opamp_design():
+    return opamp.load_design(ROOT / "design" / "opamp_fc.toml")
+
+
+@pytest.fixture(scope="module")
+def netlist(design, opamp_design):
+    return ptat.netlist(design, opamp_design)
 
 
 @pytest.fixture(scope="module")
 def typical():
     return limits.corner(limits.read(ROOT / "signoff" / "frontend.limits.toml"), "tt")
+
+
+@pytest.fixture(scope="module")
+def trials(design):
+    return study.attempts(design)
 
 
 def run_lin(folder, netlist_text, corner, deck=None):
@@ -245,29 +256,48 @@ def bench(tmp_path_factory, netlist, typical):
     return run_lin(tmp_path_factory.mktemp("lin") / "run", netlist, typical)
 
 
+@pytest.fixture(scope="module")
+def bare(tmp_path_factory, trials, opamp_design, typical):
+    trial = trials[1]
+    return run_lin(tmp_path_factory.mktemp("bare") / "run", ptat.netlist(trial, opamp_design), typical,
+                   deck=ptat.lin_bench(trial, "test"))
+
+
+def test_committed_deck_is_the_rendered_one(design):
+    rendered = ptat.lin_bench(design, "x").partition("\n")[2]
+    assert LIN_BENCH.read_text().partition("\n")[2] == rendered
+
+
 def test_prediction_matches_lin_bench(design, bench):
+    # r_s from the cancellation of slope and curvature, against the lin bench: within 0.05 points at tt.
     measured = linearity.fit(bench.temps, bench.dvbe)
-    predicted = linearity.predicted_fit(design.resistor)
-    assert measured.worst_pct == pytest.approx(predicted.worst_pct, abs=0.02)
-    assert measured.worst_temp == predicted.worst_temp
+    predicted = linearity.predicted_fit(design.resistor, series=design.series)
+    assert measured.worst_pct == pytest.approx(predicted.worst_pct, abs=0.05)
     assert measured.slope == pytest.approx(predicted.slope, rel=1e-3)
 
     for temp in (-40.0, 25.0, 180.0):
-        point = linearity.predict_point(temp, "typ", "typ", design.resistor)
+        point = linearity.predict_point(temp, "typ", "typ", design.resistor, design.series)
         index = int(np.nonzero(bench.temps == temp)[0][0])
         assert bench.dvbe[index] == pytest.approx(point.dvbe, rel=3e-4), temp
         assert bench.ib[index] == pytest.approx(point.ib, rel=2e-3), temp
 
 
-def test_lin_bench_against_hand_eta(design, bench):
+def test_prediction_without_series_matches_lin_bench(design, bare):
+    measured = linearity.fit(bare.temps, bare.dvbe)
+    predicted = linearity.predicted_fit(design.resistor)
+    assert measured.worst_pct == pytest.approx(predicted.worst_pct, abs=0.02)
+    assert measured.worst_temp == predicted.worst_temp
+
+
+def test_lin_bench_against_hand_eta(bare):
     # dVBE = eta(T) kT/q ln 5 with eta from nf and tnf alone leaves out the reverse Early term, which adds
     # about a tenth to the deviation, so the bench lands between the hand figure and 1.25 times it.
-    kelvin = bench.temps + KELVIN
-    hand = linearity.fit(bench.temps, [bias.eta(temp) * 8.617333e-5 * (temp + KELVIN) * np.log(5)
-                                       for temp in bench.temps]).worst_pct
-    measured = linearity.fit(bench.temps, bench.dvbe).worst_pct
+    kelvin = bare.temps + KELVIN
+    hand = linearity.fit(bare.temps, [bias.eta(temp) * 8.617333e-5 * (temp + KELVIN) * np.log(5)
+                                      for temp in bare.temps]).worst_pct
+    measured = linearity.fit(bare.temps, bare.dvbe).worst_pct
     assert hand < measured < 1.25 * hand, (hand, measured)
-    assert np.all(np.diff(bench.dvbe / kelvin) > 0)
+    assert np.all(np.diff(bare.dvbe / kelvin) > 0)
 
 
 def patched(tmp_path, netlist_text, patch_name):
@@ -280,19 +310,8 @@ def patched(tmp_path, netlist_text, patch_name):
     return (tmp_path / "frontend.spice").read_text()
 
 
-class TimestepStop(Exception):
-    """The lin deck stopped in ngspice's timestep control rather than at one of its own checks."""
-
-
-SWAPPED_MISS = pytest.mark.xfail(strict=True, raises=TimestepStop,
-                                 reason="with the two-device start-up chain the DC sweep of the swapped loop lands on "
-                                        "the balanced solution and passes the working-state check, and the anchor "
-                                        "transient then stops in ngspice's timestep control instead of failing the "
-                                        "anchor check")
-
-
 @pytest.mark.parametrize("patch_name, named", [
-    pytest.param("lin_inputs_swapped.patch", "lin: not in the working state", marks=SWAPPED_MISS),
+    ("lin_inputs_swapped.patch", "lin: not in the working state"),
     ("lin_slow_loop.patch", "lin: I_b of the sweep at -40 C is off the settled transient"),
 ], ids=["inputs_swapped", "slow_loop"])
 def test_lin_bench_refuses_false_state(tmp_path, netlist, typical, patch_name, named):
@@ -300,37 +319,33 @@ def test_lin_bench_refuses_false_state(tmp_path, netlist, typical, patch_name, n
     folder = tmp_path / "run"
     with pytest.raises(ngspice.SimulationError) as error:
         run_lin(folder, faulty, typical)
-    if "Transient op failed, timestep too small" in str(error.value):
-        raise TimestepStop(str(error.value))
     assert str(error.value).endswith("exit code 1"), str(error.value)
     assert named in (folder / "deck.log").read_text()
     assert not (folder / linearity.DATA).exists()
 
 
-# STUDY
+# ATTEMPTS
 
-@pytest.fixture(scope="module")
-def derivation(design):
-    return study.derive(design)
-
-
-def test_derived_series_resistance_near_best_of_scan(design, derivation):
-    # The hand value against a scan of the prediction over the segment length.
+def test_single_segment_near_best_of_scan(design):
+    # Attempt 2's hand value against a scan of the prediction over the segment length.
+    derivation = series.derive(design.resistor, design.series)
+    single = study.single_segment(derivation.resistance)
     lengths = np.arange(1.0e-6, 2.0e-6, 0.05e-6)
-    figures = [linearity.predicted_fit(design.resistor, series=bias.Segment(study.SERIES, bias.UNIT_WIDTH, length))
+    figures = [linearity.predicted_fit(design.resistor, series=bias.Segment(series.MATERIAL, bias.UNIT_WIDTH, length))
                .worst_pct for length in lengths]
     best = lengths[int(np.argmin(figures))]
-    assert derivation.segment.length == pytest.approx(best, rel=0.05)
-    assert linearity.predicted_fit(design.resistor, series=derivation.segment).worst_pct < min(figures) + 0.02
+    assert single.segment.length == pytest.approx(best, rel=0.05)
+    assert linearity.predicted_fit(design.resistor, series=single).worst_pct < min(figures) + 0.02
 
 
-def test_series_copy_moves_the_core_only(design, derivation):
-    remedied = study.with_series(design, derivation.segment)
-    before = {device.name: device for device in ptat.flat(design)}
-    after = {device.name: device for device in ptat.flat(remedied)}
-    assert set(after) - set(before) == {"RS1", "RS2"}
-    assert after["RS1"].nets == {"plus": "VBE1", "minus": "DIODE1", "bulk": "VSS"}
-    assert after["RS2"].nets == {"plus": "VBE2", "minus": "DIODE2", "bulk": "VSS"}
+def test_built_series_moves_the_core_only(design, trials):
+    before = {device.name: device for device in ptat.flat(trials[1])}
+    after = {device.name: device for device in ptat.flat(design)}
+    assert set(after) - set(before) == {f"RS{side}{index}" for side in "LR" for index in range(1, 5)}
+    assert set(before) <= set(after)
+    for index in range(1, 5):
+        assert after[f"RSL{index}"].nets == {"plus": "VBE1", "minus": "DIODE1", "bulk": "VSS"}
+        assert after[f"RSR{index}"].nets == {"plus": "VBE2", "minus": "DIODE2", "bulk": "VSS"}
     for name in before:
         nets = after[name].nets
         if re.fullmatch(r"QL\d", name):
@@ -341,74 +356,44 @@ def test_series_copy_moves_the_core_only(design, derivation):
             assert nets["collector"] == "DIODE2" and nets["base"] == "VSS"
         else:
             assert nets == before[name].nets, name
-    assert [device.nets for device in ptat.flat(design) if device.name == "QL1"][0]["collector"] == "VBE1"
+    assert before["QL1"].nets["collector"] == "VBE1"
+
+
+def test_lin_bench_checks_the_diode_nodes(design, trials):
+    built, without = ptat.lin_bench(design, "x"), ptat.lin_bench(trials[1], "x")
+    assert "(v(xdut.diode2) - v(xdut.diode1)) - (v(xdut.bb) - v(xdut.clb))" in built
+    assert "(v(vbe2) - v(vbe1)) - (v(xdut.bb) - v(xdut.clb))" in without
+    assert "xdut.diode" not in without
 
 
 @pytest.fixture(scope="module")
-def remedied(tmp_path_factory, design, derivation, typical):
-    trial = study.with_series(design, derivation.segment)
-    text = ptat.netlist(trial, opamp.load_design(ROOT / "design" / "opamp_fc.toml"))
-    return run_lin(tmp_path_factory.mktemp("attempt2") / "run", text, typical,
-                   deck=study.diode_deck(LIN_BENCH.read_text()))
+def single(tmp_path_factory, trials, opamp_design, typical):
+    trial = trials[2]
+    return run_lin(tmp_path_factory.mktemp("attempt2") / "run", ptat.netlist(trial, opamp_design), typical,
+                   deck=ptat.lin_bench(trial, "test"))
 
 
-def test_attempt_two_matches_prediction_and_hand(design, derivation, bench, remedied):
-    sweep = remedied
+@pytest.mark.parametrize("attempt", [2, 3])
+def test_series_matches_prediction_and_hand(design, trials, bare, single, bench, attempt):
+    sweep = {2: single, 3: bench}[attempt]
+    resistor = trials[attempt].series
     measured = linearity.fit(sweep.temps, sweep.dvbe)
-    predicted = linearity.predicted_fit(design.resistor, series=derivation.segment)
+    predicted = linearity.predicted_fit(design.resistor, series=resistor)
     assert measured.worst_pct == pytest.approx(predicted.worst_pct, abs=0.02)
 
     # r_s carries I_b and 5 I_b, so VBE2 rises by 5 I_b r_s and dVBE by 4 I_b r_s, and I_b stays.
     for temp in (-40.0, 25.0, 180.0):
         index = int(np.nonzero(sweep.temps == temp)[0][0])
-        series = derivation.segment.resistance(temp, "typ")
-        assert sweep.ib[index] == pytest.approx(bench.ib[index], rel=1e-4), temp
-        rise = sweep.vbe2[index] - bench.vbe2[index]
-        assert rise == pytest.approx(5 * bench.ib[index] * series, rel=0.02), temp
-        gain = sweep.dvbe[index] - bench.dvbe[index]
-        assert gain == pytest.approx(4 * bench.ib[index] * series, rel=0.02), temp
+        value = resistor.resistance(temp, "typ")
+        assert sweep.ib[index] == pytest.approx(bare.ib[index], rel=1e-4), temp
+        rise = sweep.vbe2[index] - bare.vbe2[index]
+        assert rise == pytest.approx(5 * bare.ib[index] * value, rel=0.02), temp
+        gain = sweep.dvbe[index] - bare.dvbe[index]
+        assert gain == pytest.approx(4 * bare.ib[index] * value, rel=0.02), temp
 
 
-def test_attempt_two_deck_keeps_the_figure_and_checks_the_diodes():
-    deck = LIN_BENCH.read_text()
-    edited = study.diode_deck(deck)
-    assert edited.count(study.DIODE_CHECK) == 1 and study.PORT_CHECK not in edited
-    assert edited.replace(study.DIODE_CHECK, study.PORT_CHECK) == deck
-
-
-@pytest.mark.parametrize("deck", ["* lin\n.end\n", None], ids=["no_check", "check_twice"])
-def test_attempt_two_deck_refuses_unknown_deck(deck):
-    if deck is None:
-        deck = LIN_BENCH.read_text() + study.PORT_CHECK + "\n"
-    with pytest.raises(InputError, match="working-state check"):
-        study.diode_deck(deck)
-
-
-def test_study_refuses_missing_deck(run_kamsizer, snapshot, tmp_path):
-    result = run_kamsizer("study", "linearity", "--deck", tmp_path / "frontend_lin.sp", "--out", tmp_path / "out",
-                          "--runs", tmp_path / "runs", cwd=ROOT)
-    assert_refused(result, "no lin deck")
+def test_study_refuses_design_without_series(run_kamsizer, snapshot, tmp_path):
+    result = run_kamsizer("study", "linearity", "--frontend", ROOT / "tests" / "cases" / "frontend_without_series.toml",
+                          "--out", tmp_path / "out", "--runs", tmp_path / "runs", cwd=ROOT)
+    assert_refused(result, "has no r_s")
     assert snapshot(tmp_path / "out") is None and snapshot(tmp_path / "runs") is None
-
-
-def test_report_gives_both_attempts(design, derivation, typical, bench, remedied):
-    results = {1: [study.Result(typical, bench, linearity.fit(bench.temps, bench.dvbe),
-                                linearity.predicted_fit(design.resistor))],
-               2: [study.Result(typical, remedied, linearity.fit(remedied.temps, remedied.dvbe),
-                                linearity.predicted_fit(design.resistor, series=derivation.segment))]}
-    text = study.report(design, derivation, results, ["tt"], 0.2, LIN_BENCH.relative_to(ROOT))
-    assert text.startswith(f"<!-- generated by {study.GENERATOR} -->\n")
-
-    rows = {}
-    for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if line.startswith("| ") and cells[0] in ("1", "2"):
-            rows[cells[0]] = cells
-    for attempt, item in results.items():
-        cells = rows[str(attempt)]
-        # four digits rounded up
-        predicted, fitted = item[0].predicted.worst_pct, item[0].fit.worst_pct
-        assert predicted <= float(cells[2]) < predicted * (1 + 1e-3)
-        assert fitted <= float(cells[4]) < fitted * (1 + 1e-3)
-        assert cells[6] == ("yes" if item[0].fit.worst_pct <= 0.2 else "no")
-    assert f"The best figure at tt is {linearity.figure_text(results[2][0].fit.worst_pct)} %, from attempt 2." in text
