@@ -392,16 +392,20 @@ Attempt 2 is not built, and ``dvbe_linearity`` stays open with both figures.
      - high
      - Larger r_s, at least about 14 um² each, built from unit segments in one common-centroid array with
        dummies, and a fixed-seed mismatch run of ``lin``.
-     - A third attempt of the linearity study, before any remedy is built (``frontend:spec:dvbe_linearity``
-       in pending).
+     - Attempt 3 sizes each r_s as four rhigh fingers of 2 x 29.07 um for a one-sigma shift of at most 0.05 %
+       (``kamsizer ptat``, the front end report's section "Series resistance r_s", 0.03569 % predicted at
+       -40 C), with the finger count's limits in ``tests/test_series.py``. The linearity report's set "series"
+       (40 fixed seeds) reads 0.0347 % at -40 C.
    * - 2
      - The calibration residual of the calfit stretch row at tt rises from 0.524 to 0.655 C with a least-squares
        fit and from 0.343 to 0.477 C with a minimax fit, and by 0.11 to 0.15 C at the other corners. A straight
        dVBE no longer cancels part of V_BE's curvature in VREF.
      - medium
      - None within this remedy. The trade of the binding row against the stretch row is recorded with both
-       figures when a remedy is built.
-     - The calfit step.
+       figures.
+     - The linearity report's section "Calibration" gives the least-squares fit on the lin bench sweeps,
+       0.522 C without r_s and 0.6512 C with it at tt. The minimax fit is not run. The calfit row itself
+       comes with the calfit step (``kamsizer:tool:calfit`` in pending).
    * - 3
      - The figure holds only while r_s/R_b stays within -9.7 % to +5 % of nominal. The kit draws the two sheets
        independently, and at one sigma of each (rhigh +8.33 %, rppd -3.3 %) the figure is 0.342 %. With the
@@ -409,24 +413,30 @@ Attempt 2 is not built, and ``dvbe_linearity`` stays open with both figures.
      - medium
      - A wider r_s against the width offset, a crossing of the two sheet extremes in ``make crossings`` and a
        statistical figure beside the typical one.
-     - A third attempt of the linearity study.
+     - The linearity report's section "The sheets crossed" runs both pairings at tt, 0.6162 % and 0.8799 % for
+       attempt 3. Wider fingers cannot change it, because rho follows the ratio of the two sheets, and the row
+       is judged at tt. ``make crossings`` does not run it, and no statistical figure of the two sheets is
+       given.
    * - 4
      - The kit's resistor mismatch library centres rhigh one sigma high (5425 Ohm mean against 5161 Ohm at
        res_typ), so a mismatch run reads 0.206 % with no mismatch at all.
      - low
      - Compare each mismatch run's mean with res_typ before reading a spread from it.
-     - A third attempt of the linearity study.
+     - The study divides each sheet by the library's centre for the r_s finger and the R_b segment
+       (``series.library_centre``, against 400 fingers in ngspice in ``tests/test_series.py``), and refuses a
+       set whose mean leaves its own spread (``tests/test_study.py``).
    * - 5
      - The plan's layout has no rhigh primitive, and one segment per device cannot be common-centroid with the
        split device halves, has no dummies and is outside the layout check.
      - medium
      - An rhigh primitive with dummies and r_s units inside the array's symmetry, with the layout check extended
        to them.
-     - The layout step, if a remedy with r_s is built.
+     - Not yet. The schematic names the fingers RSL1 to RSL4 and RSR1 to RSR4 for the layout step
+       (``kamsizer:cell:frontend_layout`` in pending), whose primitives and layout check are still to come.
    * - 6
      - Flicker noise of r_s raises the dVBE noise from 0.1 to 10 Hz at 27 C from 184 to 407 nV rms, about 1.6 mK.
      - low
-     - None needed. The larger r_s of finding 1 lowers it about fourfold.
+     - None needed. The larger r_s of finding 1 lowers it, which no run has measured.
      - None.
 
 The review found no fault in headroom (VBE2 rises by 3.2 to 4.9 mV), the loop and start-up (r_s is outside the

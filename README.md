@@ -7,11 +7,11 @@ kamsizer sizes precision bias front ends on IHP SG13G2 from gm/ID tables and han
 The tools come with the `chip` machine: ngspice, xschem, KLayout, Magic, netgen, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. On a fresh machine of that kind, from a clone of this repository:
 
 ```
-apt-get update && apt-get install -y make patch rsync
+apt-get update && apt-get install -y make patch rsync poppler-utils
 make install
 ```
 
-`make install` installs the package and its Python dependencies (numpy, scipy, jinja2, klayout, pytest) with pip.
+`make install` installs the package and its Python dependencies (numpy, scipy, jinja2, klayout, pytest) with pip. poppler-utils gives `pdftotext`, which reads the resistor matching coefficient from the kit's process specification when `kamsizer ptat` sizes r_s.
 
 ## Running
 
@@ -23,7 +23,7 @@ This builds the gm/ID tables at every temperature of the specification, sizes th
 
 `make crossings` runs the shortest bench of each block once, outside CI, at the crossings of the ranges that the corner table does not pair (slow and cold, fast and hot at low supply, and the skewed MOS corners against the other resistor extreme), and writes `reports/crossings.md`.
 
-`make study-linearity` runs the dVBE linearity study (`kamsizer study linearity`) and writes `reports/linearity.md`.
+`make study-linearity` runs the dVBE linearity study (`kamsizer study linearity`), about 225 runs of the lin bench with its mismatch sets, and writes `reports/linearity.md`.
 
 `make study-output-level` repeats the output-level case of the design review (`doc/design_review.rst`) at ff_bcs, 180 C and 3.0 V.
 
