@@ -594,7 +594,8 @@ def series_text(design, sizing):
             "series_linearity": linearity.figure_text(
                 linearity.predicted_fit(design.resistor, series=built).worst_pct),
             "coefficient": number(coefficient * 1e9), "smm_rsh": number(terms["smm_rsh"]),
-            "smm_w": number(terms["smm_w"]), "smm_l": number(terms["smm_l"]), "series_target": number(100 * series.TARGET),
+            "smm_w": number(terms["smm_w"]), "smm_l": number(terms["smm_l"]),
+            "series_target": number(100 * series.TARGET),
             "tried": [(fingers, number(100 * shift)) for fingers, shift in sizing.tried]}
 
 

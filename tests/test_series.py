@@ -316,3 +316,27 @@ def test_library_spread_and_centre_against_ngspice(tmp_path, terms):
     offset = drawn.mean() / typical[0] - 1
     assert spread == pytest.approx(series.library_sigma(FINGER, terms), rel=0.15)
     assert offset == pytest.approx(series.library_centre(FINGER, terms) - 1, rel=0.20)
+
+
+# DESIGN FILE
+
+@pytest.mark.parametrize("table, named", [
+    ({"material": "rhigh", "finger_width_um": 2.0, "finger_length_um": 29.07}, "incomplete"),
+    ({"material": "rhigh", "finger_width_um": "2x", "finger_length_um": 29.07, "fingers": 4}, "not numbers"),
+    ({"material": "nokit", "finger_width_um": 2.0, "finger_length_um": 29.07, "fingers": 4}, "whole fingers"),
+    ({"material": "rhigh", "finger_width_um": 2.0, "finger_length_um": 29.07, "fingers": 0}, "whole fingers"),
+    ({"material": "rhigh", "finger_width_um": 2.0, "finger_length_um": 29.07, "fingers": 2.5}, "whole fingers"),
+    ({"material": "rhigh", "finger_width_um": 0.0, "finger_length_um": 29.07, "fingers": 4}, "whole fingers"),
+], ids=["no_fingers", "garbled_width", "material", "zero_fingers", "half_finger", "zero_width"])
+def test_design_file_refuses_a_bad_series_table(table, named):
+    with pytest.raises(InputError, match=named):
+        ptat.series_of("frontend.toml", table)
+
+
+def test_design_file_round_trip():
+    design = ptat.load_design(ROOT / "design" / "frontend.toml")
+    assert design.series.fingers == 4
+    assert design.series.segment == bias.Segment("rhigh", 2e-6, 29.07e-6)
+    assert ptat.series_of("frontend.toml", None) is None
+    text = ptat.dump(design, "test")
+    assert "[series]" in text and "fingers = 4" in text
