@@ -275,25 +275,36 @@ def schematic_devices(path):
     return {name: dict(re.findall(r"^(\w+)=(\S+)$", body, flags=re.M)) for name, body in blocks}
 
 
-def test_startup_window_patch(tmp_path):
-    patch = ROOT / "tests" / "faults" / "startup_window.patch"
+def patched_schematic(tmp_path, name):
+    """The committed schematic's devices, and those of a copy with the fault patch applied cleanly."""
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-
     schematic = tmp_path / "design" / "frontend.sch"
     schematic.parent.mkdir()
     shutil.copy(ROOT / "design" / "frontend.sch", schematic)
     before = schematic_devices(schematic)
-    assert before["MNX"]["ng"] == "2" and {"MNR1", "MPR1", "MPL1", "QLR1", "RREF1"} <= set(before)
-
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert not re.search(r"fuzz|offset|FAILED", applied.stdout), applied.stdout
+    return before, schematic_devices(schematic)
 
-    after = schematic_devices(schematic)
+
+def test_startup_window_patch(tmp_path):
+    before, after = patched_schematic(tmp_path, "startup_window")
+    assert before["MNX"]["ng"] == "2" and {"MNR1", "MPR1", "MPL1", "QLR1", "RREF1"} <= set(before)
     assert after["MNX"]["ng"] == "16" and after["MPD2"]["l"] == "10u"
     assert not {name for name in after if re.fullmatch(r"MNR\d|MPR\d|MPL\d|MPDC|QLR\d|RREF\d+", name)}
     kept = {name for name in before if not re.fullmatch(r"MNR\d|MPR\d|MPL\d|MPDC|QLR\d|RREF\d+", name)}
     assert kept == set(after)
+
+
+def test_series_shortened_patch(tmp_path):
+    before, after = patched_schematic(tmp_path, "series_shortened")
+    fingers = {name for name in before if re.fullmatch(r"RS[LR]\d", name)}
+    assert len(fingers) == 8 and {before[name]["l"] for name in fingers} == {"29.07e-6"}
+    assert {after[name]["l"] for name in fingers} == {"1e-6"}
+    assert {name: device for name, device in after.items() if name not in fingers} == \
+        {name: device for name, device in before.items() if name not in fingers}
 
 
 # BAD INPUTS
