@@ -436,10 +436,80 @@ Attempt 2 is not built, and ``dvbe_linearity`` stays open with both figures.
    * - 6
      - Flicker noise of r_s raises the dVBE noise from 0.1 to 10 Hz at 27 C from 184 to 407 nV rms, about 1.6 mK.
      - low
-     - None needed. The larger r_s of finding 1 lowers it, which no run has measured.
-     - None.
+     - None needed. The larger r_s of finding 1 lowers it.
+     - The review of attempt 3 below, with its own decks, finds the rhigh flicker noise only below about
+       0.1 Hz. No bench of ours runs noise.
 
 The review found no fault in headroom (VBE2 rises by 3.2 to 4.9 mV), the loop and start-up (r_s is outside the
 loop), leakage (each r_s carries its whole node's current, so the 1:5 balance holds) or the r3_cmc model's range
 at 180 C. It did not check the real op-amp, mirror and R_beta, the MOS corners, extracted netlists, gradients or
 BJT mismatch.
+
+Review of linearity attempt 3
+-----------------------------
+
+Attempt 3 builds r_s into the front end as four rhigh fingers of 2 x 29.07 um in parallel at each core device,
+sized so that the mismatch of the pair moves dVBE by at most 0.05 % at one sigma. While the design was being
+built, one more review read only the requirements, the plan with its own review and a description of
+the change, and worked the cases below with its own ngspice decks of the kit's npn13G2, R_b, R_beta, balance
+devices and r_s fingers, with an ideal op-amp (A = B + V_os) and ideal 1:5 sources. Its deck gave 2.264 %
+without r_s and 0.093 % with it at tt. The figures are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The op-amp's offset now enters the binding row. At tt the row holds only for V_os between about -2.1 and
+       +0.92 mV, with 0.210 % at +1 mV and 0.340 % at +2 mV, about 0.12 % per mV. Without r_s the figure did
+       not move.
+     - medium
+     - The chopper first, with ``lin`` averaging both held clock states, and the systematic offset at tt
+       printed meanwhile.
+     - The lin bench at tt on the committed design holds A and B within 26 uV over its whole sweep (its
+       working-state line, ``kamsizer study linearity``, run folder ``attempt3_tt``). The linearity report's
+       set "opamp" gives the offset's spread through r_s, 0.6521 % at -40 C at one sigma. The chopper comes
+       with the opamp step (``kamsizer:cell:chopper`` in pending).
+   * - 2
+     - The sheet and corner sensitivity is that of attempt 2. The kit's sheets crossed give 0.616 % and
+       0.880 %, and the corners of the table 0.301 % to 0.376 %.
+     - medium
+     - List the corner and crossed figures, and claim no robustness. A cure needs a trim of r_s or one material
+       for rho.
+     - The linearity report's sections "Other corners" and "The sheets crossed" (0.2982 % to 0.3759 %, and
+       0.6162 % and 0.8799 %), and ``kamsizer:next:linearity_sheets`` in pending.
+   * - 3
+     - The calfit residual rises, from 0.523 to 0.653 C with a least-squares fit and from 0.250 to 0.318 C with
+       a minimax fit at tt, so the 0.3 C stretch row goes from met to missed under a minimax fit.
+     - low
+     - Record the trade, and choose r_s with both rows in view.
+     - The linearity report's section "Calibration" gives the least-squares fit, 0.522 and 0.6512 C. The
+       minimax figures are the review's. The stretch row comes with the calfit step
+       (``kamsizer:stretch:calfit_residual`` in pending).
+   * - 4
+     - The worst point sits at 180 C and rests on the rhigh TCs, which the process specification gives from
+       -40 to 125 C only and no kit corner moves. tc1 10 % low or high gives 0.235 % or 0.302 %, tc2 at zero
+       or doubled 0.137 % or 0.321 %.
+     - low
+     - State it in the report and the datasheet, with the sensitivity.
+     - ``kamsizer:next:linearity_rhigh_tc`` in pending, for the datasheet of the hand-over step.
+   * - 5
+     - The port impedance rises, VBE2 from 32.6 to 38.6 kOhm at -40 C and from 35.9 to 39.5 kOhm at 180 C,
+       VBE1 by 2 to 3.7 %.
+     - low
+     - Give both port impedances in the datasheet.
+     - ``kamsizer:tool:handover`` in pending.
+
+The review found the matching claim held: 0.670 % per finger by the r3_cmc formula and 0.676 % from 400 fingers
+of the kit's library, with the library's mean 0.59 % high, and 0.038 % of dVBE at one sigma at -40 C from 400
+samples with the mean removed. It found no fault in headroom (the ports rise by 3.1 to 4.3 mV), the leakage
+balance at 180 C (the balance devices sit on DIODE2 behind r_s), the loop and start-up (r_s touches no node of
+the loop) or noise (about 6 % more in band). It did not check the real op-amp and mirror, npn13G2 mismatch, the
+start-up transient and loop on the real circuit, extraction or the layout. Sign-off then ran on the design with
+r_s (``signoff run signoff/frontend.toml`` on the tree of commit e424f2e) and gave every other row the figure it
+had before.

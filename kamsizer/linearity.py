@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
@@ -142,6 +143,24 @@ def check_grid(path, temps):
                 if temps]
     if problems:
         raise InputError(f"{path}: {'; '.join(problems)} (expected {FIRST:g} to {LAST:g} C in {STEP:g} C steps)")
+
+
+def held_offset(path):
+    """The largest |V(A) - V(B)| over the sweep, from the lin deck's working-state line in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no log of the lin deck")
+    found = re.findall(r"^lin: working state at every point with the op-amp inputs (\S+) V apart", path.read_text(),
+                       flags=re.M)
+    if len(found) != 1:
+        raise InputError(f"{path}: {len(found)} working-state lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise InputError(f"{path}: op-amp inputs {found[0]} V apart is not a number") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise InputError(f"{path}: op-amp inputs {found[0]} V apart is not a spread")
+    return value
 
 
 # POST STEP

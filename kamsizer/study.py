@@ -277,14 +277,15 @@ def command(args):
                                    [sweeps[("mismatch", chosen.name, FIRST_SEED + index)] for index in range(samples)],
                                    samples)
                for chosen in SETS}
-    text = report(design, trials, results, crossed, spreads, judged, float(row["max"]), samples)
+    offset = linearity.held_offset(runs / f"attempt3_{typical.name}" / "deck.log")
+    text = report(design, trials, results, crossed, spreads, judged, float(row["max"]), samples, offset)
     for path in views.write(args.out, {"reports/linearity.md": text}):
         print(f"wrote {path}")
 
 
 # REPORT
 
-def report(design, trials, results, crossed, spreads, judged, limit, samples):
+def report(design, trials, results, crossed, spreads, judged, limit, samples, offset):
     number, figure = views.number, linearity.figure_text
     resistor = design.resistor
     nominal = bias.card("typ")
@@ -373,7 +374,7 @@ def report(design, trials, results, crossed, spreads, judged, limit, samples):
         density=density, samples=samples, first_seed=FIRST_SEED, last_seed=FIRST_SEED + samples - 1,
         sample_offset=number(SAMPLE_OFFSET * 1e3), sample_core=number(100 * SAMPLE_CORE),
         shown=[f"{temp:g}" for temp in SHOWN], spreads=spread_rows, combined=combined,
-        series_predicted=series_predicted,
+        series_predicted=series_predicted, held_offset=number(offset * 1e6),
         offset_cold=number(100 * (resistor.ratio - 1) * rho_cold * 1e-3 / cold),
         offset_hot=number(100 * (resistor.ratio - 1) * rho_hot * 1e-3 / hot),
         calibration=calibration, best=figure(best.fit.worst_pct), best_attempt=best_attempt)

@@ -397,3 +397,36 @@ def test_study_refuses_design_without_series(run_kamsizer, snapshot, tmp_path):
                           "--out", tmp_path / "out", "--runs", tmp_path / "runs", cwd=ROOT)
     assert_refused(result, "has no r_s")
     assert snapshot(tmp_path / "out") is None and snapshot(tmp_path / "runs") is None
+
+
+# HELD OFFSET
+
+WORKING = ("lin: working state at every point with the op-amp inputs {} V apart and the core off the bias pair "
+           "by 2.6E-06\n")
+
+
+@pytest.mark.parametrize("text, value", [
+    (WORKING.format("2.60002E-05"), 2.60002e-5),
+    ("ngspice-45\n" + WORKING.format("0.000731") + "done\n", 7.31e-4),
+], ids=["alone", "among_lines"])
+def test_held_offset_reads_the_working_state_line(tmp_path, text, value):
+    (tmp_path / "deck.log").write_text(text)
+    assert linearity.held_offset(tmp_path / "deck.log") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, named", [
+    ("lin: not in the working state with the op-amp inputs 0.7 V apart\n", "0 working-state lines"),
+    (WORKING.format("1e-5") * 2, "2 working-state lines"),
+    (WORKING.format("2.6x-05"), "is not a number"),
+    (WORKING.format("-1e-5"), "is not a spread"),
+    (WORKING.format("nan"), "is not a spread"),
+], ids=["refused_state", "twice", "garbled", "negative", "nan"])
+def test_held_offset_refuses(tmp_path, text, named):
+    (tmp_path / "deck.log").write_text(text)
+    with pytest.raises(InputError, match=named):
+        linearity.held_offset(tmp_path / "deck.log")
+
+
+def test_held_offset_refuses_missing_log(tmp_path):
+    with pytest.raises(InputError, match="no log of the lin deck"):
+        linearity.held_offset(tmp_path / "deck.log")
