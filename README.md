@@ -46,7 +46,7 @@ make test
 | cell | sizer | schematic | layout | benches | report | signed-off figures |
 |---|---|---|---|---|---|---|
 | `opamp_fc` | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, sizes in `design/opamp_fc.toml` | `kamsizer layout opamp_fc`, cell data in `kamsizer/layout/opamp_fc.py` | `benches/opamp_fc_dc.sp` (bench `opamp_dc`), `benches/opamp_fc_level.sp` (bench `opamp_level`) | `reports/opamp_fc.md` | DRC, LVS, `opamp_gain`, `gain_prediction`, `opamp_output_level`, `opamp_load_headroom` |
-| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`), `benches/frontend_startup.sp` (bench `startup`), `benches/frontend_lin.sp` (bench `lin`), `benches/frontend_slowramp.sp` (bench `slowramp`), `kamsizer loop` (command bench `loop`), `kamsizer equilibria` (command bench `equilibria`) | `reports/frontend.md`, `reports/linearity.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction`, `startup_ramp`, `startup_zero`, `slow_t99`, `loop_pm`, `restoring_margin` on the schematic; `dvbe_linearity` is missed (`signoff/pending`) |
+| `frontend` | `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, sizes in `design/frontend.toml` | not built yet (`signoff/pending`) | `benches/frontend_ib.sp` (bench `ib`), `benches/frontend_psr.sp` (bench `psr`), `benches/frontend_startup.sp` (bench `startup`), `benches/frontend_lin.sp` (bench `lin`), `benches/frontend_slowramp.sp` (bench `slowramp`), `kamsizer loop` (command bench `loop`), `kamsizer equilibria` (command bench `equilibria`) | `reports/frontend.md`, `reports/linearity.md` | `ib_range`, `ib_supply`, `supply_current`, `ib_prediction`, `startup_ramp`, `startup_zero`, `slow_t99`, `loop_pm`, `restoring_margin`, `dvbe_linearity` on the schematic |
 
 Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and router that every cell's layout uses are in `kamsizer/layout/place.py`.
 
@@ -56,7 +56,7 @@ Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and ro
 |---|---|
 | `kamsizer tables --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --temps -40,27,180` | `build/tables/`, one file per device, MOS corner and temperature |
 | `kamsizer opamp folded-cascode --gain 80dB --load 1p --ibudget 1u` | `design/opamp_fc.sch`, `.sym`, `.toml`, `benches/opamp_fc_dc.sp`, `benches/opamp_fc_level.sp`, `reports/opamp_fc.md` |
-| `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, `.toml`, `benches/frontend_ib.sp`, `benches/frontend_psr.sp`, `benches/frontend_startup.sp`, `benches/frontend_lin.sp`, `reports/frontend.md` |
+| `kamsizer ptat --ib 160n --ratio 5 --tmin -40 --tmax 180 --vdd 3.0:3.6` | `design/frontend.sch`, `.sym`, `.toml`, `benches/frontend_ib.sp`, `benches/frontend_psr.sp`, `benches/frontend_startup.sp`, `benches/frontend_lin.sp`, `benches/frontend_slowramp.sp`, `reports/frontend.md`, with r_s sized from the kit's matching data |
 | `kamsizer layout opamp_fc` | `build/gds/opamp_fc.gds` from `build/netlist/opamp_fc.spice` |
 | `kamsizer predict gain` | the predicted gain at `SIGNOFF_CORNER`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` |
 | `kamsizer predict ib` | the predicted I_b at the same point, from the front end's model |
@@ -66,6 +66,6 @@ Templates of a cell's views are in `kamsizer/templates/CELL/`. The placer and ro
 | `kamsizer measure startup` | the startup bench's post step: `t99_us` and `zero_t99_us` from the waveforms in `$SIGNOFF_DIR` |
 | `kamsizer measure slowramp` | the slowramp bench's post step: `slow_t99_us` from the waveform in `$SIGNOFF_DIR` |
 | `kamsizer measure lin` | the lin bench's post step: `dvbe_dev_pct` from the sweep in `$SIGNOFF_DIR` |
-| `kamsizer study linearity` | `reports/linearity.md`, the prediction and the recorded attempts of the dVBE linearity study |
+| `kamsizer study linearity` | `reports/linearity.md`, the prediction, the three recorded attempts, the crossed sheets, the mismatch sets and the calfit fit of the dVBE linearity study |
 
 `python -m kamsizer` runs the same command line. `kamsizer --version` prints the version and the folder of the package that runs, which the tests compare with the tree under test. A bad input stops a command with one line naming it and exit code 2.

@@ -92,7 +92,7 @@ The sigma in C is the sigma of dVBE over the slope k of the fit without mismatch
 
 - **r_s.** The front end report predicts a sigma of 0.03569 %, 0.03093 %, 0.02129 % at -40, 25, 180 C from the mismatch library's terms for this pair, against the set "series" above.
 - **The mirror.** The front end's MOS devices set the 1:5 ratio of the core pair's currents, and an error e of that ratio moves dVBE by about kT/q e. This part does not depend on r_s.
-- **The op-amp's offset.** With r_s, dVBE follows I_b, so an offset V_os between A and B moves dVBE by 4 rho V_os, which is 0.2564 % of dVBE at -40 C and 0.07587 % at 180 C for 1 mV. The op-amp is unchopped today. The chopper, which comes next, removes this part on average, and the lin bench will then average both held clock states.
+- **The op-amp's offset.** With r_s, dVBE follows I_b, so an offset V_os between A and B moves dVBE by 4 rho V_os, which is 0.2564 % of dVBE at -40 C and 0.07587 % at 180 C for 1 mV. The op-amp is unchopped today, and the lin bench at tt without mismatch holds A and B within 26 uV over its sweep. The design review of this attempt finds the row held at tt for a systematic offset between about -2.1 and +0.92 mV. The chopper, which comes next, removes this part on average, and the lin bench will then average both held clock states.
 
 The row is judged without mismatch, and these sets gate nothing. The row figure of a sample counts any part of its shift that is not proportional to T as a deviation from the line through 0 K.
 
