@@ -4,8 +4,6 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
-
 from . import bias, calfit, kit, limits, linearity, ngspice, opamp, ptat, series, views
 from .errors import InputError
 
@@ -43,7 +41,7 @@ SETS = (
     MismatchSet("mirror", "the front end's MOS devices, the op-amp held", mos=True, quiet=((opamp.CELL, "mos"),)),
     MismatchSet("opamp", "the op-amp's MOS devices, the front end's held", mos=True, quiet=((ptat.CELL, "mos"),)),
     # The npn13G2 mismatch section draws a flat area spread for every device, which moves dVBE by several
-    # percent, so its samples get a core limit that only a false solution passes.
+    # percent, so its samples get a core limit of 50 %, which only a false solution exceeds.
     MismatchSet("hbt", "npn13G2 alone", hbt=True, core_limit=0.5),
 )
 SPLIT = ("series", "mirror", "opamp")         # the parts of the all set, in the report's order
@@ -59,15 +57,7 @@ def with_series(design, resistor):
 
 def single_segment(resistance, width=SINGLE_WIDTH):
     """Attempt 2's r_s, one rhigh segment at the unit width."""
-    def excess(length):
-        return bias.Segment(series.MATERIAL, width, length).resistance(bias.ROOM, "typ") - resistance
-
-    shortest, longest = width, 1e-3
-    if not excess(shortest) < 0 < excess(longest):
-        raise InputError(f"r_s of {resistance:.4g} Ohm needs a {series.MATERIAL} segment shorter than "
-                         f"{shortest * 1e6:g} um or longer than {longest * 1e6:g} um")
-    length = round(optimize.brentq(excess, shortest, longest, xtol=1e-12) / bias.GRID) * bias.GRID
-    return series.SeriesResistor(bias.Segment(series.MATERIAL, width, length), 1)
+    return series.fingers_for(resistance, 1, width)
 
 
 def attempts(design):
