@@ -269,10 +269,11 @@ def test_committed_deck_is_the_rendered_one(design):
 
 
 def test_prediction_matches_lin_bench(design, bench):
-    # r_s from the cancellation of slope and curvature, against the lin bench: within 0.05 points at tt.
+    # r_s from the cancellation of slope and curvature, against the lin bench at tt.
     measured = linearity.fit(bench.temps, bench.dvbe)
     predicted = linearity.predicted_fit(design.resistor, series=design.series)
-    assert measured.worst_pct == pytest.approx(predicted.worst_pct, abs=0.05)
+    assert measured.worst_pct == pytest.approx(predicted.worst_pct, abs=0.02)
+    assert measured.worst_temp == predicted.worst_temp
     assert measured.slope == pytest.approx(predicted.slope, rel=1e-3)
 
     for temp in (-40.0, 25.0, 180.0):
