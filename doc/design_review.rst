@@ -513,3 +513,8 @@ the loop) or noise (about 6 % more in band). It did not check the real op-amp an
 start-up transient and loop on the real circuit, extraction or the layout. Sign-off then ran on the design with
 r_s (``signoff run signoff/frontend.toml`` on the tree of commit e424f2e) and gave every other row the figure it
 had before.
+
+The figures of the linearity report in this table and in the one of the linearity remedy come from
+``kamsizer study linearity`` on the tree of commit 59696b9 (``reports/linearity.md`` of e424f2e), the 26 uV
+between A and B from its rerun on the tree of 0bcb54e, and those of the front end report from ``kamsizer ptat`` on
+the tree of d321321.

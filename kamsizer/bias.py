@@ -285,6 +285,11 @@ class Segment:
         return (body[0] * (1 + rise * (body[1] + rise * body[2]))
                 + ends[0] * (1 + rise * (ends[1] + rise * ends[2])))
 
+    def body_share(self, res):
+        """The body's share of the segment's resistance at the card's tnom, the rest being its two ends."""
+        body, ends, _ = _segment_terms(self.material, self.width, self.length, res)
+        return body[0] / (body[0] + ends[0])
+
 
 @functools.lru_cache(maxsize=None)
 def _segment_terms(material, width, length, res):

@@ -581,9 +581,7 @@ def report_text(design, opamp_design, generator, windows, sizing, points, loops,
 
 
 def series_text(design, sizing):
-    number, built = views.number, sizing.series
-    terms = kit.local_terms(built.segment.material)
-    coefficient = kit.matching_coefficient(kit.specification_text(), built.segment.material)
+    number, built, terms = views.number, sizing.series, sizing.terms
     return {"series_material": built.segment.material, "rs_target": number(sizing.derivation.resistance / 1e3),
             "rho": number(sizing.derivation.ratio), "finger_width": number(built.segment.width * 1e6),
             "finger_length": number(built.segment.length * 1e6), "fingers": built.fingers,
@@ -593,7 +591,7 @@ def series_text(design, sizing):
             "series_shift_at": f"{sizing.worst_at:g}",
             "series_linearity": linearity.figure_text(
                 linearity.predicted_fit(design.resistor, series=built).worst_pct),
-            "coefficient": number(coefficient * 1e9), "smm_rsh": number(terms["smm_rsh"]),
+            "coefficient": number(sizing.coefficient * 1e9), "sigma_source": sizing.matching.source, "smm_rsh": number(terms["smm_rsh"]),
             "smm_w": number(terms["smm_w"]), "smm_l": number(terms["smm_l"]),
             "series_target": number(100 * series.TARGET),
             "tried": [(fingers, number(100 * shift)) for fingers, shift in sizing.tried]}

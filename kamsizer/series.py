@@ -122,8 +122,7 @@ def library_sigma(segment, terms):
     sheet = 0.01 * terms["smm_rsh"] / math.sqrt(drawn_width * drawn_length)
     across = terms["smm_w"] / math.sqrt(drawn_length) / width
     along = terms["smm_l"] / math.sqrt(drawn_width) / drawn_length
-    body, ends, _ = bias._segment_terms(segment.material, segment.width, segment.length, "typ")
-    return math.hypot(sheet, across, along) * body[0] / (body[0] + ends[0])
+    return math.hypot(sheet, across, along) * segment.body_share("typ")
 
 
 def library_centre(segment, terms):
@@ -136,12 +135,17 @@ def library_centre(segment, terms):
     return sheet * across * along
 
 
+def library_spread(series, terms):
+    """sigma(dR/R) of one r_s by the library, its fingers drawn independently."""
+    return library_sigma(series.segment, terms) / math.sqrt(series.fingers)
+
+
 def matching(series, coefficient, terms):
     """One resistor's sigma(dR/R) by each source: the pair figure k / sqrt(area) taken back to one device."""
     if not coefficient > 0:
         raise InputError(f"matching coefficient {coefficient}: not above zero")
     specification = coefficient / math.sqrt(series.area) / math.sqrt(2)
-    return Matching(specification, library_sigma(series.segment, terms) / math.sqrt(series.fingers))
+    return Matching(specification, library_spread(series, terms))
 
 
 def shift(rho, sigma, ratio):
@@ -151,11 +155,18 @@ def shift(rho, sigma, ratio):
     return rho * sigma * math.hypot(ratio, 1) / (1 + (ratio - 1) * rho)
 
 
+def ratio_at(series, resistor, temp):
+    """r_s / R_b at res_typ."""
+    return series.resistance(temp, "typ") / resistor.rb(temp, "typ")
+
+
+def shift_at(series, resistor, sigma, temp):
+    return shift(ratio_at(series, resistor, temp), sigma, resistor.ratio)
+
+
 def worst_shift(series, resistor, sigma):
     """The largest one-sigma shift over the row's grid, at res_typ, and its temperature."""
-    shifts = [(shift(series.resistance(temp, "typ") / resistor.rb(temp, "typ"), sigma, resistor.ratio), temp)
-              for temp in linearity.grid()]
-    return max(shifts)
+    return max((shift_at(series, resistor, sigma, temp), temp) for temp in linearity.grid())
 
 
 # SIZING
@@ -165,6 +176,8 @@ class Sizing:
     derivation: Derivation
     series: SeriesResistor
     matching: Matching
+    coefficient: float         # the process specification's pair coefficient, m
+    terms: dict                # the mismatch library's local terms
     worst: float               # one-sigma dVBE shift, of dVBE
     worst_at: float            # C
     tried: tuple               # (fingers, shift) of each finger count tried
@@ -195,7 +208,7 @@ def size(resistor, coefficient, terms, width=WIDTH, target=TARGET):
         worst, at = worst_shift(series, resistor, found.sigma)
         tried.append((fingers, worst))
         if worst <= target:
-            return Sizing(derivation, series, found, worst, at, tuple(tried))
+            return Sizing(derivation, series, found, coefficient, terms, worst, at, tuple(tried))
     raise InputError(f"r_s: no even count up to {FINGERS[-1]} fingers of {width * 1e6:g} um keeps the pair's "
                      f"one-sigma dVBE shift within {100 * target:g} %; the least was {100 * tried[-1][1]:.4g} %")
 

@@ -327,12 +327,10 @@ def report(design, trials, results, crossed, spreads, judged, limit, samples, of
                             "missed": int(np.count_nonzero(found.figures > limit))})
     parts = [spreads[name].sigma for name in SPLIT]
     combined = [number(100 * math.sqrt(sum(part[index] ** 2 for part in parts))) for index in range(len(SHOWN))]
-    library = series.library_sigma(design.series.segment, kit.local_terms(series.MATERIAL)) / math.sqrt(
-        design.series.fingers)
-    series_predicted = [number(100 * series.shift(design.series.resistance(temp, "typ") / resistor.rb(temp, "typ"),
-                                                  library, resistor.ratio)) for temp in SHOWN]
-    rho_cold = design.series.resistance(linearity.FIRST, "typ") / resistor.rb(linearity.FIRST, "typ")
-    rho_hot = design.series.resistance(linearity.LAST, "typ") / resistor.rb(linearity.LAST, "typ")
+    library = series.library_spread(design.series, kit.local_terms(series.MATERIAL))
+    series_predicted = [number(100 * series.shift_at(design.series, resistor, library, temp)) for temp in SHOWN]
+    rho_cold = series.ratio_at(design.series, resistor, linearity.FIRST)
+    rho_hot = series.ratio_at(design.series, resistor, linearity.LAST)
     cold = typical[3].sweep.dvbe[0]
     hot = typical[3].sweep.dvbe[-1]
     calibration = []

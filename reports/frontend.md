@@ -56,7 +56,7 @@ Each core device sits behind its own r_s, Q_L and its halves at DIODE1 behind VB
 | predicted one-sigma dVBE shift from the r_s pair (%) | 0.03569, at -40 C |
 | predicted dvbe_linearity at tt (%) | 0.09884 |
 
-We size the units for matching. The mismatch of the pair moves dVBE by rho (5 e_2 - e_1) / (1 + 4 rho), where e_1 and e_2 are the relative errors of the two r_s, so one sigma is rho sigma sqrt(26) / (1 + 4 rho), largest at the cold end where rho is largest. The sigma of one r_s is the larger of two figures from the kit. The process specification gives the pair figure sigma(dR/R) = k / sqrt(area) with k = 48 nm for rhigh, which we take back to one device by sqrt(2). The mismatch library gives r3_cmc's local terms smm_rsh = 5 % um, smm_w = 0.01 um^1.5 and smm_l = 0.01 um^1.5 on the drawn finger, which we combine per finger and divide by the square root of the finger count. The library draws each number of sigmas with a mean of one rather than zero. That offset moves every resistor of the material alike and is left out of the spread. We take the fewest even number of fingers of w = 2 um that keeps the shift within 0.05 % (2 fingers give 0.07129 %, 4 fingers give 0.03569 %). The fingers of both r_s belong in one common-centroid array with dummies, inside the bipolar array's symmetry and guard ring.
+We size the units for matching. The mismatch of the pair moves dVBE by rho (5 e_2 - e_1) / (1 + 4 rho), where e_1 and e_2 are the relative errors of the two r_s, so one sigma is rho sigma sqrt(26) / (1 + 4 rho), largest at the cold end where rho is largest. The sigma of one r_s is the larger of two figures from the kit, here that of the mismatch library. The process specification gives the pair figure sigma(dR/R) = k / sqrt(area) with k = 48 nm for rhigh, which we take back to one device by sqrt(2). The mismatch library gives r3_cmc's local terms smm_rsh = 5 % um, smm_w = 0.01 um^1.5 and smm_l = 0.01 um^1.5 on the drawn finger, which we combine per finger and divide by the square root of the finger count. The library draws each number of sigmas with a mean of one rather than zero. That offset moves every resistor of the material alike and is left out of the spread. We take the fewest even number of fingers of w = 2 um that keeps the shift within 0.05 % (2 fingers give 0.07129 %, 4 fingers give 0.03569 %). The fingers of both r_s belong in one common-centroid array with dummies, inside the bipolar array's symmetry and guard ring.
 
 ## Leakage
 
