@@ -305,6 +305,12 @@ review's own. The rows after the third are cases found while the step was built.
        ``test_release_matches_hand_calculation``, ``test_startup_bounds_refused``,
        ``test_watershed_matches_ngspice_bias_pair``, ``test_old_startup_has_held_state`` and
        ``test_release_holds_with_leak_tripled``.
+   * - 11
+     - Carrier ripple on VDD within 3.0 to 3.6 V is rectified by the loop and pulls I_b below the ``ib_range``
+       floor (independent run).
+     - medium
+     - The front end report's Ports table asks for a filtered DC VDD.
+     - ``kamsizer:bench:ripple`` in pending.
 
 Review of the start-up release
 ------------------------------

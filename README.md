@@ -1,6 +1,6 @@
 # kamsizer
 
-kamsizer sizes precision bias front ends on IHP SG13G2 from gm/ID tables and hand analysis, writes xschem schematics, ngspice testbenches and reports, draws the layouts with its own KLayout primitives, and hands everything to sign-off. Its first design is the sensing front end of an RFID tag's temperature sensor: npn13G2 pairs at 1:5, a PTAT bias current I_b = dVBE/R_b, R_beta = R_b/5 and a folded-cascode op-amp, with sg13_hv MOS devices at 3.3 V.
+kamsizer sizes precision bias front ends on IHP SG13G2 from gm/ID tables and hand analysis, writes xschem schematics, ngspice testbenches and reports, draws the layouts with its own KLayout primitives, and hands everything to sign-off. Its first design is the sensing front end of an RFID tag's temperature sensor: npn13G2 pairs at 1:5, a PTAT bias current I_b = dVBE/R_b, R_beta = R_b/5 and a folded-cascode op-amp, with sg13_hv MOS devices at 3.3 V. The supply that the front end needs is given in the VDD row of the Ports table in `reports/frontend.md`.
 
 ## Setting up
 

@@ -9,7 +9,7 @@ Every npn13G2 is two halves with Nx = 1. Each 5x node carries 4 off npn13G2 bala
 
 | port | direction | function |
 |---|---|---|
-| VDD | supply | 3.0 to 3.6 V |
+| VDD | supply | 3.0 to 3.6 V DC. The loop rectifies ripple on VDD at the reader's carrier, which pulls I_b down and fails the I_b row, so VDD must be filtered. |
 | VSS | supply | ground, emitters and substrate |
 | VBE1 | output | V_BE of Q_L at I_b, plus r_s I_b |
 | VBE2 | output | V_BE of Q_R at 5 I_b, plus 5 r_s I_b |
